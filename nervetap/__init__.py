@@ -1,0 +1,1 @@
+"""Nervetap bench arithmetic and whole-macro benches."""
