@@ -22,6 +22,10 @@ $(COSIM): rtl/nt_cosim.v $(RTL)
 	cd $(BUILD)/cosim && ngspice -b vlnggen ../../rtl/nt_cosim.v ../../$(RTL) > vlnggen.log 2>&1 \
 		|| { cat vlnggen.log; exit 1; }
 	test -f $(COSIM) || { cat $(BUILD)/cosim/vlnggen.log; exit 1; }
+	@# The benches list the d_cosim inputs in this port order
+	grep -o 'VL_DATA([0-9]*,[a-z_]*' $(BUILD)/cosim/nt_cosim_obj_dir/inputs.h | cut -d, -f2 | tr '\n' ' ' \
+		| grep -qx 'control samples_high samples_low ' \
+		|| { echo "vlnggen changed the input order"; cat $(BUILD)/cosim/nt_cosim_obj_dir/inputs.h; exit 1; }
 
 # Build and run the self-checking logic bench
 $(BUILD)/logic/Vnt_logic: verif/logic_tb.cpp $(RTL)

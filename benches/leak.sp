@@ -29,15 +29,16 @@ xtop vdd vmon 0 clk en cd0 cd1 cd2 sen phi
 
 * Start both gated rails at mid-supply, the level that they pass through after
 * EN falls, so the isolation gates see sampler outputs at intermediate levels.
+* The rails then redistribute their charge for about 20 ns, so the current is
+* averaged over the last two of ten cycles.
 .ic v(xtop.vcln)={vclean/2} v(xtop.vline)={vdd/2}
-
-.meas tran ivdd avg i(vvdd) from=10n to=20n
-.meas tran igrid avg i(vgrid) from=10n to=20n
 
 .control
 set num_threads=1
 save i(vvdd) i(vgrid) v(xtop.vcln) v(xtop.vline)
-tran 20p 20n
+tran 50p 100n
+meas tran ivdd avg i(vvdd) from=80n to=100n > /dev/null
+meas tran igrid avg i(vgrid) from=80n to=100n > /dev/null
 let off = -(ivdd + igrid) * 1e6
 if length(off) = 1
   echo "off_ua = $&off"

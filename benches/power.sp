@@ -2,11 +2,11 @@ nervetap power when enabled
 .include $ROOT/spice/nt_core.sp
 .include $ROOT/spice/nt_top.sp
 
-* supplies
-vgrid gridsrc 0 DC {vdd}
+* supplies, ramped from 0 V so the operating point is all-zero
+vgrid gridsrc 0 PWL(0 0 2n {vdd})
 rgrid gridsrc vmon 50
 cgrid vmon 0 10p
-vvdd vddsrc 0 DC {vclean}
+vvdd vddsrc 0 PWL(0 0 2n {vclean})
 rvdd vddsrc vdd 1
 
 * pins; the coarse-delay code is the middle one because power barely depends on it
@@ -14,9 +14,9 @@ vclk clksrc 0 PULSE(0 {vclean} 9.95n 100p 100p 4.9n 10n)
 rclk clksrc clk 100
 ven ensrc 0 PWL(0 0 5n 0 5.1n {vclean})
 ren ensrc en 1k
-vsen sensrc 0 DC {vclean}
+vsen sensrc 0 PWL(0 0 2n {vclean})
 rsen sensrc sen 1k
-vcdhigh cdhigh 0 DC {vclean}
+vcdhigh cdhigh 0 PWL(0 0 2n {vclean})
 rcd0 0 cd0 1k
 rcd1 0 cd1 1k
 rcd2 cdhigh cd2 1k
@@ -30,16 +30,18 @@ xtop vdd vmon 0 clk en cd0 cd1 cd2 sen phi
 * isolated outputs load one logic input each
 cload0 phi 0 2f
 
-* supply power over four steady cycles
-.meas tran pvdd avg par('-v(vdd)*i(vvdd)') from=40n to=80n
-.meas tran pgrid avg par('-v(vmon)*i(vgrid)') from=40n to=80n
-.meas tran vclnavg avg v(xtop.vcln) from=40n to=80n
-.meas tran vclnmin min v(xtop.vcln) from=40n to=80n
-
 .control
 set num_threads=1
 save v(vdd) v(vmon) i(vvdd) i(vgrid) v(xtop.vcln)
 tran 20p 80n
+
+* supply power over four steady cycles
+let pv = -v(vdd)*i(vvdd)
+let pg = -v(vmon)*i(vgrid)
+meas tran pvdd avg pv from=40n to=80n > /dev/null
+meas tran pgrid avg pg from=40n to=80n > /dev/null
+meas tran vclnavg avg v(xtop.vcln) from=40n to=80n > /dev/null
+meas tran vclnmin min v(xtop.vcln) from=40n to=80n > /dev/null
 let enabled = (pvdd + pgrid) * 1e3
 let dip = (vclnavg - vclnmin) * 1e3
 if length(enabled) = 1

@@ -13,11 +13,12 @@ from nervetap.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 10e-9
-EN_AT = 0.5 * PERIOD
+# EN rises after the first clock edge, so the logic latches SEL and TH once
+EN_AT = 1.5 * PERIOD
 SUPPLY_RAMP = 2e-9
 EDGE = 100e-12
 TRIM_CODES = 8
-TRIM_FIRST_LAUNCH = 5
+TRIM_FIRST_LAUNCH = 6
 TRIM_TEMP = 27.0
 TRIM_SUPPLY = 1.8
 LASER_A = 0.25
@@ -26,16 +27,16 @@ GRID_OHMS = 50.0
 DROOP_WIDTH = 20e-9
 THRESHOLD_HALF_CODES = 3
 CODE_BITS = 7
+PLOTTED_TAPS = (0, 24, 47)
 
-# Cycles of each measured transient, counted from the first clock edge
-DETECT_QUIET_FROM = 14
-DETECT_ONSET_LAUNCH = 43
-DETECT_STOP = 49.5
-STEP_NOMINAL_READS = (7, 8)
-STEP_DROP_AT = 8.3
-STEP_LOW_READS = (11, 12)
-STEP_STOP = 12.6
-WAKE_STOP = 20.5
+# Clock edges of each measured transient (edge k at k periods)
+DETECT_ONSET_LAUNCH = 44
+DETECT_STOP = 50.5
+STEP_NOMINAL_READS = (8, 9)
+STEP_DROP_AT = 9.3
+STEP_LOW_READS = (12, 13)
+STEP_STOP = 13.6
+WAKE_STOP = 21.5
 
 
 def trim_read_edge(code):
@@ -203,7 +204,8 @@ def deck(kind, corner):
 
     code_vectors = " ".join(f"v(code{i})" for i in range(CODE_BITS))
     saved = (f"v(clk) v(en) v(vmon) v(alarm) v(valid) {code_vectors} v(xtop.launch) v(xtop.sclk) "
-             "v(xtop.vline) v(xtop.vcln) v(pulse) i(vvdd) i(vgrid)")
+             "v(xtop.vline) v(xtop.vcln) v(pulse) i(vvdd) i(vgrid) "
+             + " ".join(f"v(xtop.xcore.out{tap})" for tap in PLOTTED_TAPS))
     vclean = corner.vclean
     changes = [
         f"alter @vvdd[pwl] = [ {stimulus.supply(vclean)} ]",

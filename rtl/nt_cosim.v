@@ -1,11 +1,13 @@
 // Co-simulation wrapper of the droop alarm logic
-// vlnggen reorders ports and takes no port wider than 64 bits, so the inputs
-// go in two vectors (control and samples) and the outputs in one. The build
+// vlnggen reorders ports, and its shim shifts a 32-bit int, so a port wider
+// than 32 bits loses its upper bits. The inputs therefore go in three vectors
+// (control and two halves of the samples) and the outputs in one; the build
 // checks the order that vlnggen chose. The first node of a d_cosim vector is
 // its most significant bit.
 module nt_cosim (
   input  wire [8:0]  control,
-  input  wire [63:0] samples,
+  input  wire [31:0] samples_high,
+  input  wire [31:0] samples_low,
   output wire [9:0]  status
 );
 
@@ -15,7 +17,7 @@ module nt_cosim (
     .sel       (control[6:5]),
     .th        (control[4:1]),
     .ph        (control[0]),
-    .q         (samples),
+    .q         ({samples_high, samples_low}),
     .code      (status[6:0]),
     .valid     (status[7]),
     .alarm     (status[8]),

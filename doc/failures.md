@@ -20,3 +20,26 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Tap bench input left floating.** The source resistors were wired to a wrong node name and the operating point failed with a singular matrix. The bench was corrected.
 - **Netlist `.meas` results were not usable in `.control`.** Under ngspice 45 in batch mode the values print but cannot be used by the control script. The benches measure inside `.control`.
 - **A measurement hid a node.** A `meas` named like a node (`clk2`) shadowed it. The measurement was renamed.
+
+## Launch
+
+- **Internal select nodes shorted to the CD pins.** ngspice ignores case, so internal nodes named cd0 to cd2 were the pins CD0 to CD2. They were renamed sl0 to sl2.
+- **The NAND selector glitched LAUNCH when the code changed** (a static-1 hazard). Cross-coupled NAND select drivers now hold both select lines high during a change.
+- **Launch skew grew with the code to 170 ps.** The delay-chain taps carried selector load on one polarity only. Each step now carries a matching selector copy on a node of the opposite polarity, and the chain has an end load.
+- **A single long-channel stage ahead of tap 0 added about 80 ps of skew.** A chain pair ahead of tap 0 gives it the same slope as the other taps.
+- **The slave pass gate opened one inverter late.** With ckb taken from ck, the PMOS of the slave pass gate opened late and gave 19 to 57 ps of corner-dependent skew. ckb is now driven from the CLK pin.
+- **The first cycle after a code change ran 26 ps slow.** A floating stack node in the unselected NANDs changed the gate load of the tap. The tap now drives the grounded device of the NAND.
+- **At slow, the code-7 launch was measured as the next edge's.** Measurement windows now start after the clock edge.
+- **The sampler stand-in was three times the real clock load.** The sampler clock driver was resized to the real nt_saff.
+- **Rise and fall launch skew is 21 to 25 ps (open).** The target was about 20 ps. The corners pull in opposite directions, mainly through the first selector level and the single output inverter. The skew is a sixth of a tap, well inside the 1-code parity budget.
+
+## Logic co-simulation and whole-macro benches
+
+- **The logic never latched TH in the whole-macro benches.** EN rose before the first clock edge, so the logic never saw en low at an edge, kept the threshold of its power-up state (0), and alarmed on every 47 of a 48/47 polarity split (15 false alarms at typical). EN now rises after the first clock edge.
+
+- **Sampler words above bit 31 were garbled in the logic.** The d_cosim shim that ngspice builds with vlnggen sets an input bit with `1 << bit` on a 32-bit int, so a 64-bit port folds its upper half onto its lower half, and the trim read 64, 27, 64, 6 where the analog words held 64, 59, 53, 38. The wrapper now passes the samples as two 32-bit ports, and the build checks the port order that vlnggen chose.
+- **A 73-bit input vector did not build.** vlnggen cannot pass a port wider than 64 bits (its macro takes four arguments and Verilator's wide ports need five). The inputs were split into vectors of at most 32 bits.
+- **Subcircuit expansion of the whole macro took 71 s.** Left to the netlist, ngspice expanded the kit's device subcircuits of about 1,900 transistors in 71 s, and a `reset` between the trim and the measured transient repeated it. Setting `ngbehavior=hsa` in `.spiceinit`, before the netlist is read, cut it to about 4 s (512 taps: 74 s against 4.4 s), and the measured transient now follows the trim with altered sources and no reset.
+- **`option temp` before `reset` had no effect.** The reset restored the netlist's temperature. Without a reset, `option temp` before the second transient takes effect, and the mismatch draw is kept.
+- **The operating point of the whole macro failed.** With the supplies at their full value at time zero, gmin and source stepping failed on the latches. Every whole-macro bench now ramps its supplies from 0 V over 2 ns, so the operating point is all-zero.
+- **ngspice took `>` in a `shell` command as its own redirection.** The trim choice came back empty. The chooser now writes its own output file.

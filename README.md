@@ -1,0 +1,89 @@
+# nervetap
+
+Nervetap is a hard macro for a SKY130 fingerprint-sensor chip that raises an alarm when a laser fault injection droops the supply grid of the crypto core beside it. Once per 100 MHz clock cycle it measures how far a clock edge travels along a 64-tap buffer line that is powered from the guarded grid. A droop slows the line, the reading falls, and the logic raises ALARM when the reading drops below a held baseline by the threshold. The line is the only part on the guarded grid. The launch path and the samplers run on a separate clean rail, so the reading moves with the grid alone.
+
+The circuits are hand-written SPICE on the SKY130 1.8 V devices (sky130A). The logic is synthesisable SystemVerilog, and it runs inside ngspice through d_cosim and Verilator in every whole-macro testbench.
+
+```
+ VMON (grid) --[nt_header_line]-- VLINE ---------------------------+
+ VDD --------[nt_header_clean]-- VCLN --+---------+                |
+                                        |         |                |
+ CLK --> nt_launch -- LAUNCH --> tap0 > tap1 > ... > tap63   nt_core
+ CD[2:0] -> (toggle, coarse delay)  |    |MID,OUT|               |
+             PH <--+                +-- SCLK --> 64 x nt_saff --> Q[63:0]
+             |                                                    |
+             +--> 65 x nt_isogate (VDD) <---- SEN ----+     <-----+
+                          | PHI, QI[63:0]             |
+ EN, SEL[1:0], TH[3:0] -> nt_logic (SystemVerilog) ---+--> ALARM, VALID, CODE[6:0]
+```
+
+## Blocks
+
+| block | supply | contents | file |
+|---|---|---|---|
+| nt_header_line | VMON | weak low-Vt precharge PMOS, then a 500 um high-Vt PMOS switch with a ramped gate; drivers on VMON; no capacitor on VLINE | spice/nt_header_line.sp |
+| nt_header_clean | VDD | precharge PMOS, 3,200 um high-Vt PMOS switch, drivers, 101 pF of PMOS decoupling on VCLN | spice/nt_header_clean.sp |
+| nt_launch | VCLN | clock receiver, sampler clock driver, toggle flip-flop with PH out, 8-setting coarse delay with a balanced selector, launch driver | spice/nt_launch.sp |
+| nt_tap | VLINE | two equal inverters (L = 0.21 um), 147.6 ps at tt | spice/nt_tap.sp |
+| nt_saff | VCLN | StrongARM latch with NMOS input pair and four reset devices, NAND set-reset latch | spice/nt_saff.sp |
+| nt_isogate | VDD | NAND2 that holds a sampler output (or PH) off the logic until SEN rises | spice/nt_isogate.sp |
+| nt_core | | 64 taps and samplers, an end dummy slice, estimated wire loads | spice/nt_core.sp (generated) |
+| nt_top | | both headers, nt_launch, nt_core, 65 isolation gates | spice/nt_top.sp (generated) |
+| nt_logic | VDD | decoder, running sum, baseline, alarm | rtl/nt_logic.sv |
+
+The levels nt_core and nt_top are written by `scripts/make_levels.py`. Each sampler output and PH pass an isolation NAND2 on the always-on supply, so a sampler output left at mid-rail by the powered-down clean rail draws no current in the logic.
+
+## Logic
+
+| port | dir | meaning |
+|---|---|---|
+| clk | in | macro clock, 100 MHz |
+| en | in | enable; low holds the logic in reset and turns both headers off |
+| sel[1:0] | in | K = 2^SEL readings in the running average, read while en is low |
+| th[3:0] | in | alarm threshold in half codes (3 = 1.5 codes), read while en is low |
+| ph | in | launch polarity of the word being read (isolated PH) |
+| q[63:0] | in | isolated sampler outputs |
+| code[6:0] | out | latest reading, 0 to 64 (0 = stalled line, 64 = overflow) |
+| valid | out | baseline held and the window full; the alarm is a valid decision |
+| alarm | out | registered decision of the current cycle |
+| sample_en | out | drives SEN, the enable of the isolation gates |
+
+After en rises the logic waits five cycles while the rails settle (SEN rises after the fourth), then sums eight readings and holds the baseline in half codes, baseline2 = (sum8 + 2) >> 2. The running sum keeps the last K readings. The alarm rule compares without dividing, in signed arithmetic, so the K-reading average is never truncated:
+
+    alarm = valid && ((baseline2 << SEL) - 2 sumK >= (TH << SEL))
+
+A reading is the index of the first tap whose sample differs from PH, scanning from the input end, so a line stalled by a deep droop reads 0 and alarms. The first valid decision comes 14 clock edges after en is sampled high.
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+Set up once (Python packages for the measurement code and tests):
+
+    python3 -m pip install numpy pytest matplotlib
+
+Run the detection testbench at the typical corner, which builds the logic for d_cosim and prints the figures:
+
+    make detect
+
+Run the tests (measurement tests, logic testbenches, and `signoff run` on every configuration in signoff/):
+
+    make check
+
+The sign-off command `signoff` is a tool that this project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which CI prints. The rows of the specification are in `signoff/nervetap.limits.toml`, which is copied unchanged from the locked limits, and `signoff/nervetap.toml` lists the blocks and testbenches.
+
+## Testbenches
+
+| bench | kind | what it runs |
+|---|---|---|
+| tap, saff, launch, headers | deck | one block with its real next stage as the load |
+| detect | command, d_cosim | trim, then enable, baseline, 30 quiet cycles and a 200 mV, 20 ns laser droop with its onset in the middle of the sampling window (K = 1, 1.5-code threshold) |
+| step | command, d_cosim | trim, then the reading at the corner supply and with the monitored rail 200 mV lower, both polarities |
+| wake | command, d_cosim | trim, then enable with K = 8; cycles to the first valid decision, grid dip, VDD inrush |
+| leak | deck | both headers off, gated rails started at mid-supply, current from a transient |
+| power | deck | enabled, supply power over four steady cycles, logic excluded |
+| logic | command | Verilator testbench against a cycle reference, Icarus reset test |
+
+Every whole-macro bench first trims its own die in the same ngspice run: it steps the coarse code once per cycle at 1.8 V and 27 C, takes the code whose reading is nearest 47 among readings of 44 to 52, and then alters its sources to the corner and runs the measured transient without a reset, so the mismatch draw is kept. The grid is a source through 50 ohm with 10 pF at the monitored node, and the laser is a photocurrent I = (aV + b) alpha pulse S drawn from that node, with a = 0.25/V, b = 0.55 and S = 1 (Matsuda et al., Japanese Journal of Applied Physics 59, Section 3, Equation (1)). The droop depth is measured at the node.
