@@ -27,6 +27,7 @@ GRID_OHMS = 50.0
 DROOP_WIDTH = 20e-9
 THRESHOLD_HALF_CODES = 3
 CODE_BITS = 7
+LOGIC_DELAY = 300e-12
 PLOTTED_TAPS = (0, 24, 47)
 
 # Clock edges of each measured transient (edge k at k periods)
@@ -101,8 +102,8 @@ class Stimulus:
     def enable(self, supply):
         return pwl([0, 0, EN_AT, 0, EN_AT + EDGE, supply])
 
-    def grid(self, vdd):
-        if self.kind == "step":
+    def grid(self, vdd, measured=True):
+        if self.kind == "step" and measured:
             at = STEP_DROP_AT * PERIOD
             return pwl([0, 0, SUPPLY_RAMP, vdd, at, vdd, at + 1e-9, vdd - 0.2])
         return pwl([0, 0, SUPPLY_RAMP, vdd])
@@ -146,7 +147,7 @@ def deck(kind, corner):
         ".option klu",
         "",
         "* monitored grid and laser photocurrent (pulse carries the scale alpha)",
-        f"vgrid gridsrc 0 PWL({stimulus.grid(trim_v)})",
+        f"vgrid gridsrc 0 PWL({stimulus.grid(trim_v, measured=False)})",
         f"rgrid gridsrc vmon {GRID_OHMS}",
         "cgrid vmon 0 10p",
         "vpulse pulse 0 PWL(0 0 1e-6 0)",
@@ -180,7 +181,8 @@ def deck(kind, corner):
         "+ " + " ".join(f"qi{i}" for i in range(64)) + " nt_top",
         "",
         "* logic",
-        f".model nt_logic d_cosim simulation=\"{cosim}\"",
+        "* The logic's outputs follow its clock edge by a flip-flop's clock-to-output delay",
+        f".model nt_logic d_cosim simulation=\"{cosim}\" delay={LOGIC_DELAY:.0e}",
         f".model to_logic adc_bridge in_low={logic_v / 2} in_high={logic_v / 2} "
         "rise_delay=10p fall_delay=10p",
         f".model from_logic dac_bridge out_low=0 out_high={logic_v} t_rise=100p t_fall=100p",

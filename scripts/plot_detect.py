@@ -2,6 +2,7 @@
 """Plot the waveforms of one detect run for the datasheet."""
 
 import argparse
+import sys
 from pathlib import Path
 
 import matplotlib
@@ -9,6 +10,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from nervetap import measure
 from nervetap.macro import PERIOD, PLOTTED_TAPS
 

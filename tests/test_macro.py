@@ -102,3 +102,18 @@ def test_trim_pwl_steps_codes_before_launch_edges():
     index = times.index(pytest.approx((macro.TRIM_FIRST_LAUNCH + 1) * PERIOD - 1e-9 + macro.EDGE))
     assert levels[index] == pytest.approx(1.8)
     assert levels[0] == 0.0
+
+
+class FakeCorner:
+    vdd = 1.62
+    droop = 0.2
+
+
+def test_trim_grid_is_flat_and_step_grid_drops():
+    stimulus = macro.Stimulus("step", FakeCorner())
+    trim_levels = [float(w) for w in stimulus.grid(1.8, measured=False).split()[1::2]]
+    step_levels = [float(w) for w in stimulus.grid(1.62).split()[1::2]]
+    assert trim_levels[-1] == pytest.approx(1.8)
+    assert max(trim_levels) == pytest.approx(1.8)
+    assert step_levels[-1] == pytest.approx(1.42)
+    assert step_levels[-2] == pytest.approx(1.62)

@@ -56,7 +56,34 @@ A reading is the index of the first tap whose sample differs from PH, scanning f
 
 ## Results
 
-RESULTS_TABLE
+Every figure here comes from transistors on the schematic with estimated wire loads (no layout is drawn yet) and was printed by `signoff sim signoff/nervetap.toml BENCH --corner CORNER --samples 0` in the session that built the first cut. The whole sign-off (`make check`) reruns all of them, and its verdict is the one that counts. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C) and fast (ff, 1.98 V, 85 C).
+
+| row | figure | limit | typical | slow | fast |
+|---|---|---|---|---|---|
+| detection latency | detect.latency_cycles | 3 cycles at most | 1.40 (a) | 1.35 | 1.28 |
+| quiet cycles | detect.false_alarms | 0 | 0 | 0 | 0 |
+| transient length | detect.run_cycles | 50 at most | 49.0 | 49.0 | 49.0 |
+| droop depth at the grid node | detect.droop_mv | 200 requested | 199.8 | 199.1 | 200.3 |
+| 100 mV droop (stretch, printed only) | detect.latency_cycles | 3 | 1.40 (a) | 1.35 | 1.28 |
+| trim window | step.trim_reading | 44 to 52 | 48 | 45 | 47 |
+| range | step.code (both polarities) | 30 to 63 | 48, 48 | 33, 33 | 55, 55 |
+| step | step.fall (both polarities) | 2 codes at least | 10, 10 | 11, 11 | 7, 8 |
+| wake | wake.cycles | 20 at most | 13.6 | 13.6 | 13.6 |
+| grid dip at wake | wake.grid_dip_mv | 20 (budget) | 15.6 | 9.0 | 20.0 |
+| VDD inrush at wake | wake.vdd_inrush_ma | 10 (budget) | 6.5 | 4.5 | 8.6 |
+| leakage, both headers off | leak.off_ua | 5 uA at fast | | | 0.65 |
+| power when enabled | power.enabled_mw | 2.5 mW at typical | 0.83 | | |
+| clean-rail dip | power.vcln_dip_mv | 30 (budget) | 6.5 | | |
+| logic bench | logic.failures | 0 | 0 | | |
+| reset test | logic.unknown_outputs | 0 | 0 | | |
+
+(a) From the run before the logic's output delay was set to 300 ps (it was the d_cosim default of 1 ns), so the typical latency includes 0.07 cycles more than the slow and fast ones.
+
+The coarse codes chosen by the trim were 3 (typical), 2 (slow) and 5 (fast). Not yet met or not yet built, and listed in `signoff/pending`: the model's agreement row, the logic's OpenROAD flow rows, the drawn and extracted core (so range, step and yield are judged on the schematic), the four planted faults, the datasheet, and the crossing runs. The yield row (20 mismatch samples at fast) runs only in the whole sign-off.
+
+![detect at typical](doc/detect_typical.png)
+
+The plot, made by `scripts/plot_detect.py` from that run's `run.txt`, shows the detect run at typical: the 200 mV, 20 ns droop at the grid node and on VLINE, the launch and sampler clock, three taps slowing down, and ALARM rising 1.4 cycles after the onset.
 
 ## Using it
 
@@ -87,3 +114,11 @@ The sign-off command `signoff` is a tool that this project needs and does not co
 | logic | command | Verilator testbench against a cycle reference, Icarus reset test |
 
 Every whole-macro bench first trims its own die in the same ngspice run: it steps the coarse code once per cycle at 1.8 V and 27 C, takes the code whose reading is nearest 47 among readings of 44 to 52, and then alters its sources to the corner and runs the measured transient without a reset, so the mismatch draw is kept. The grid is a source through 50 ohm with 10 pF at the monitored node, and the laser is a photocurrent I = (aV + b) alpha pulse S drawn from that node, with a = 0.25/V, b = 0.55 and S = 1 (Matsuda et al., Japanese Journal of Applied Physics 59, Section 3, Equation (1)). The droop depth is measured at the node.
+
+## Documents
+
+| file | contents |
+|---|---|
+| doc/blocks.md | block figures at each corner, corner ratios of the tap and launch path, simulation cost |
+| doc/design_review.rst | the failing cases found by reviewing the plan, with their fixes and covering runs |
+| doc/failures.md | design failures met, with cause and fix |

@@ -43,3 +43,4 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **`option temp` before `reset` had no effect.** The reset restored the netlist's temperature. Without a reset, `option temp` before the second transient takes effect, and the mismatch draw is kept.
 - **The operating point of the whole macro failed.** With the supplies at their full value at time zero, gmin and source stepping failed on the latches. Every whole-macro bench now ramps its supplies from 0 V over 2 ns, so the operating point is all-zero.
 - **ngspice took `>` in a `shell` command as its own redirection.** The trim choice came back empty. The chooser now writes its own output file.
+- **The step bench trimmed on a drooped rail.** Its grid waveform, with the 200 mV step, was also used for the trim transient, so codes 3 to 7 were read 200 mV low (39 in place of 48 at code 3) and the trim chose code 2 (53, outside the window). The trim transient now holds the grid flat at 1.8 V.
