@@ -30,8 +30,9 @@ $(COSIM): rtl/nt_cosim.v $(RTL)
 # Build and run the self-checking logic bench
 $(BUILD)/logic/Vnt_logic: verif/logic_tb.cpp $(RTL)
 	rm -rf $(BUILD)/logic
+	mkdir -p $(BUILD)/logic
 	verilator --cc --exe --build -j 2 -Wall --top-module nt_logic $(RTL) verif/logic_tb.cpp \
-		-Mdir $(BUILD)/logic > $(BUILD)/logic.log 2>&1 || { cat $(BUILD)/logic.log; exit 1; }
+		-Mdir $(BUILD)/logic > $(BUILD)/logic/build.log 2>&1 || { cat $(BUILD)/logic/build.log; exit 1; }
 
 logic-bench: $(BUILD)/logic/Vnt_logic
 	$(BUILD)/logic/Vnt_logic
