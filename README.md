@@ -56,19 +56,20 @@ A reading is the index of the first tap whose sample differs from PH, scanning f
 
 ## Results
 
-Every figure here comes from transistors on the schematic with estimated wire loads (no layout is drawn yet) and was printed by `signoff sim signoff/nervetap.toml BENCH --corner CORNER --samples 0` in the session that built the first cut. The whole sign-off (`make check`) reruns all of them, and its verdict is the one that counts. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C) and fast (ff, 1.98 V, 85 C).
+Every figure here comes from transistors on the schematic with estimated wire loads (no layout is drawn yet). They were printed by the whole sign-off, `.ci/run` in a clean clone on an 8-core machine in the session that built the first cut, which ended `SIGNOFF OPEN` with every failing item on the pending list and took 2,949 s. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C) and fast (ff, 1.98 V, 85 C).
 
 | row | figure | limit | typical | slow | fast |
 |---|---|---|---|---|---|
-| detection latency | detect.latency_cycles | 3 cycles at most | 1.40 (a) | 1.35 | 1.28 |
-| quiet cycles | detect.false_alarms | 0 | 0 | 0 | 0 |
+| detection latency | detect.latency_cycles | 3 cycles at most | 1.33 | 1.35 | 1.28 |
+| quiet cycles (30 decisions) | detect.false_alarms | 0 | 0 | 0 | 0 |
 | transient length | detect.run_cycles | 50 at most | 49.0 | 49.0 | 49.0 |
 | droop depth at the grid node | detect.droop_mv | 200 requested | 199.8 | 199.1 | 200.3 |
-| 100 mV droop (stretch, printed only) | detect.latency_cycles | 3 | 1.40 (a) | 1.35 | 1.28 |
+| 100 mV droop (stretch, printed only) | detect.latency_cycles | 3 | 1.33 | 1.35 | 1.28 |
 | trim window | step.trim_reading | 44 to 52 | 48 | 45 | 47 |
 | range | step.code (both polarities) | 30 to 63 | 48, 48 | 33, 33 | 55, 55 |
-| step | step.fall (both polarities) | 2 codes at least | 10, 10 | 11, 11 | 7, 8 |
-| wake | wake.cycles | 20 at most | 13.6 | 13.6 | 13.6 |
+| step | step.fall (both polarities) | 2 codes at least | 10, 10 | 11, 11 | 8, 7 |
+| yield, 20 mismatch samples | step.fall_ok | 0.95 at least | | | 1.00 (falls 7 to 8) |
+| wake | wake.cycles | 20 at most | 13.5 | 13.5 | 13.5 |
 | grid dip at wake | wake.grid_dip_mv | 20 (budget) | 15.6 | 9.0 | 20.0 |
 | VDD inrush at wake | wake.vdd_inrush_ma | 10 (budget) | 6.5 | 4.5 | 8.6 |
 | leakage, both headers off | leak.off_ua | 5 uA at fast | | | 0.65 |
@@ -77,13 +78,13 @@ Every figure here comes from transistors on the schematic with estimated wire lo
 | logic bench | logic.failures | 0 | 0 | | |
 | reset test | logic.unknown_outputs | 0 | 0 | | |
 
-(a) From the run before the logic's output delay was set to 300 ps (it was the d_cosim default of 1 ns), so the typical latency includes 0.07 cycles more than the slow and fast ones.
+The grid dip at wake at fast sits at its budget of 20 mV with no margin.
 
-The coarse codes chosen by the trim were 3 (typical), 2 (slow) and 5 (fast). Not yet met or not yet built, and listed in `signoff/pending`: the model's agreement row, the logic's OpenROAD flow rows, the drawn and extracted core (so range, step and yield are judged on the schematic), the four planted faults, the datasheet, and the crossing runs. The yield row (20 mismatch samples at fast) runs only in the whole sign-off.
+The coarse codes chosen by the trim were 3 (typical), 2 (slow) and 5 (fast). Not yet met or not yet built, and listed in `signoff/pending`: the model's agreement row, the logic's OpenROAD flow rows, the drawn and extracted core (so range, step and yield are judged on the schematic), the four planted faults, the datasheet, and the crossing runs.
 
 ![detect at typical](doc/detect_typical.png)
 
-The plot, made by `scripts/plot_detect.py` from that run's `run.txt`, shows the detect run at typical: the 200 mV, 20 ns droop at the grid node and on VLINE, the launch and sampler clock, three taps slowing down, and ALARM rising 1.4 cycles after the onset.
+The plot, made by `scripts/plot_detect.py` from the `run.txt` of a detect run at typical (`signoff sim`, before the logic's output delay was set to 300 ps, so ALARM rises 0.7 ns later than in the sign-off), shows the 200 mV, 20 ns droop at the grid node and on VLINE, the launch and sampler clock, three taps slowing down, and ALARM rising 1.4 cycles after the onset.
 
 ## Using it
 

@@ -79,4 +79,4 @@ The clean-rail settling at slow (37.4 of 40 ns) and the inrush at fast (9.1 of 1
 
 The whole macro is about 1,900 transistors of the kit's subcircuits. With `ngbehavior=hsa` set in `.spiceinit` the subcircuits expand in a few seconds, and KLU solves the transient. In the detect run at typical (`signoff sim signoff/nervetap.toml detect --corner typical`, about seven runs sharing eight cores), the 15.6-cycle trim took 241 s and the 50.5-cycle measured transient 955 s, so one simulated cycle of nt_top costs 15 to 19 s and one detect run about 20 CPU-minutes.
 
-A whole sign-off runs detect 6 times (three corners, each also at the 100 mV stretch depth), step 23 times (three corners and 20 mismatch samples at fast), wake 3 times and the block and deck benches at each corner. At these rates that is about 370 CPU-minutes, well over the plan's budget of 200 (finding R5). On this machine's 8 cores it fits the 120 minutes that CI allows, but on a 2-core machine it would not.
+A whole sign-off runs detect 6 times (three corners, each also at the 100 mV stretch depth), step 23 times (three corners and 20 mismatch samples at fast), wake 3 times and the block and deck benches at each corner. At these rates that is about 370 CPU-minutes, well over the plan's budget of 200 (finding R5). The block benches (tap, saff, launch, headers) are not run by the sign-off, because no row uses them. The whole CI run (`.ci/run` in a clean clone, 8 cores) took 2,949 s, of which the spec check took 2,933 s. That fits the 120 minutes that CI allows on this machine, but at the same CPU time a 2-core machine would need about three hours, so the bench lengths or the simulator settings must come down before CI moves to a smaller machine.
