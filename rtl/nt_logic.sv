@@ -71,6 +71,14 @@ module nt_logic (
       sample_en <= 1'b0;
       for (int i = 0; i < 8; i++) history[i] <= '0;
     end else begin
+      // Take a reading every cycle once the rails have settled
+      if (state != Wait) begin
+        code       <= reading;
+        history[0] <= reading;
+        for (int i = 1; i < 8; i++) history[i] <= history[i-1];
+        sum <= sum_next;
+      end
+
       case (state)
         // Let the rails settle, then open the sampler isolation
         Wait: begin
@@ -84,10 +92,6 @@ module nt_logic (
 
         // Accumulate the baseline and fill the window
         Base: begin
-          code       <= reading;
-          history[0] <= reading;
-          for (int i = 1; i < 8; i++) history[i] <= history[i-1];
-          sum      <= sum_next;
           base_sum <= base_sum + 10'(reading);
           count    <= count + 4'd1;
           if (count == 4'(BaseCycles - 1)) begin
@@ -99,10 +103,6 @@ module nt_logic (
 
         // Decide every cycle
         Run: begin
-          code       <= reading;
-          history[0] <= reading;
-          for (int i = 1; i < 8; i++) history[i] <= history[i-1];
-          sum   <= sum_next;
           valid <= base_held;
           alarm <= base_held && (margin >= limit);
         end
