@@ -24,7 +24,7 @@ The circuits are hand-written SPICE on the SKY130 1.8 V devices (sky130A). The l
 | nt_header_line | VMON | weak low-Vt precharge PMOS, then a 500 um high-Vt PMOS switch with a ramped gate; drivers on VMON; no capacitor on VLINE | spice/nt_header_line.sp |
 | nt_header_clean | VDD | precharge PMOS, 3,200 um high-Vt PMOS switch, drivers, 101 pF of PMOS decoupling on VCLN | spice/nt_header_clean.sp |
 | nt_launch | VCLN | clock receiver, sampler clock driver, toggle flip-flop with PH out, 8-setting coarse delay with a balanced selector, launch driver | spice/nt_launch.sp |
-| nt_tap | VLINE | two equal inverters (L = 0.21 um), 147.6 ps at tt | spice/nt_tap.sp |
+| nt_tap | VLINE | two equal inverters (L = 0.21 um), 147.6 ps at tt (tap bench, doc/blocks.md) | spice/nt_tap.sp |
 | nt_saff | VCLN | StrongARM latch with NMOS input pair and four reset devices, NAND set-reset latch | spice/nt_saff.sp |
 | nt_isogate | VDD | NAND2 that holds a sampler output (or PH) off the logic until SEN rises | spice/nt_isogate.sp |
 | nt_core | | 64 taps and samplers, an end dummy slice, estimated wire loads | spice/nt_core.sp (generated) |

@@ -44,3 +44,6 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **The operating point of the whole macro failed.** With the supplies at their full value at time zero, gmin and source stepping failed on the latches. Every whole-macro bench now ramps its supplies from 0 V over 2 ns, so the operating point is all-zero.
 - **ngspice took `>` in a `shell` command as its own redirection.** The trim choice came back empty. The chooser now writes its own output file.
 - **The step bench trimmed on a drooped rail.** Its grid waveform, with the 200 mV step, was also used for the trim transient, so codes 3 to 7 were read 200 mV low (39 in place of 48 at code 3) and the trim chose code 2 (53, outside the window). The trim transient now holds the grid flat at 1.8 V.
+- **The leak figure read a charge redistribution, not leakage.** With the gated rails started at mid-supply, the first version averaged the current over 10 to 20 ns while the rails were still settling (2.7 uA at fast, falling to 0.57 uA by 20 ns), and ramping the supplies pushed VLINE up through the header's junction capacitance. The leak deck now holds its supplies at their value from time zero, runs ten cycles and averages the last two (0.65 uA at fast).
+- **The first valid decision was missed by the quiet count.** d_cosim delays its outputs by 1 ns by default, so VALID rose 1 ns after its clock edge and the detect bench counted 29 quiet decisions in place of 30. The logic model now has a 300 ps output delay, a flip-flop's clock-to-output time.
+- **The logic bench did not build in a clean clone.** The Makefile wrote its build log into a folder that did not exist yet. The rule now creates the folder first.
