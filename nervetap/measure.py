@@ -64,13 +64,33 @@ def crossings(time, values, level, edge="rise"):
 
 # Read an unsigned code from bit waveforms, least significant bit first
 def code_at(time, bits, at, threshold):
-    code = 0
-    for weight, bit in enumerate(bits):
-        level = value_at(time, bit, at)
+    return sum(bit << weight for weight, bit in enumerate(levels_at(time, bits, at, threshold)))
+
+
+# Read logic levels at one instant, refusing a level near the threshold
+def levels_at(time, waveforms, at, threshold):
+    bits = []
+    for index, wave in enumerate(waveforms):
+        level = value_at(time, wave, at)
         if abs(level - threshold) < 0.25 * threshold:
-            raise MeasureError(f"bit {weight} sits at {level:.3g} V, near the threshold, at {at:g} s")
-        code |= int(level > threshold) << weight
-    return code
+            raise MeasureError(f"input {index} sits at {level:.3g} V, near the threshold, at {at:g} s")
+        bits.append(int(level > threshold))
+    return bits
+
+
+# Reading of a sampler word: the first tap, from the input end, whose sample
+# differs from the launched polarity; a word that the edge has left reads its length
+def tap_reading(samples, polarity):
+    if polarity not in (0, 1):
+        raise MeasureError(f"polarity must be 0 or 1, not {polarity}")
+    if not len(samples):
+        raise MeasureError("an empty sampler word has no reading")
+    for index, sample in enumerate(samples):
+        if sample not in (0, 1):
+            raise MeasureError(f"sample {index} is {sample}, not a logic level")
+        if sample != polarity:
+            return index
+    return len(samples)
 
 
 # Pick the coarse-delay code whose reading is nearest the target inside the window

@@ -91,3 +91,40 @@ def test_missing_and_garbled_tables_fail():
     table = measure.read_table(f"{CASES}/edges.txt")
     with pytest.raises(MeasureError):
         measure.column(table, "v(missing)")
+
+
+def test_tap_reading_both_polarities():
+    rising = [1] * 47 + [0] * 17
+    falling = [0] * 47 + [1] * 17
+    assert measure.tap_reading(rising, 1) == 47
+    assert measure.tap_reading(falling, 0) == 47
+    # the same word read against the other polarity is a stalled line
+    assert measure.tap_reading(rising, 0) == 0
+    assert measure.tap_reading(falling, 1) == 0
+
+
+def test_tap_reading_first_mismatch_and_overflow():
+    # a previous edge still in the far end of the line is ignored
+    word = [1] * 20 + [0] * 30 + [1] * 14
+    assert measure.tap_reading(word, 1) == 20
+    assert measure.tap_reading([1] * 64, 1) == 64
+    assert measure.tap_reading([0] * 64, 0) == 64
+
+
+def test_tap_reading_refuses_garbage():
+    with pytest.raises(MeasureError):
+        measure.tap_reading([], 1)
+    with pytest.raises(MeasureError):
+        measure.tap_reading([1, 2, 0], 1)
+    with pytest.raises(MeasureError):
+        measure.tap_reading([1, 0], 0.5)
+
+
+def test_levels_at_refuses_mid_rail():
+    time = np.array([0.0, 1.0])
+    high = np.array([1.8, 1.8])
+    low = np.array([0.0, 0.0])
+    middle = np.array([0.85, 0.85])
+    assert measure.levels_at(time, [high, low, high], 0.5, 0.9) == [1, 0, 1]
+    with pytest.raises(MeasureError):
+        measure.levels_at(time, [high, middle], 0.5, 0.9)
