@@ -9,10 +9,10 @@ Vline vline 0 {vdd}
 Vclk clk_src 0 pulse(0 {vclean} 1n 100p 100p 4.9n 10n)
 Rclk clk_src CLK 100
 
-* coarse code steps 0 to 7, two cycles each, 0.3 ns before the edge
-Vcd0 cd0_src 0 pwl(0 0 40.7n 0 40.8n {vclean} 60.7n {vclean} 60.8n 0 80.7n 0 80.8n {vclean} 100.7n {vclean} 100.8n 0 120.7n 0 120.8n {vclean} 140.7n {vclean} 140.8n 0 160.7n 0 160.8n {vclean})
-Vcd1 cd1_src 0 pwl(0 0 60.7n 0 60.8n {vclean} 100.7n {vclean} 100.8n 0 140.7n 0 140.8n {vclean})
-Vcd2 cd2_src 0 pwl(0 0 100.7n 0 100.8n {vclean})
+* coarse code steps 0 to 7, two cycles each, 1 ns before the edge as in the macro
+Vcd0 cd0_src 0 pwl(0 0 40n 0 40.1n {vclean} 60n {vclean} 60.1n 0 80n 0 80.1n {vclean} 100n {vclean} 100.1n 0 120n 0 120.1n {vclean} 140n {vclean} 140.1n 0 160n 0 160.1n {vclean})
+Vcd1 cd1_src 0 pwl(0 0 60n 0 60.1n {vclean} 100n {vclean} 100.1n 0 140n 0 140.1n {vclean})
+Vcd2 cd2_src 0 pwl(0 0 100n 0 100.1n {vclean})
 Rcd0 cd0_src CD0 1k
 Rcd1 cd1_src CD1 1k
 Rcd2 cd2_src CD2 1k
