@@ -8,8 +8,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL     := rtl/nt_logic.sv
 COSIM   := $(BUILD)/cosim/nt_cosim.so
+CORE    := $(BUILD)/layout/nt_core.gds
 
-.PHONY: all cosim logic logic-bench reset-test unit test signoff check detect clean
+.PHONY: all cosim layout layout-plot budgets logic logic-bench reset-test unit test signoff check detect clean
 
 all: cosim
 
@@ -26,6 +27,21 @@ $(COSIM): rtl/nt_cosim.v $(RTL)
 	grep -o 'VL_DATA([0-9]*,[a-z_]*' $(BUILD)/cosim/nt_cosim_obj_dir/inputs.h | cut -d, -f2 | tr '\n' ' ' \
 		| grep -qx 'control samples_high samples_low ' \
 		|| { echo "vlnggen changed the input order"; cat $(BUILD)/cosim/nt_cosim_obj_dir/inputs.h; exit 1; }
+
+# Draw the core
+layout: $(CORE)
+
+$(CORE): layout/nt_core.py
+	$(PYTHON) layout/nt_core.py --out $@
+
+# Plot the drawn core for the documents
+layout-plot: $(CORE)
+	$(PYTHON) scripts/plot_layout.py --gds $(CORE) --out doc/nt_core_layout.png
+
+# Check the drawn core's skew, tap loading and area
+budgets: $(CORE)
+	$(SIGNOFF) extract signoff/nt_core.toml nt_core
+	$(PYTHON) layout/budgets.py --gds $(CORE) --netlist $(BUILD)/extracted/nt_core.spice
 
 # Build and run the self-checking logic bench
 $(BUILD)/logic/Vnt_logic: verif/logic_tb.cpp $(RTL)
@@ -52,7 +68,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # Run every sign-off configuration
-signoff: cosim
+signoff: cosim layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -62,7 +78,7 @@ signoff: cosim
 detect: cosim
 	$(SIGNOFF) sim signoff/nervetap.toml detect --corner typical
 
-check: unit logic signoff
+check: unit logic budgets signoff
 
 clean:
 	rm -rf $(BUILD)

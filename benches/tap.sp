@@ -15,14 +15,15 @@ Rclk sclk_s sclk 100
 * launch edges, two while the sampler clock is low and two while it is high
 Vlaunch launch_s 0 pwl(0 0 6.95n 0 7.05n {vclean} 16.95n {vclean} 17.05n 0 21.95n 0 22.05n {vclean} 31.95n {vclean} 32.05n 0)
 
-* tap loaded with its sampler and wire estimates
+* tap loaded with its sampler and the drawn core's wiring
+* MID and OUT carry the wiring that the extracted core gives each slice (layout/budgets.py).
 .subckt slice IN OUT RAIL SCLK VCLN
 Xtap IN MID OUT RAIL 0 nt_tap
 Xsaff OUT MID SCLK Q QB VCLN 0 nt_saff
 Cq Q 0 8f
 Cqb QB 0 8f
-Cmid MID 0 3f
-Cout OUT 0 3f
+Cmid MID 0 4.0f
+Cout OUT 0 5.6f
 .ends slice
 
 * chain on the nominal rail

@@ -6,14 +6,9 @@ from pathlib import Path
 
 TAPS = 64
 
-# Estimated wire loads of the schematic levels (F)
+# Estimated wire loads of nt_top (F); nt_core's come from its extracted layout
 WIRE = {
-    "launch": 5e-15,
-    "mid": 3e-15,
-    "out": 3e-15,
-    "spine_per_slice": 1.5e-15,
     "q": 5e-15,
-    "qb": 3e-15,
     "isolated": 5e-15,
 }
 
@@ -33,7 +28,11 @@ def core():
     ports = ["LAUNCH", "SCLK"] + [f"Q{i}" for i in range(TAPS)] + ["VLINE", "VCLN", "VSS"]
     lines = [HEADER.format(title="Delay line and sampler array"), ".subckt nt_core " + wrapped(ports), ""]
 
-    lines.append("* slices")
+    lines.append("* front dummy, its input tied low, so the first tap has a neighbour like every other")
+    lines.append("xtapfront VSS midfront outfront VLINE VSS nt_tap")
+    lines.append("xsafffront outfront midfront SCLK qfront qbfront VCLN VSS nt_saff")
+
+    lines += ["", "* slices"]
     for i in range(TAPS):
         tap_in = "LAUNCH" if i == 0 else f"out{i - 1}"
         lines.append(f"xtap{i} {tap_in} mid{i} out{i} VLINE VSS nt_tap")
@@ -43,18 +42,6 @@ def core():
     lines.append(f"xtapdummy out{TAPS - 1} middummy outdummy VLINE VSS nt_tap")
     lines.append("xsaffdummy outdummy middummy SCLK qdummy qbdummy VCLN VSS nt_saff")
 
-    lines += ["", "* estimated wire loads"]
-    lines.append(f"claunch LAUNCH VSS {farads(WIRE['launch'])}")
-    for i in range(TAPS):
-        lines.append(f"cmid{i} mid{i} VSS {farads(WIRE['mid'])}")
-        lines.append(f"cout{i} out{i} VSS {farads(WIRE['out'])}")
-        lines.append(f"cq{i} Q{i} VSS {farads(WIRE['q'])}")
-        lines.append(f"cqb{i} qb{i} VSS {farads(WIRE['qb'])}")
-    lines.append(f"cmiddummy middummy VSS {farads(WIRE['mid'])}")
-    lines.append(f"coutdummy outdummy VSS {farads(WIRE['out'])}")
-    lines.append(f"cqdummy qdummy VSS {farads(WIRE['q'])}")
-    lines.append(f"cqbdummy qbdummy VSS {farads(WIRE['qb'])}")
-    lines.append(f"cspine SCLK VSS {farads(WIRE['spine_per_slice'] * (TAPS + 1))}")
     lines += ["", ".ends nt_core", ""]
     return "\n".join(lines)
 
