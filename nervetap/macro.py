@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -17,35 +18,64 @@ PERIOD = 10e-9
 EN_AT = 1.5 * PERIOD
 SUPPLY_RAMP = 2e-9
 EDGE = 100e-12
+TAPS = 64
 TRIM_CODES = 8
-TRIM_FIRST_LAUNCH = 6
 TRIM_TEMP = 27.0
 TRIM_SUPPLY = 1.8
 LASER_A = 0.25
 LASER_B = 0.55
 GRID_OHMS = 50.0
 DROOP_WIDTH = 20e-9
+BINDING_DROOP = 0.2
 THRESHOLD_HALF_CODES = 3
 CODE_BITS = 7
 LOGIC_DELAY = 300e-12
 PLOTTED_TAPS = (0, 24, 47)
 
+# Sampler words are read from the isolated outputs this long after their clock
+# edge, late in the cycle as the logic reads them, so that a sampler that met
+# its edge at the crossing has most of a cycle to resolve
+READ_DELAY = 8e-9
+# A coarse code is set this long before the clock edge that launches it
+CD_SETUP = 1e-9
+STOP_MARGIN = 0.2e-9
+
+# Trim: probe one code, then read the predicted code and its neighbours
+TRIM_PROBE_CODE = 3
+TRIM_PROBE_LAUNCH = 6
+TRIM_TARGET = 47
+CODES_PER_STEP = 5.3
+TRIM_ROUNDS = 4
+
 # Clock edges of each measured transient (edge k at k periods)
-DETECT_ONSET_LAUNCH = 44
+DETECT_ONSET_EDGE = 44
 DETECT_STOP = 50.5
-STEP_NOMINAL_READS = (8, 9)
-STEP_DROP_AT = 9.3
-STEP_LOW_READS = (12, 13)
-STEP_STOP = 13.6
-WAKE_STOP = 21.5
+STRETCH_ONSET_EDGE = 16
+ONSET_AFTER_SAMPLING = 0.4e-9
+STRETCH_STOP = 21.5
+STEP_NOMINAL_READS = (6, 7)
+STEP_DROP_AT = 7.35
+STEP_LOW_READS = (9, 10)
+WAKE_STOP = 17.6
+RIPPLE_CYCLES = 3
+
+# Onset-phase sweep: droops spaced far enough apart for the reading to recover
+SWEEP_FIRST_LAUNCH = 17
+SWEEP_SPACING = 6
+SWEEP_PHASES = tuple(i / 10 for i in range(10))
 
 
-def trim_read_edge(code):
-    return TRIM_FIRST_LAUNCH + 2 + code
+def read_time(edge):
+    return edge * PERIOD + READ_DELAY
+
+
+def step_stop():
+    return read_time(STEP_LOW_READS[-1]) + 0.3e-9
 
 
 def trim_stop():
-    return (trim_read_edge(TRIM_CODES - 1) + 0.6) * PERIOD
+    """Longest trim: the probe round, the neighbour round and two extensions."""
+    return read_time(TRIM_PROBE_LAUNCH + 1 + 2 * TRIM_ROUNDS + 1) + 2 * STOP_MARGIN
 
 
 class Corner:
@@ -75,18 +105,111 @@ def bits(code):
     return [(code >> i) & 1 for i in range(3)]
 
 
-def trim_pwl(bit, supply):
-    """CD pin waveform: code c set 1 ns before the edge that launches it."""
-    points = [0.0, 0.0]
-    for code in range(1, TRIM_CODES):
-        at = (TRIM_FIRST_LAUNCH + code) * PERIOD - 1e-9
-        points += [at, ((code - 1) >> bit) & 1, at + EDGE, (code >> bit) & 1]
-    return " ".join(f"{value:.4e}" if i % 2 == 0 else f"{value * supply:g}"
-                    for i, value in enumerate(points))
-
-
 def pwl(points):
     return " ".join(f"{value:.6e}" for value in points)
+
+
+# Print step of the transients, which also caps the time step; 200 ps ran 5%
+# faster than 100 ps with every step figure unchanged
+TRAN_STEP = "200p"
+
+
+# Trim schedule
+def next_codes(readings):
+    """Codes to read next from the readings so far; an empty list ends the trim.
+
+    Readings fall as the code rises. After the probe, the predicted code and its
+    neighbours are read. After that a code is read only if it could lie nearer
+    the target than the best one read, which is then its unread neighbour.
+    """
+    if not readings:
+        return [TRIM_PROBE_CODE]
+    if len(readings) == 1:
+        (code, reading), = readings.items()
+        shift = round((reading - TRIM_TARGET) / CODES_PER_STEP)
+        centre = min(max(code + shift, 1), TRIM_CODES - 2)
+        return [c for c in (centre - 1, centre, centre + 1) if c not in readings]
+    best, reading = measure.choose_trim(readings, target=TRIM_TARGET)
+    if reading > TRIM_TARGET:
+        neighbour = best + 1
+    elif reading < TRIM_TARGET:
+        neighbour = best - 1
+    else:
+        return []
+    if 0 <= neighbour < TRIM_CODES and neighbour not in readings:
+        return [neighbour]
+    return []
+
+
+def first_free_edge(after):
+    """First clock edge whose coarse code can still be set after a given time."""
+    return int(np.ceil((after + CD_SETUP + EDGE) / PERIOD))
+
+
+class TrimReplay:
+    """The trim so far, replayed from its table.
+
+    The schedule depends only on the readings, so each round of the ngspice run
+    recomputes it from the table written at its stop.
+    """
+
+    def __init__(self, table, supply):
+        self.readings = {}
+        self.launch_edge = {}
+        self.settings = [(0, TRIM_PROBE_CODE)]
+        self.pending = []
+        self.until = None
+        self.rounds = 0
+        end = table["time"][-1]
+        edge = TRIM_PROBE_LAUNCH
+        batch = next_codes({})
+        while batch:
+            if self.rounds == TRIM_ROUNDS:
+                print(f"trim: no rounds left, codes {batch} stay unread")
+                break
+            reads = [read_time(edge + i + 1) for i in range(len(batch))]
+            if reads[-1] > end:
+                self.pending = batch
+                self.until = reads[-1] + STOP_MARGIN
+                self.settings += [(edge + i, code) for i, code in enumerate(batch)]
+                break
+            for i, code in enumerate(batch):
+                self.settings.append((edge + i, code))
+                self.readings[code] = read_word(table, reads[i], supply / 2)
+                self.launch_edge[code] = edge + i
+            self.rounds += 1
+            edge = first_free_edge(reads[-1] + STOP_MARGIN)
+            batch = next_codes(self.readings)
+
+    @property
+    def done(self):
+        return not self.pending
+
+    def cd_pwl(self, bit, supply):
+        """CD pin waveform of every code setting so far, ramped with the supply."""
+        level = (TRIM_PROBE_CODE >> bit) & 1
+        points = [0.0, 0.0, SUPPLY_RAMP, level * supply]
+        for edge, code in self.settings[1:]:
+            new = (code >> bit) & 1
+            if new == level:
+                continue
+            at = edge * PERIOD - CD_SETUP
+            points += [at, level * supply, at + EDGE, new * supply]
+            level = new
+        return pwl(points)
+
+    def choice(self):
+        if not self.readings:
+            raise MeasureError("the trim read no code")
+        return measure.choose_trim(self.readings, target=TRIM_TARGET)
+
+
+# Read one sampler word and its polarity from the isolated outputs
+def read_word(table, at, threshold):
+    time = table["time"]
+    samples = [measure.column(table, f"v(qi{i})") for i in range(TAPS)]
+    polarity = measure.levels_at(time, [measure.column(table, "v(phi)")], at, threshold)[0]
+    return measure.tap_reading(measure.levels_at(time, samples, at, threshold), polarity)
 
 
 class Stimulus:
@@ -95,6 +218,27 @@ class Stimulus:
     def __init__(self, kind, corner):
         self.kind = kind
         self.corner = corner
+
+    @property
+    def binding(self):
+        """Only the specification's droop depth runs the quiet cycles."""
+        return abs(self.corner.droop - BINDING_DROOP) < 1e-6
+
+    def sweep_onsets(self):
+        return [(SWEEP_FIRST_LAUNCH + SWEEP_SPACING * i + phase) * PERIOD
+                for i, phase in enumerate(SWEEP_PHASES)]
+
+    def onset_edge(self):
+        return DETECT_ONSET_EDGE if self.binding else STRETCH_ONSET_EDGE
+
+    def stop(self):
+        if self.kind == "detect":
+            return (DETECT_STOP if self.binding else STRETCH_STOP) * PERIOD
+        if self.kind == "step":
+            return step_stop()
+        if self.kind == "sweep":
+            return self.sweep_onsets()[-1] + 4 * PERIOD
+        return WAKE_STOP * PERIOD
 
     def clock(self, supply):
         return f"0 {supply:g} {PERIOD - EDGE / 2:.4e} {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e}"
@@ -111,10 +255,159 @@ class Stimulus:
     def supply(self, vclean):
         return pwl([0, 0, SUPPLY_RAMP, vclean])
 
-    def laser(self, onset):
+    def laser(self, *onsets):
         alpha = laser_alpha(self.corner.vdd, self.corner.droop)
-        return pwl([0, 0, onset - 0.5e-9, 0, onset + 0.5e-9, alpha,
-                    onset + DROOP_WIDTH - 0.5e-9, alpha, onset + DROOP_WIDTH + 0.5e-9, 0])
+        points = [0, 0]
+        for onset in onsets:
+            points += [onset - 0.5e-9, 0, onset + 0.5e-9, alpha,
+                       onset + DROOP_WIDTH - 0.5e-9, alpha, onset + DROOP_WIDTH + 0.5e-9, 0]
+        return pwl(points)
+
+
+# Subcircuit definitions of a netlist, by name, with the other lines kept apart
+def subcircuits(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"netlist {path} is missing")
+    definitions = []
+    other = []
+    current = None
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            if current is not None or len(words) < 2:
+                raise MeasureError(f"{path}:{number}: a .subckt inside another or without a name")
+            current = (words[1].lower(), f"{path}:{number}", [line])
+        elif current is not None:
+            current[2].append(line)
+            if keyword == ".ends":
+                definitions.append(current)
+                current = None
+        else:
+            other.append(line)
+    if current is not None:
+        raise MeasureError(f"{current[1]}: .subckt {current[0]} has no .ends")
+    return definitions, other
+
+
+def body(lines):
+    """A definition as ngspice reads it: no comments, case or spacing."""
+    kept = []
+    for line in lines:
+        text = line.split("$")[0].strip().lower()
+        if text and not text.startswith("*"):
+            kept.append(" ".join(text.split()))
+    return kept
+
+
+def single_definitions(paths, out):
+    """Write the netlists with each subcircuit once.
+
+    signoff repeats a child cell's definition under each listed parent. An exact
+    repeat is dropped; a second definition that differs fails, since ngspice
+    would silently keep only one of them.
+    """
+    seen = {}
+    lines = []
+    for path in paths:
+        definitions, other = subcircuits(path)
+        lines += [line for line in other if line.strip()]
+        for name, place, text in definitions:
+            if name in seen:
+                first_place, first_text = seen[name]
+                if body(first_text) != body(text):
+                    raise MeasureError(f"subcircuit {name} is defined at {first_place} and differently at {place}")
+                continue
+            seen[name] = (place, text)
+            lines += text + [""]
+    Path(out).write_text("\n".join(lines) + "\n")
+    return sorted(seen)
+
+
+SIMPLE_NET = re.compile(r"^[a-z_][a-z0-9_]*$")
+
+
+def subcircuit_nets(lines):
+    """Nets named in a definition's device and instance lines, ports left out."""
+    nets = set()
+    ports = set()
+    for line in body(lines):
+        words = line.split()
+        if words[0] == ".subckt":
+            ports.update(w for w in words[2:] if "=" not in w)
+            continue
+        if words[0] in (".ends", "+") or words[0].startswith("."):
+            continue
+        kind = words[0][0]
+        if kind == "x":
+            nodes = [w for w in words[1:] if "=" not in w][:-1]
+        elif kind in "rcl":
+            nodes = words[1:3]
+        elif kind == "m":
+            nodes = words[1:5]
+        else:
+            continue
+        nets.update(nodes)
+    return nets - ports
+
+
+def core_only_net(netlist, schematic):
+    """One net of nt_core in the simulated netlist that the schematic lacks, or None.
+
+    Only an extracted core has such nets, so reading one in the transient shows
+    that the extracted definition is the one simulated.
+    """
+    found = {name: text for name, _, text in subcircuits(netlist)[0]}
+    drawn = {name: text for name, _, text in subcircuits(schematic)[0]}
+    if "nt_core" not in found or "nt_core" not in drawn:
+        raise MeasureError("nt_core is not defined in both the netlist and its schematic")
+    extra = subcircuit_nets(joined(found["nt_core"])) - subcircuit_nets(joined(drawn["nt_core"]))
+    simple = sorted(net for net in extra if SIMPLE_NET.match(net))
+    return simple[0] if simple else None
+
+
+def joined(lines):
+    """Continuation lines folded into the line they continue."""
+    out = []
+    for line in lines:
+        stripped = line.strip()
+        if stripped.startswith("+") and out:
+            out[-1] += " " + stripped[1:]
+        else:
+            out.append(line)
+    return out
+
+
+def netlists(corner):
+    """The cells from signoff and the level above them, each subcircuit once."""
+    out = corner.folder / "netlist.spice"
+    names = single_definitions([corner.netlist, ROOT / "spice" / "nt_top.sp"], out)
+    for needed in ("nt_core", "nt_top", "nt_launch", "nt_tap", "nt_saff"):
+        if needed not in names:
+            raise MeasureError(f"no netlist defines {needed}")
+    return [out]
+
+
+def extracted_probe(corner):
+    return core_only_net(corner.folder / "netlist.spice", ROOT / "spice" / "nt_core.sp")
+
+
+def read_plan_lines():
+    return ["more", "pwl0", "pwl1", "pwl2", "until", "cd0", "cd1", "cd2", "laser"]
+
+
+def trim_round(kind, saved, round_number):
+    """Control lines of one trim round: plan, then resume to the next stop if needed."""
+    lines = [
+        f"wrdata trim.txt {saved}",
+        f"shell {sys.executable} -m nervetap.macro plan trim.txt --kind {kind} "
+        f"--round {round_number} --out plan.txt",
+        "fopen fh plan.txt",
+        *[f"fread {name} $fh length" for name in read_plan_lines()],
+        "fclose $fh",
+    ]
+    return lines
 
 
 def deck(kind, corner):
@@ -132,18 +425,16 @@ def deck(kind, corner):
     stimulus = Stimulus(kind, corner)
     trim_v = TRIM_SUPPLY
     logic_v = 1.8
-    samples = " ".join(f"qi{i}" for i in range(63, -1, -1))
-    digital_samples = " ".join(f"d_qi{i}" for i in range(63, -1, -1))
+    samples = " ".join(f"qi{i}" for i in range(TAPS - 1, -1, -1))
+    digital_samples = " ".join(f"d_qi{i}" for i in range(TAPS - 1, -1, -1))
     digital_code = " ".join(f"d_code{i}" for i in range(CODE_BITS - 1, -1, -1))
     observed_code = " ".join(f"code{i}" for i in range(CODE_BITS - 1, -1, -1))
-    stop2 = {"detect": DETECT_STOP, "step": STEP_STOP, "wake": WAKE_STOP}[kind] * PERIOD
+    start = TrimReplay({"time": np.array([0.0])}, trim_v)
 
     lines = [
         f"nervetap {kind} bench",
         f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".include {ROOT}/spice/nt_core.sp",
-        f".include {ROOT}/spice/nt_top.sp",
+        *[f".include {path}" for path in netlists(corner)],
         ".option klu",
         "",
         "* monitored grid and laser photocurrent (pulse carries the scale alpha)",
@@ -166,7 +457,7 @@ def deck(kind, corner):
         "ren ensrc en 1k",
     ]
     for bit in range(3):
-        lines.append(f"vcd{bit} cdsrc{bit} 0 PWL({trim_pwl(bit, trim_v)})")
+        lines.append(f"vcd{bit} cdsrc{bit} 0 PWL({start.cd_pwl(bit, trim_v)})")
         lines.append(f"rcd{bit} cdsrc{bit} cd{bit} 1k")
     lines += [
         f"vsel1 sel1 0 DC {((sel >> 1) & 1) * logic_v}",
@@ -178,7 +469,7 @@ def deck(kind, corner):
         "",
         "* macro",
         "xtop vdd vmon 0 clk en cd0 cd1 cd2 sen phi",
-        "+ " + " ".join(f"qi{i}" for i in range(64)) + " nt_top",
+        "+ " + " ".join(f"qi{i}" for i in range(TAPS)) + " nt_top",
         "",
         "* logic",
         "* The logic's outputs follow its clock edge by a flip-flop's clock-to-output delay",
@@ -205,9 +496,13 @@ def deck(kind, corner):
     ]
 
     code_vectors = " ".join(f"v(code{i})" for i in range(CODE_BITS))
+    word_vectors = "v(phi) " + " ".join(f"v(qi{i})" for i in range(TAPS))
     saved = (f"v(clk) v(en) v(vmon) v(alarm) v(valid) {code_vectors} v(xtop.launch) v(xtop.sclk) "
-             "v(xtop.vline) v(xtop.vcln) v(pulse) i(vvdd) i(vgrid) "
+             f"v(xtop.vline) v(xtop.vcln) v(pulse) i(vvdd) i(vgrid) {word_vectors} "
              + " ".join(f"v(xtop.xcore.out{tap})" for tap in PLOTTED_TAPS))
+    probe = extracted_probe(corner) if kind == "step" else None
+    if probe:
+        saved += f" v(xtop.xcore.{probe})"
     vclean = corner.vclean
     changes = [
         f"alter @vvdd[pwl] = [ {stimulus.supply(vclean)} ]",
@@ -219,6 +514,21 @@ def deck(kind, corner):
         changes.append(f"alter @vcd{bit}[pwl] = [ 0 0 {SUPPLY_RAMP:.4e} $cd{bit} ]")
     if kind == "detect":
         changes.append("alter @vpulse[pwl] = [ $laser ]")
+    if kind == "sweep":
+        changes.append(f"alter @vpulse[pwl] = [ {stimulus.laser(*stimulus.sweep_onsets())} ]")
+
+    # Trim rounds nest, each one resuming the paused transient only if its plan asks
+    control = trim_round(kind, saved, 1)
+    for round_number in range(2, TRIM_ROUNDS + 1):
+        control += [
+            "if $more = 1",
+            *[f"alter @vcd{bit}[pwl] = [ $pwl{bit} ]" for bit in range(3)],
+            "delete all",
+            "stop when time > $until",
+            "resume",
+            *trim_round(kind, saved, round_number),
+        ]
+    control += ["end"] * (TRIM_ROUNDS - 1)
 
     lines += [
         ".control",
@@ -226,19 +536,13 @@ def deck(kind, corner):
         "set wr_vecnames",
         f"option temp={TRIM_TEMP}",
         f"save {saved}",
-        f"tran 100p {trim_stop():.4e}",
-        f"wrdata trim.txt {saved}",
-        f"shell {sys.executable} -m nervetap.macro choose trim.txt --kind {kind} "
-        f"--supply {vclean} --out choice.txt",
-        "fopen fh choice.txt",
-        "fread cd0 $fh length",
-        "fread cd1 $fh length",
-        "fread cd2 $fh length",
-        "fread laser $fh length",
-        "fclose $fh",
+        f"stop when time > {read_time(TRIM_PROBE_LAUNCH + 1) + STOP_MARGIN:.4e}",
+        f"tran {TRAN_STEP} {trim_stop():.4e}",
+        *control,
+        "delete all",
         *changes,
         f"option temp={corner.temp}",
-        f"tran 100p {stop2:.4e}",
+        f"tran {TRAN_STEP} {stimulus.stop():.4e}",
         f"wrdata run.txt {saved}",
         "quit",
         ".endc",
@@ -246,17 +550,6 @@ def deck(kind, corner):
         "",
     ]
     return "\n".join(lines)
-
-
-# Readings of the trim transient, one per coarse-delay code
-def trim_readings(table):
-    time = table["time"]
-    code_bits = [measure.column(table, f"v(code{i})") for i in range(CODE_BITS)]
-    readings = {}
-    for code in range(TRIM_CODES):
-        at = trim_read_edge(code) * PERIOD + 5e-9
-        readings[code] = measure.code_at(time, code_bits, at, 0.5)
-    return readings
 
 
 def clock_edges(table):
@@ -283,16 +576,18 @@ def launch_timing(table, edge_number):
     return after_launch[0] - edge, after_sclk[0] - edge
 
 
-def choose(trim_table, kind):
-    readings = trim_readings(trim_table)
-    code, reading = measure.choose_trim(readings)
-    t_launch, t_sclk = launch_timing(trim_table, TRIM_FIRST_LAUNCH + code)
-    onset = DETECT_ONSET_LAUNCH * PERIOD + 0.5 * (t_launch + PERIOD + t_sclk)
-    return code, reading, readings, onset
+def detect_onset(trim, launch_edge, onset_edge):
+    """Droop onset just after the sampling edge that follows clock edge onset_edge.
+
+    The onset sweep at typical found the longest latency for an onset just
+    after a sampling edge, which only the next launch can see.
+    """
+    t_launch, t_sclk = launch_timing(trim, launch_edge)
+    return onset_edge * PERIOD + t_sclk + ONSET_AFTER_SAMPLING
 
 
 # Figures of each measured transient
-def detect_figures(run, onset):
+def detect_figures(run, onset, quiet_cycles=True):
     time = run["time"]
     alarm = measure.column(run, "v(alarm)")
     valid = measure.column(run, "v(valid)")
@@ -302,28 +597,23 @@ def detect_figures(run, onset):
     valid_rises = measure.crossings(time, valid, 0.5, "rise")
     if not len(valid_rises) or valid_rises[0] > onset:
         raise MeasureError("the logic was not valid before the droop")
-    quiet = [t + 2e-9 for t in edges if valid_rises[0] - 1e-9 <= t < onset]
     figures = {
-        "quiet_decisions": len(quiet),
-        "false_alarms": measure.count_alarms(time, alarm, quiet, 0.5),
         "droop_mv": 1e3 * measure.droop_depth(time, measure.column(run, "v(vmon)"), onset, DROOP_WIDTH),
         "run_cycles": (time[-1] - en_rise) / PERIOD,
     }
+    if quiet_cycles:
+        quiet = [t + 2e-9 for t in edges if valid_rises[0] - 1e-9 <= t < onset]
+        figures["quiet_decisions"] = len(quiet)
+        figures["false_alarms"] = measure.count_alarms(time, alarm, quiet, 0.5)
     latency = measure.latency_cycles(measure.crossings(time, alarm, 0.5, "rise"), onset, PERIOD)
     if latency is not None:
         figures["latency_cycles"] = latency
     return figures
 
 
-def read_code(run, edge):
-    time = run["time"]
-    code_bits = [measure.column(run, f"v(code{i})") for i in range(CODE_BITS)]
-    return measure.code_at(time, code_bits, edge * PERIOD + 5e-9, 0.5)
-
-
-def step_figures(run):
-    nominal = [read_code(run, edge) for edge in STEP_NOMINAL_READS]
-    low = [read_code(run, edge) for edge in STEP_LOW_READS]
+def step_figures(run, supply):
+    nominal = [read_word(run, read_time(edge), supply / 2) for edge in STEP_NOMINAL_READS]
+    low = [read_word(run, read_time(edge), supply / 2) for edge in STEP_LOW_READS]
     falls = [n - lo for n, lo in zip(nominal, low)]
     return {
         "code": nominal,
@@ -345,6 +635,10 @@ def wake_figures(run):
     before = measure.value_at(time, vmon, en_rise - 1e-9)
     wake_window = (time >= en_rise) & (time <= en_rise + 5 * PERIOD)
     figures["grid_dip_mv"] = 1e3 * float(before - vmon[wake_window].min())
+
+    # The running line dips the grid every cycle; its last cycles give that ripple
+    settled = time >= time[-1] - RIPPLE_CYCLES * PERIOD
+    figures["ripple_mv"] = 1e3 * float(before - vmon[settled].min())
     supply = -measure.column(run, "i(vvdd)")
     figures["vdd_inrush_ma"] = 1e3 * moving_peak(time, supply, wake_window, 1e-9)
     return figures
@@ -361,6 +655,41 @@ def moving_peak(time, values, mask, width):
         raise MeasureError("the window is shorter than the averaging width")
     kernel = np.ones(count) / count
     return float(np.convolve(sampled, kernel, mode="valid").max())
+
+
+def sweep_figures(run, onsets):
+    """Latency of each droop of the sweep, up to the next onset."""
+    time = run["time"]
+    rises = measure.crossings(time, measure.column(run, "v(alarm)"), 0.5, "rise")
+    figures = {}
+    for index, onset in enumerate(onsets):
+        end = onsets[index + 1] if index + 1 < len(onsets) else time[-1]
+        phase = SWEEP_PHASES[index]
+        later = [t for t in rises if onset <= t < end]
+        figures[f"latency_phase_{phase:.1f}"] = (later[0] - onset) / PERIOD if later else float("nan")
+    return figures
+
+
+# One trim round inside the ngspice run: write what the control script reads next
+def plan(table_path, kind, round_number, out):
+    trim = measure.read_table(table_path)
+    replay = TrimReplay(trim, TRIM_SUPPLY)
+    words = ["0"] * 9
+    if not replay.done:
+        words[0] = "1"
+        words[1:4] = [replay.cd_pwl(bit, TRIM_SUPPLY) for bit in range(3)]
+        words[4] = f"{replay.until:.6e}"
+        print(f"trim round {round_number}: read codes {replay.pending} next")
+    else:
+        code, reading = replay.choice()
+        corner = Corner()
+        stimulus = Stimulus(kind, corner)
+        words[5:8] = [f"{bit * corner.vclean:g}" for bit in bits(code)]
+        if kind == "detect":
+            onset = detect_onset(trim, replay.launch_edge[code], stimulus.onset_edge())
+            words[8] = stimulus.laser(onset)
+        print(f"trim round {round_number}: code {code} reads {reading}")
+    Path(out).write_text("\n".join(words) + "\n")
 
 
 def run_bench(kind):
@@ -384,24 +713,37 @@ def run_bench(kind):
     log_text = log_path.read_text()
     if result.returncode != 0:
         raise MeasureError(f"ngspice exited with {result.returncode}; see {log_path}")
-    for marker in ("Error", "error:", "Timestep too small"):
+    for marker in ("Error", "error:", "Timestep too small", "failed:"):
         if marker in log_text:
             raise MeasureError(f"ngspice reported '{marker}'; see {log_path}")
 
-    trim_table = measure.read_table(folder / "trim.txt")
-    code, reading, readings, onset = choose(trim_table, kind)
-    print("trim readings by code: " + ", ".join(f"{c}:{r}" for c, r in sorted(readings.items())))
+    trim = measure.read_table(folder / "trim.txt")
+    replay = TrimReplay(trim, TRIM_SUPPLY)
+    if not replay.done:
+        raise MeasureError(f"the trim stopped before reading codes {replay.pending}")
+    code, reading = replay.choice()
+    print("trim readings by code: " + ", ".join(f"{c}:{r}" for c, r in sorted(replay.readings.items())))
     run = measure.read_table(folder / "run.txt")
 
     figures = {"coarse_code": code, "trim_reading": reading}
     if kind == "detect":
-        figures.update(detect_figures(run, onset))
+        stimulus = Stimulus(kind, corner)
+        onset = detect_onset(trim, replay.launch_edge[code], stimulus.onset_edge())
+        figures.update(detect_figures(run, onset, quiet_cycles=stimulus.binding))
         if "latency_cycles" not in figures:
             print("no alarm followed the droop before the end of the run")
     elif kind == "step":
-        figures.update(step_figures(run))
+        figures.update(step_figures(run, corner.vclean))
+        probe = extracted_probe(corner)
+        figures["extracted_core"] = int(probe is not None and f"v(xtop.xcore.{probe})" in run)
+        if probe:
+            print(f"net {probe} of the extracted core read in the transient")
     elif kind == "wake":
         figures.update(wake_figures(run))
+    elif kind == "sweep":
+        t_launch, t_sclk = launch_timing(trim, replay.launch_edge[code])
+        print(f"launch {t_launch * 1e9:.3f} ns and sampler clock {t_sclk * 1e9:.3f} ns after the clock edge")
+        figures.update(sweep_figures(run, Stimulus(kind, corner).sweep_onsets()))
     for name, value in figures.items():
         for item in value if isinstance(value, list) else [value]:
             print(f"{name} = {item:.6g}" if isinstance(item, float) else f"{name} = {item}")
@@ -409,20 +751,17 @@ def run_bench(kind):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("action", choices=["detect", "step", "wake", "choose"])
-    parser.add_argument("table", nargs="?", help="trim table, for choose")
+    parser.add_argument("action", choices=["detect", "step", "wake", "sweep", "plan"])
+    parser.add_argument("table", nargs="?", help="trim table, for plan")
     parser.add_argument("--kind", default="detect")
-    parser.add_argument("--out", help="file for the chosen code and laser pattern, for choose")
-    parser.add_argument("--supply", type=float, default=TRIM_SUPPLY, help="CD pin level, for choose")
+    parser.add_argument("--round", type=int, default=1, help="trim round, for plan")
+    parser.add_argument("--out", help="file for the next trim round or the choice, for plan")
     args = parser.parse_args(argv)
     try:
-        if args.action == "choose":
+        if args.action == "plan":
             if not args.table or not args.out:
-                raise MeasureError("choose needs a trim table and --out")
-            code, _, _, onset = choose(measure.read_table(args.table), args.kind)
-            stimulus = Stimulus(args.kind, Corner())
-            words = [f"{bit * args.supply:g}" for bit in bits(code)] + [stimulus.laser(onset)]
-            Path(args.out).write_text("\n".join(words) + "\n")
+                raise MeasureError("plan needs a trim table and --out")
+            plan(args.table, args.kind, args.round, args.out)
         else:
             run_bench(args.action)
     except MeasureError as error:

@@ -1,5 +1,7 @@
 """Known answers of the whole-macro bench figures."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -9,35 +11,114 @@ from nervetap.measure import MeasureError
 PERIOD = macro.PERIOD
 
 
-def code_table(codes_by_edge, stop_edges):
-    """A table whose code outputs hold a value from each clock edge on."""
-    time = np.arange(0, stop_edges * PERIOD, 0.1e-9)
+def word_table(words_by_edge, stop_edges, supply=1.8):
+    """A table whose isolated sampler outputs hold a reading from each clock edge on.
+
+    Each entry is (reading, polarity); the word holds the polarity on the taps
+    that the edge passed and the other level beyond them.
+    """
+    time = np.arange(0, stop_edges * PERIOD, 0.5e-9)
     table = {"time": time}
-    code = np.zeros_like(time, dtype=int)
-    for edge, value in sorted(codes_by_edge.items()):
-        code[time >= edge * PERIOD + 0.2e-9] = value
-    for bit in range(macro.CODE_BITS):
-        table[f"v(code{bit})"] = ((code >> bit) & 1).astype(float)
+    readings = np.zeros_like(time, dtype=int)
+    polarity = np.zeros_like(time, dtype=int)
+    for edge, (reading, level) in sorted(words_by_edge.items()):
+        after = time >= edge * PERIOD + 1e-9
+        readings[after] = reading
+        polarity[after] = level
+    for tap in range(macro.TAPS):
+        passed = tap < readings
+        table[f"v(qi{tap})"] = np.where(passed == (polarity == 1), supply, 0.0)
+    table["v(phi)"] = polarity * supply
     return table
 
 
-def test_trim_readings_by_code():
-    readings = {macro.trim_read_edge(c): 60 - 5 * c for c in range(macro.TRIM_CODES)}
-    table = code_table(readings, macro.trim_read_edge(7) + 1)
-    assert macro.trim_readings(table) == {c: 60 - 5 * c for c in range(8)}
+def test_read_word_both_polarities():
+    table = word_table({3: (47, 1), 4: (46, 0), 5: (0, 1), 6: (64, 0)}, 7)
+    readings = [macro.read_word(table, macro.read_time(edge), 0.9) for edge in (3, 4, 5, 6)]
+    assert readings == [47, 46, 0, 64]
+
+
+def test_next_codes_probe_then_neighbours():
+    assert macro.next_codes({}) == [macro.TRIM_PROBE_CODE]
+    # 58 at the probe lies two steps above the target
+    assert macro.next_codes({3: 58}) == [4, 5, 6]
+    assert macro.next_codes({3: 36}) == [0, 1, 2]
+    # the probe itself is not read again
+    assert macro.next_codes({3: 42}) == [1, 2]
+    # a prediction past the last code keeps a neighbour on each side
+    assert macro.next_codes({3: 80}) == [5, 6, 7]
+
+
+def test_next_codes_reads_an_unread_neighbour_only_when_it_could_be_nearer():
+    assert macro.next_codes({3: 58, 4: 53, 5: 48, 6: 42}) == []
+    assert macro.next_codes({3: 60, 4: 56, 5: 52}) == [6]
+    assert macro.next_codes({3: 41, 2: 43, 1: 45}) == [0]
+    assert macro.next_codes({3: 47, 2: 52, 4: 42}) == []
+    assert macro.next_codes({7: 50, 6: 55}) == []
+
+
+def test_trim_replay_follows_the_schedule():
+    # probe at launch 6 (read at 7), then codes 4, 5, 6 at launches 8, 9, 10
+    words = {7: (58, 1), 9: (53, 1), 10: (48, 0), 11: (42, 1)}
+    table = word_table(words, 11 + macro.READ_DELAY / PERIOD + 0.05)
+    replay = macro.TrimReplay(table, 1.8)
+    assert replay.done
+    assert replay.readings == {3: 58, 4: 53, 5: 48, 6: 42}
+    assert replay.launch_edge == {3: 6, 4: 8, 5: 9, 6: 10}
+    assert replay.choice() == (5, 48)
+
+
+def test_trim_replay_pauses_with_the_next_reads():
+    table = word_table({7: (58, 1)}, 7 + macro.READ_DELAY / PERIOD + 0.05)
+    replay = macro.TrimReplay(table, 1.8)
+    assert not replay.done
+    assert replay.pending == [4, 5, 6]
+    assert replay.until == pytest.approx(macro.read_time(11) + macro.STOP_MARGIN)
+    # CD0 goes low for code 4 one setup time before launch edge 8
+    points = [float(word) for word in replay.cd_pwl(0, 1.8).split()]
+    times, levels = points[0::2], points[1::2]
+    assert levels[times.index(pytest.approx(8 * PERIOD - macro.CD_SETUP + macro.EDGE))] == 0.0
+    assert levels[times.index(pytest.approx(9 * PERIOD - macro.CD_SETUP + macro.EDGE))] == pytest.approx(1.8)
+    assert times == sorted(times)
 
 
 def test_step_figures_both_polarities():
-    codes = {8: 50, 9: 49, 12: 45, 13: 46}
-    figures = macro.step_figures(code_table(codes, 14))
+    words = {6: (50, 1), 7: (49, 0), 9: (45, 1), 10: (46, 0)}
+    figures = macro.step_figures(word_table(words, 11), 1.8)
     assert figures["code"] == [50, 49]
     assert figures["fall"] == [5, 3]
     assert figures["fall_ok"] == 1
     assert figures["parity_codes"] == 1
     # a rise in place of a fall is not a pass
-    figures = macro.step_figures(code_table({8: 45, 9: 46, 12: 50, 13: 49}, 14))
+    words = {6: (45, 1), 7: (46, 0), 9: (50, 1), 10: (49, 0)}
+    figures = macro.step_figures(word_table(words, 11), 1.8)
     assert figures["fall"] == [-5, -3]
     assert figures["fall_ok"] == 0
+    assert figures["parity_codes"] == 1
+
+
+def test_single_definitions_drop_repeats_and_refuse_a_different_one(tmp_path):
+    cells = tmp_path / "cells.spice"
+    top = tmp_path / "top.sp"
+    cells.write_text("* cells\n.subckt leaf a b\nr1 a b 1k\n.ends leaf\n"
+                     ".subckt parent a\nx1 a 0 leaf\n.ends parent\n"
+                     ".subckt LEAF a b\n* repeated under its parent\nr1  a b 1k $ same\n.ends leaf\n")
+    top.write_text(".subckt top a\nx1 a parent\n.ends top\n")
+    out = tmp_path / "single.spice"
+    assert macro.single_definitions([cells, top], out) == ["leaf", "parent", "top"]
+    assert out.read_text().lower().count(".subckt leaf") == 1
+    cells.write_text(cells.read_text() + ".subckt parent a\nx1 a 0 leaf\nc1 a 0 1f\n.ends parent\n")
+    with pytest.raises(MeasureError):
+        macro.single_definitions([cells, top], out)
+
+
+def test_single_definitions_refuse_missing_and_open_netlists(tmp_path):
+    with pytest.raises(MeasureError):
+        macro.single_definitions([tmp_path / "none.spice"], tmp_path / "out.spice")
+    broken = tmp_path / "broken.spice"
+    broken.write_text(".subckt leaf a b\nr1 a b 1k\n")
+    with pytest.raises(MeasureError):
+        macro.single_definitions([broken], tmp_path / "out.spice")
 
 
 def detect_table(alarm_edges, valid_edge, onset, droop):
@@ -94,16 +175,6 @@ def test_laser_alpha_gives_depth():
     assert current * macro.GRID_OHMS == pytest.approx(0.2)
 
 
-def test_trim_pwl_steps_codes_before_launch_edges():
-    words = macro.trim_pwl(0, 1.8).split()
-    times = [float(w) for w in words[0::2]]
-    levels = [float(w) for w in words[1::2]]
-    # code 1 sets CD0 high 1 ns before launch edge 6
-    index = times.index(pytest.approx((macro.TRIM_FIRST_LAUNCH + 1) * PERIOD - 1e-9 + macro.EDGE))
-    assert levels[index] == pytest.approx(1.8)
-    assert levels[0] == 0.0
-
-
 class FakeCorner:
     vdd = 1.62
     droop = 0.2
@@ -117,3 +188,72 @@ def test_trim_grid_is_flat_and_step_grid_drops():
     assert max(trim_levels) == pytest.approx(1.8)
     assert step_levels[-1] == pytest.approx(1.42)
     assert step_levels[-2] == pytest.approx(1.62)
+
+
+def test_sweep_figures_one_latency_per_droop():
+    time = np.arange(0, 80 * PERIOD, 0.05e-9)
+    onsets = [(17 + 6 * i + phase) * PERIOD for i, phase in enumerate(macro.SWEEP_PHASES)]
+    alarm = np.zeros_like(time)
+    # the alarm follows each droop by 1.5 cycles plus a tenth of a cycle per phase step
+    for index, onset in enumerate(onsets[:-1]):
+        rise = onset + (1.5 + 0.1 * index) * PERIOD
+        alarm[(time > rise) & (time < rise + 2 * PERIOD)] = 1.0
+    figures = macro.sweep_figures({"time": time, "v(alarm)": alarm}, onsets)
+    assert figures["latency_phase_0.0"] == pytest.approx(1.5, abs=0.01)
+    assert figures["latency_phase_0.8"] == pytest.approx(2.3, abs=0.01)
+    # a droop that raised no alarm reads as not a number, never as zero
+    assert np.isnan(figures["latency_phase_0.9"])
+
+
+def test_core_only_net_finds_a_net_the_schematic_lacks():
+    cases = Path(__file__).parent / "cases"
+    net = macro.core_only_net(cases / "core_extracted.sp", cases / "core_schematic.sp")
+    # a_120_36# is skipped because ngspice cannot save a vector of that name
+    assert net == "spine_w"
+
+
+def test_core_only_net_is_none_for_the_schematic_itself():
+    cases = Path(__file__).parent / "cases"
+    assert macro.core_only_net(cases / "core_schematic.sp", cases / "core_schematic.sp") is None
+
+
+def test_core_only_net_fails_without_a_core(tmp_path):
+    cases = Path(__file__).parent / "cases"
+    other = tmp_path / "other.sp"
+    other.write_text(".subckt nt_tap IN MID OUT VLINE VSS\n.ends nt_tap\n")
+    with pytest.raises(MeasureError):
+        macro.core_only_net(other, cases / "core_schematic.sp")
+    with pytest.raises(MeasureError):
+        macro.core_only_net(tmp_path / "missing.sp", cases / "core_schematic.sp")
+
+
+def wake_table(wake_dip, ripple):
+    """EN at 15 ns, a wake dip in cycle 2, then a ripple every cycle, VALID at 150 ns."""
+    period = macro.PERIOD
+    time = np.arange(0, 176e-9, 0.05e-9)
+    vmon = np.full_like(time, 1.98)
+    for edge in range(2, 18):
+        vmon[(time >= edge * period + 0.5e-9) & (time < edge * period + 1e-9)] -= ripple
+    vmon[(time >= 40.5e-9) & (time < 41e-9)] = 1.98 - wake_dip
+    supply = np.where((time > 30e-9) & (time < 31e-9), 6e-3, 1e-3)
+    return {
+        "time": time,
+        "v(en)": np.where(time >= 15e-9, 1.98, 0.0),
+        "v(valid)": np.where(time >= 150e-9, 1.0, 0.0),
+        "v(vmon)": vmon,
+        "i(vvdd)": -supply,
+    }
+
+
+def test_wake_figures_known_answer():
+    figures = macro.wake_figures(wake_table(wake_dip=0.012, ripple=0.008))
+    assert figures["cycles"] == pytest.approx(13.5, abs=0.01)
+    assert figures["grid_dip_mv"] == pytest.approx(12.0, abs=0.1)
+    assert figures["ripple_mv"] == pytest.approx(8.0, abs=0.1)
+    assert figures["vdd_inrush_ma"] == pytest.approx(6.0, abs=0.3)
+
+
+def test_wake_figures_without_valid_leave_cycles_out():
+    table = wake_table(wake_dip=0.012, ripple=0.008)
+    table["v(valid)"] = np.zeros_like(table["time"])
+    assert "cycles" not in macro.wake_figures(table)
