@@ -103,3 +103,141 @@ built yet and stands on the pending list (``signoff/pending``).
        (``sample_en``) low in reset and through the first four wake cycles.
      - ``leak.off_ua`` with both gated rails started at mid-supply; Icarus
        reset test with the sampler inputs unknown.
+
+Review of the first cut
+-----------------------
+
+The first cut was read at a design review (netlists, benches, logic, the
+sign-off configuration and its clean-clone report), and the revised plan was
+given to one more reviewer who had no part in it. The rows F1 to F6 and F9
+below are the circuit findings; F7 (the model cannot see the drawn tap load)
+and F8 (PH hold against the logic's clock tree) get their rows with the model
+and the flow. The figures named in the last column are recorded in
+doc/blocks.md with the commands that printed them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The whole sign-off took 330 to 370 CPU-minutes on the schematic, with
+       whole-macro cycles at 15 to 19 s each, and the extracted reruns add
+       more. Detect ran 18 to 20 minutes.
+     - High
+     - The trim reads the isolated sampler outputs and PHI straight from the
+       transient, probes code 3 and then reads only the predicted code and
+       its neighbours, all inside one ngspice run (the transient is paused,
+       the coarse-delay sources altered and the run resumed). Step runs 22
+       cycles, wake 33, detect 63 and the 100 mV stretch run 33. Simulator
+       settings were compared side by side on the step bench.
+     - Levers and CPU-minutes in doc/blocks.md (Simulation cost); the
+       clean-clone CI run.
+   * - F2
+     - The detect onset sat mid-flight, the best phase (1.33 cycles). An
+       onset just after a sampling edge is seen only by the next launch.
+     - High
+     - Onset swept across one cycle at typical outside CI; the sign-off
+       bench puts its onset at the worst phase found.
+     - ``detect.latency_cycles`` at the worst phase; the sweep in
+       doc/blocks.md (Onset phase).
+   * - F3
+     - The slow corner read 33 against a floor of 30, because the reading
+       is referenced to the clock period, which does not slow with the die.
+     - Medium
+     - The RC-timed coarse delay of F9 holds the gap still, so the reading
+       follows the tap alone.
+     - Project row ``range_margin`` (33 to 60 at the three corners).
+   * - F4
+     - At K = 1 a die whose rising and falling readings differ by 3 codes
+       alarms every other quiet cycle, and the detect bench runs no
+       mismatch.
+     - High
+     - The step bench prints ``parity_codes`` for every yield sample.
+     - Project row ``parity`` (1 code or less, 20 samples at fast).
+   * - F5
+     - The grid dip at wake sat on its 20 mV budget at fast (20.0 mV).
+     - Low
+     - Not fixed. Most of the dip is the running line's own dip at every
+       clock edge, not the wake's inrush. The bench now prints that dip
+       (``ripple_mv``), and the budget miss is listed in signoff/pending.
+     - ``wake.grid_dip_mv`` and ``wake.ripple_mv`` at every corner;
+       doc/blocks.md (Wake).
+   * - F6
+     - Once nt_core is drawn, the whole-macro decks would define it twice
+       (extracted, then schematic), and ngspice could run the schematic
+       while the row is labelled extracted.
+     - High
+     - The decks take nt_core only from the sign-off netlist and include
+       only nt_top above it. The deck writer drops exact repeats and fails
+       on a subcircuit defined twice with different contents. Step saves one
+       net of nt_core that only the extracted netlist has and prints
+       ``extracted_core``.
+     - Unit tests of the deck writer and the net probe; project row
+       ``extracted`` on ``step.extracted_core``.
+   * - F9
+     - One die spanned about 33 of the 34 codes of the window across the
+       crossings (64 at ff, 1.98 V, -20 C; 31 at ff, 1.62 V, 85 C), because
+       the CMOS coarse delay on the clean rail slows with the supply like
+       the line.
+     - High
+     - The coarse delay is timed by a poly resistor and MIM capacitors, so
+       the gap between launch and sampling edge holds still against supply
+       and temperature. The launch stays static CMOS on the clean rail and
+       the trim one 3-bit code at 1.8 V and 27 C.
+     - Project rows ``range_slow_hot``, ``range_slow_high``,
+       ``range_fast_cold`` and ``range_fast_low``; the passives crossings in
+       doc/blocks.md.
+
+Review of the RC-timed coarse delay
+-----------------------------------
+
+Before the design work, the proposal for F9 (a coarse delay timed by the
+kit's high-resistance poly resistor, 325 ohm per square, and MIM capacitors
+of 2 fF/um2) was
+read by a reviewer who had no part in it, working by reading and calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F9-a
+     - With ff transistors and low passives only code 7 lands in the trim
+       window (reading 51), so the code range has no margin there.
+     - High
+     - Size the code-7 gap to about 5.8 ns at typical (about 0.77 ns a
+       step), and run the passives-against-transistors crossings.
+     - ``launch.gap7_ns``; ``step.trim_reading`` at fast and at the
+       passives crossings.
+   * - F9-b
+     - Two separate RC elements for the two launch polarities would differ
+       by their receivers' threshold mismatch, about 104 ps sigma at
+       minimum size, which breaks the 1-code parity.
+     - High
+     - One shared timing element for both polarities, with a receiver of
+       16 times minimum area or more.
+     - Project row ``parity``; ``launch.launch_skew_ps`` under mismatch.
+   * - F9-c
+     - The charging PMOS's on-resistance adds a transistor term to the RC
+       time: about +12% over -20 to 85 C at ff.
+     - Low
+     - Keep the PMOS resistance small against the poly resistor.
+     - The crossings of the launch bench.
+   * - F9-d
+     - The one-shot and its receiver add about 0.1 to 0.2 mW.
+     - Low
+     - Launch budget raised to 0.3 mW; the total stays under 2.5 mW.
+     - ``power.enabled_mw``.
+
+The reviewer found sound: readings of 36 to 57 after the trim at every die
+type and crossing, the reset of the timing node between cycles, the overlap
+of the set-reset latch, and the noise of the poly resistor against a tap.

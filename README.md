@@ -23,11 +23,11 @@ The circuits are hand-written SPICE on the SKY130 1.8 V devices (sky130A). The l
 |---|---|---|---|
 | nt_header_line | VMON | weak low-Vt precharge PMOS, then a 500 um high-Vt PMOS switch with a ramped gate; drivers on VMON; no capacitor on VLINE | spice/nt_header_line.sp |
 | nt_header_clean | VDD | precharge PMOS, 3,200 um high-Vt PMOS switch, drivers, 101 pF of PMOS decoupling on VCLN | spice/nt_header_clean.sp |
-| nt_launch | VCLN | clock receiver, sampler clock driver, toggle flip-flop with PH out, 8-setting coarse delay with a balanced selector, launch driver | spice/nt_launch.sp |
-| nt_tap | VLINE | two equal inverters (L = 0.21 um), 147.6 ps at tt (tap bench, doc/blocks.md) | spice/nt_tap.sp |
+| nt_launch | VCLN | clock receiver, sampler clock driver, toggle flip-flop with PH out, coarse delay timed by a poly resistor and a 3-bit bank of MIM capacitors, launch flip-flop and driver | spice/nt_launch.sp |
+| nt_tap | VLINE | two equal inverters (L = 0.15 um), 145.7 ps at tt in the extracted core (doc/blocks.md) | spice/nt_tap.sp |
 | nt_saff | VCLN | StrongARM latch with NMOS input pair and four reset devices, NAND set-reset latch | spice/nt_saff.sp |
 | nt_isogate | VDD | NAND2 that holds a sampler output (or PH) off the logic until SEN rises | spice/nt_isogate.sp |
-| nt_core | | 64 taps and samplers, an end dummy slice, estimated wire loads | spice/nt_core.sp (generated) |
+| nt_core | | 64 taps and samplers between two dummy slices, drawn by `layout/nt_core.py` | spice/nt_core.sp (generated), layout/nt_core.py |
 | nt_top | | both headers, nt_launch, nt_core, 65 isolation gates | spice/nt_top.sp (generated) |
 | nt_logic | VDD | decoder, running sum, baseline, alarm | rtl/nt_logic.sv |
 
@@ -88,38 +88,43 @@ The plot, made by `scripts/plot_detect.py` from the `run.txt` of a detect run at
 
 ## Using it
 
-Set up once (Python packages for the measurement code and tests):
+Set up once (Python packages for the measurement code, the layout script and the tests):
 
-    python3 -m pip install numpy pytest matplotlib
+    python3 -m pip install numpy pytest matplotlib klayout
 
 Run the detection testbench at the typical corner, which builds the logic for d_cosim and prints the figures:
 
     make detect
 
-Run the tests (measurement tests, logic testbenches, and `signoff run` on every configuration in signoff/):
+Draw the core and plot it (the GDS goes to build/layout/, never into the repository):
+
+    make layout
+    make layout-plot
+
+Run the tests (measurement tests, logic testbenches, the drawn core's budgets, and `signoff run` on every configuration in signoff/):
 
     make check
 
-The sign-off command `signoff` is a tool that this project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which CI prints. The rows of the specification are in `signoff/nervetap.limits.toml`, which is copied unchanged from the locked limits, and `signoff/nervetap.toml` lists the blocks and testbenches.
+The sign-off command `signoff` is a tool that this project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which CI prints. The rows of the specification are in `signoff/nervetap.limits.toml` and `signoff/nt_core.limits.toml`, which are copied unchanged from the locked limits. `signoff/nervetap.toml` lists the blocks, testbenches and the project's own rows (range margin, rise and fall parity, the crossings of supply and temperature, and the extracted core), and `signoff/nt_core.toml` judges the drawn core alone (DRC, LVS and its reading's fall).
 
 ## Testbenches
 
 | bench | kind | what it runs |
 |---|---|---|
 | tap, saff, launch, headers | deck | one block with its real next stage as the load |
-| detect | command, d_cosim | trim, then enable, baseline, 30 quiet cycles and a 200 mV, 20 ns laser droop with its onset in the middle of the sampling window (K = 1, 1.5-code threshold) |
-| step | command, d_cosim | trim, then the reading at the corner supply and with the monitored rail 200 mV lower, both polarities |
+| detect | command, d_cosim | trim, then enable, baseline, 30 quiet cycles and a 200 mV, 20 ns laser droop with its onset 0.4 ns after a sampling edge, the worst phase (K = 1, 1.5-code threshold); the 100 mV stretch run leaves out the quiet cycles |
+| step | command, d_cosim | trim, then the reading at the corner supply and with the monitored rail 200 mV lower, both polarities, read from the isolated sampler outputs; it also reads one net that only the extracted core has |
 | wake | command, d_cosim | trim, then enable with K = 8; cycles to the first valid decision, grid dip, VDD inrush |
 | leak | deck | both headers off, gated rails started at mid-supply, current from a transient |
 | power | deck | enabled, supply power over four steady cycles, logic excluded |
 | logic | command | Verilator testbench against a cycle reference, Icarus reset test |
 
-Every whole-macro bench first trims its own die in the same ngspice run: it steps the coarse code once per cycle at 1.8 V and 27 C, takes the code whose reading is nearest 47 among readings of 44 to 52, and then alters its sources to the corner and runs the measured transient without a reset, so the mismatch draw is kept. The grid is a source through 50 ohm with 10 pF at the monitored node, and the laser is a photocurrent I = (aV + b) alpha pulse S drawn from that node, with a = 0.25/V, b = 0.55 and S = 1 (Matsuda et al., Japanese Journal of Applied Physics 59, Section 3, Equation (1)). The droop depth is measured at the node.
+Every whole-macro bench first trims its own die in the same ngspice run, at 1.8 V and 27 C: it reads code 3, then the code that the reading predicts and its neighbours, and takes the code whose reading is nearest 47 (the window is 44 to 52). The trim transient pauses after each read, `nervetap/macro.py plan` picks the next codes, and the run resumes. The bench then alters its sources to the corner and runs the measured transient without a reset, so the mismatch draw is kept. The whole-macro benches simulate the extracted netlist of the drawn core, which the sign-off gives them, and include only nt_top above it; the deck writer fails if a subcircuit is defined twice with different contents. The grid is a source through 50 ohm with 10 pF at the monitored node, and the laser is a photocurrent I = (aV + b) alpha pulse S drawn from that node, with a = 0.25/V, b = 0.55 and S = 1 (Matsuda et al., Japanese Journal of Applied Physics 59, Section 3, Equation (1)). The droop depth is measured at the node.
 
 ## Documents
 
 | file | contents |
 |---|---|
-| doc/blocks.md | block figures at each corner, corner ratios of the tap and launch path, simulation cost |
-| doc/design_review.rst | the failing cases found by reviewing the plan, with their fixes and covering runs |
+| doc/blocks.md | block figures at each corner, the drawn core and its budgets, the crossings, the onset-phase sweep, simulation cost and its levers |
+| doc/design_review.rst | the failing cases found by reviewing the plan, the first cut and the RC-timed coarse delay, with their fixes and covering runs |
 | doc/failures.md | design failures met, with cause and fix |

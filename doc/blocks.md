@@ -1,6 +1,6 @@
 # Block characterisation
 
-Each figure below was printed by the named run of `signoff sim signoff/nervetap.toml BENCH --corner CORNER`, on the schematic with estimated wire loads, in the session that built the first cut. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C) and fast (ff, 1.98 V, 85 C).
+Each figure below was printed by the named run of `signoff sim signoff/nervetap.toml BENCH --corner CORNER --samples 0`. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). The tap, sampler and header tables come from the first cut, on the schematic with estimated wire loads and the tap of L = 0.21 um. The launch, drawn core, crossings and wake figures come from this design, with the RC-timed coarse delay, the tap of L = 0.15 um and the extracted core.
 
 ## Tap
 
@@ -33,29 +33,25 @@ A static 5 mV input with both inputs near (VDD - 0.2 V)/2 is not resolved within
 
 ## Launch
 
-The launch bench loads SCLK with 64 real samplers on a spine of 0.1 pF and 40 ohm from the centre to each end, LAUNCH with a real tap chain and 5 fF, and PH with 10 fF. It steps the coarse code once per cycle. The gap is t_launch - t_sclk, both from the CLK pin.
+The coarse delay is timed by a poly resistor and MIM capacitors, so the gap between the sampler clock and the launch holds still against supply and temperature (finding F9). Each rising clock edge makes a short pulse that sets a latch. The latch turns on an 8 um PMOS that charges node X through a 26 kohm `res_high_po` resistor. X carries a small MIM capacitor and seven 40 fF MIM units, one for CD0, two for CD1 and four for CD2, each grounded by its own NMOS switch. A low-Vt NMOS comparator, enabled only while X charges, compares X with a share of VCLN from a divider of n+ diffusion over poly. The diffusion's larger temperature coefficient lowers the share as the charging resistor warms, and the two cancel over temperature. When X crosses the share, the comparator resets the latch, a 4 um NMOS empties X, and the same edge clocks a flip-flop that captures the toggle state S, so LAUNCH settles to NOT S after each launch. One timing element serves both launch polarities, so rising and falling launches cannot differ by two elements' mismatch. The sampler clock path keeps its long-channel first stage (now L = 1.1 um), which places SCLK about 0.15 ns after the CMOS part of the launch path, so that their supply slopes cancel.
 
-| figure | typical | slow | fast |
-|---|---|---|---|
-| t_sclk_ps | 586.6 | 889.2 | 452.0 |
-| gap0_ns | 0.341 | 0.504 | 0.260 |
-| gap7_ns | 6.309 | 8.714 | 5.172 |
-| step_ns | 0.853 | 1.173 | 0.702 |
-| launch_skew_ps (rise - fall, worst code) | -20.9 | 25.1 | -15.8 |
-| sclk_slew_ps (far sampler, 10-90%) | 82.1 | 102.7 | 76.0 |
-| ph_delay_ps (CLK to PH) | 239.3 | 344.4 | 186.4 |
-| block_mw at 100 MHz | 0.261 | 0.201 | 0.347 |
+The launch bench loads SCLK with 64 real samplers on a spine of 0.1 pF and 40 ohm from the centre to each end, LAUNCH with a real tap chain and 5 fF, and PH with 10 fF. It sets each code 1 ns before its clock edge, as the whole-macro benches do. The gap is t_launch - t_sclk, both from the CLK pin. The corners came from `signoff sim signoff/nervetap.toml launch --corner C --samples 0`, the crossings from the scratch configuration of the Crossings section.
 
-## Corner ratios of the tap and the launch path
+| corner | t_sclk ps | gap0 ns | gap3 ns | gap7 ns | step ns | skew ps | SCLK slew ps | PH delay ps | block mW |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 766.3 | 0.451 | 2.827 | 5.821 | 0.767 | 9.3 | 82.3 | 232.5 | 0.292 |
+| slow | 1175.5 | 0.558 | 3.899 | 8.139 | 1.083 | 17.0 | 101.1 | 336.9 | 0.233 |
+| fast | 585.1 | 0.328 | 1.951 | 3.969 | 0.520 | 6.9 | 77.8 | 182.7 | 0.372 |
+| ss, 1.62 V, 85 C, R and C high | 1091.8 | 0.606 | 3.955 | 8.154 | 1.078 | 17.9 | 103.5 | 344.2 | 0.240 |
+| ss, 1.98 V, -20 C, R and C high | 668.9 | 0.685 | 3.941 | 8.129 | 1.063 | 9.9 | 76.4 | 237.9 | 0.365 |
+| ff, 1.62 V, 85 C, R and C low | 881.3 | 0.218 | 1.899 | 3.945 | 0.532 | 7.4 | 90.6 | 230.3 | 0.236 |
+| ff, 1.98 V, -20 C, R and C low | 532.7 | 0.356 | 1.970 | 4.004 | 0.521 | 6.5 | 67.3 | 169.9 | 0.351 |
+| ss, passives low, 1.62 V, -20 C | 1175.5 | 0.282 | 2.084 | 4.319 | 0.577 | 14.5 | 101.2 | 336.9 | 0.226 |
+| ff, passives high, 1.98 V, 85 C | 585.1 | 0.561 | 3.601 | 7.479 | 0.988 | 4.7 | 77.8 | 182.7 | 0.386 |
 
-The trim holds when the coarse delay scales with the line, so the ratios of both to typical are compared here (finding R2). All come from the runs above, each corner at its own supply and temperature.
+The skew is the rising launch's gap less the falling launch's, at the worst code. Along the diagonal crossings at one process and one setting of the passives, the gap at code 3 moves by 0.4% (ss) and 3.6% (ff), where the first cut's CMOS coarse delay slowed with the supply like the line. The kit's `res_high_po` corners are 325 ohm per square +45 and -48 ohm per square (about 15%), and the MIM capacitance moves with them, so the code-7 gap spans 3.9 ns (ff, passives low) to 8.2 ns (ss, passives high) against 5.8 ns at typical, and each process moves by a factor of about 1.9 between its passives corners. The trim's eight codes cover that: in the step runs the fast die took code 7 (reading 50) with low passives and code 4 with high ones, and the slow die codes 1 and 2.
 
-| ratio | tap | gap, code 0 | gap, code 7 | coarse step |
-|---|---|---|---|---|
-| slow / typical | 1.465 | 1.476 | 1.381 | 1.376 |
-| fast / typical | 0.766 | 0.762 | 0.820 | 0.823 |
-
-The coarse step tracks the tap within 6% at slow and 7% at fast. The plan assumed ss/tt ratios of 1.1 to 1.4, and the tap's 1.465 lies above that range, so the slow reading at code 0 is the case to watch in the step row.
+Five mismatch samples at typical (`--samples 5`) gave launch skews of 10.9 to 13.5 ps. The block takes 0.29 mW at typical, of which the launch path is 0.18 mW.
 
 ## Headers
 
@@ -75,8 +71,121 @@ The header bench loads VLINE with 64 real taps launched at 100 MHz and VCLN with
 
 The clean-rail settling at slow (37.4 of 40 ns) and the inrush at fast (9.1 of 10 mA) are the thin margins, and both rest on the estimated 10 pF of load on VCLN.
 
+## Drawn core
+
+`layout/nt_core.py` draws the core with klayout.db into `build/layout/nt_core.gds`. One slice, 6.9 um wide and 31.0 um tall, holds a tap above its sampler. It is drawn once and stepped 66 times, the 64 slices between a dummy slice at each end, so every tap sees a neighbour on both sides. The front dummy's tap input is tied to VSS and the end dummy takes the output of tap 63, and each dummy has its own sampler on SCLK, so the spine sees 66 equal loads. Every net of a slice runs on its own second-metal column, and MID and OUT take the columns nearest the devices, with the ground column between them. VLINE, VCLN and two VSS rails run along the array on first metal, with well and substrate contacts in every slice, and the SCLK spine is a 1 um third-metal line whose pin sits at the centre of the array. The plot below is made by `scripts/plot_layout.py` from the GDS.
+
+![nt_core layout](nt_core_layout.png)
+
+`signoff run signoff/nt_core.toml` runs KLayout's DRC deck and Magic's full rules, the LVS match, the core's own row and its planted fault. `make budgets` extracts the core (`signoff extract`) and runs `layout/budgets.py` on the GDS and the extracted netlist. With the tap of L = 0.15 um:
+
+| budget | figure | limit |
+|---|---|---|
+| SCLK skew between any two samplers at slow (Elmore from the centre feed, 0.386 ohm and 14.1 fF a slice) | 2.92 ps | 10 ps |
+| MID wiring of slices 1 to 62 | 3.99 fF, spread 0.0% | 2% |
+| OUT wiring of slices 1 to 62 | 5.60 fF, spread 0.0% | 2% |
+| core area | 14,127 um2 (455.4 x 31.02 um) | |
+
+The spine load is the extracted wiring plus the sampler tail gates, computed from the kit's oxide thickness and overlap, because a capacitance-only extraction holds no gate charge. The spine resistance uses the kit's highest third-metal sheet resistance.
+
+The drawn wiring is heavier than the 3 fF a node that the schematic was sized with, and the first drawn tap took 189 ps at typical. The tap was resized to L = 0.15 um, with the NMOS narrowed to 0.45 um to balance rising and falling edges under the unequal MID and OUT loads (doc/failures.md). On the extracted core, `signoff sim signoff/nt_core.toml core --corner C --samples 0` then printed:
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| tap_ps (taps 4 to 14) | 145.7 | 224.7 | 109.5 |
+| tap_low_ps (VLINE 200 mV lower) | 180.2 | 325.9 | 125.0 |
+| code, rising and falling launch (sampling 4 ns after the launch) | 29, 29 | 19, 20 | 38, 38 |
+| fall, rising and falling launch | 5, 5 | 5, 6 | 4, 4 |
+
+The tap bench now loads MID and OUT with the drawn 4.0 and 5.6 fF. It printed 138.2 ps at typical (rising 137.7, falling 138.7), 211.7 ps at slow and 104.0 ps at fast, about 5% under the extracted core, whose wiring also couples to its neighbours.
+
+## Crossings
+
+Each block's shortest bench was run once at the crossings that the specification's ranges allow, outside CI, from a scratch copy of the configuration that adds these corners (none of them is in the locked file): ss at 1.62 V and 85 C (ss_low_hot), ss at 1.98 V and -20 C (ss_high_cold), ff at 1.62 V and 85 C (ff_low_hot), ff at 1.98 V and -20 C (ff_high_cold), and passives against transistors at the sign-off corners' supply and temperature, ss with res and cap low at 1.62 V and -20 C (ss_passives_low) and ff with res and cap high at 1.98 V and 85 C (ff_passives_high). Each figure was printed by `signoff sim build/scratch/crossings.toml BENCH --corner CORNER --samples 0`, on the schematic with estimated wire loads (the nt_core wire capacitors were still in its netlist, and the blocks below carry their own bench loads).
+
+| tap | ss_low_hot | ss_high_cold | ff_low_hot | ff_high_cold | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|---|
+| tap_ps | 209.7 | 138.3 | 154.8 | 106.4 | 216.2 | 113.0 |
+| tap_low_ps (VLINE 200 mV lower) | 282.5 | 171.5 | 202.0 | 129.0 | 328.9 | 132.0 |
+| slowdown at 200 mV lower (%) | 34.7 | 24.0 | 30.5 | 21.2 | 52.1 | 16.8 |
+| tap_clk_low_ps, tap_clk_high_ps | 207.1, 212.3 | 136.4, 140.2 | 152.6, 157.0 | 104.8, 108.1 | 213.7, 218.8 | 111.3, 114.8 |
+
+| sampler | ss_low_hot | ss_high_cold | ff_low_hot | ff_high_cold | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|---|
+| decide_ps | 358.7 | 255.4 | 219.5 | 164.1 | 381.9 | 165.2 |
+| decide_mid_ps | 386.5 | 273.3 | 236.4 | 179.2 | 409.9 | 179.8 |
+| resolves_mid | 1 | 1 | 1 | 1 | 1 | 1 |
+| kickback on INP (mV) | 31.7 | 40.9 | 37.3 | 44.8 | 32.5 | 44.9 |
+| clk_cap_ff | 3.14 | 3.16 | 3.40 | 3.39 | 2.96 | 3.53 |
+| power_uw | 5.21 | 7.71 | 5.24 | 7.72 | 5.06 | 8.00 |
+
+| headers | ss_low_hot | ss_high_cold | ff_low_hot | ff_high_cold | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|---|
+| rline_ohm | 13.8 | 8.87 | 12.0 | 8.23 | 17.3 | 7.88 |
+| vline_drop_mv | 0.68 | 0.62 | 0.60 | 0.58 | 0.67 | 0.60 |
+| grid_dip_mv | 4.51 | 8.33 | 6.30 | 11.7 | 4.18 | 11.4 |
+| vmon_inrush_ma | 0.091 | 0.170 | 0.128 | 0.241 | 0.087 | 0.268 |
+| vline_settle_ns | 22.2 | 12.6 | 16.6 | 9.36 | 18.9 | 12.3 |
+| vdd_inrush_ma | 4.48 | 12.1 | 5.94 | 12.9 | 4.69 | 9.06 |
+| vcln_settle_ns | 42.3 | 27.0 | 33.3 | 21.4 | 37.4 | 25.5 |
+| vcln_dip_mv | 27.8 | 24.9 | 26.5 | 24.3 | 27.9 | 24.3 |
+| off_ua | 0.0020 | 0.0012 | 0.019 | 0.0015 | 0.0006 | 0.025 |
+
+Every block works at every crossing, and the sampler resolves crossing inputs everywhere. The tap and sampler have no passive device, so their passives crossings repeat the slow and fast figures. Two header budgets of the plan (not rows of the specification) are missed at crossings. The VDD inrush at wake reaches 12.1 mA (ss_high_cold) and 12.9 mA (ff_high_cold) against 10 mA, because the clean header's gate ramp is set by a transistor current that rises with the supply. The clean rail settles within 1% in 42.3 ns at ss_low_hot against 40 ns, 8 ns before the first reading of the baseline, so the wake count is unchanged. Both stay listed in signoff/pending until the clean header is retuned.
+
+### Step at the crossings
+
+The step bench ran once at each crossing on the final design (RC-timed coarse delay, tap of L = 0.15 um, extracted core), each with its own trim at 1.8 V and 27 C, by `signoff sim build/scratch/crossings2.toml step --corner CORNER --samples 0`. That scratch configuration holds the same benches as signoff/nervetap.toml with no rows, and its crossings keep the passives of their process's sign-off corner (ss with resistors and capacitors high, ff low), as the project's crossing rows do.
+
+| crossing | code (trim reading) | code, rising and falling | fall, rising and falling | parity |
+|---|---|---|---|---|
+| slow: ss, 1.62 V, -20 C | 1 (46) | 38, 38 | 11, 12 | 0 |
+| ss, 1.62 V, 85 C | 1 (46) | 38, 39 | 9, 10 | 1 |
+| ss, 1.98 V, -20 C | 1 (46) | 55, 55 | 10, 10 | 0 |
+| ff, 1.62 V, 85 C | 7 (50) | 43, 44 | 8, 10 | 1 |
+| ff, 1.98 V, -20 C | 7 (50) | 57, 57 | 8, 8 | 0 |
+| ss, passives low, 1.62 V, -20 C | 2 (47) | 38, 39 | 10, 12 | 1 |
+| ff, passives high, 1.98 V, 85 C | 4 (45) | 51, 52 | 7, 8 | 1 |
+
+One die now spans 38 to 57 codes over every crossing, inside 30 to 63 with 8 codes of margin at the low end and 6 at the high end. The crossings of supply and temperature are kept as the project's rows range_slow_hot, range_slow_high, range_fast_cold and range_fast_low in signoff/nervetap.toml. The passives crossings have no row, because a row cannot change a corner's passives.
+
+Two failures met on the way are in doc/failures.md: a sampler left at mid-rail at the read time (ss with low passives), and a launch that drifted for several cycles after power-up, which split the rising and falling readings by 3 codes at ss, 1.62 V and 85 C before it was fixed.
+
+## Onset phase
+
+The detection latency depends on where in the cycle the droop begins. The sweep bench (`signoff sim build/scratch/crossings.toml sweep --corner typical --samples 0`, a scratch configuration, outside CI) trims the die and then runs ten 200 mV, 20 ns droops in one transient, six cycles apart so that the reading recovers between them, with the onsets 0 to 9 ns after a clock edge. It ran on the schematic with estimated wire loads and the CMOS coarse delay of the first cut, where the die took code 3 (reading 48), launching 3.49 ns and sampling 0.59 ns after each clock edge.
+
+| onset after the clock edge (ns) | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| latency (cycles) | 1.03 | 1.93 | 1.83 | 1.73 | 1.63 | 1.53 | 1.43 | 1.33 | 1.23 | 1.13 |
+
+An onset at the clock edge still slows the edge in flight before the sampling edge 0.59 ns later, so the next decision alarms. From 1 ns on, the alarm always comes at the same clock edge, two cycles after the sampling edge that just missed the droop, and the latency falls by one cycle per cycle of onset. The worst phase is therefore just after the sampling edge, and the detect bench now places its onset 0.4 ns after the die's own sampling edge (1 ns after the clock edge at typical), measured from the trim transient at each corner. The sweep steps 1 ns, so a latency up to about 1.97 cycles, between the first two points, is not excluded.
+
+## Wake
+
+The wake bench measures the grid dip as the lowest grid voltage in the five cycles after EN rises, below its level just before. That window also holds the running line's own dip, which the line draws from the 50 ohm grid at every clock edge of normal operation, so the bench now prints that dip too (`ripple_mv`, over the last three cycles of the run). In `signoff sim signoff/nervetap.toml wake --corner fast --samples 0` on the extracted core, the grid dip at wake was 23.6 mV and the per-cycle dip 14.9 mV. The first cut's 20.0 mV at fast had the same make-up. The wake itself adds about 9 mV, in the cycle in which the main line switch closes, and the rest is the line's switching current of every cycle, which grew with the faster drawn tap. The dip as measured is therefore not below the 18 mV that finding F5 asked for, and it is over the plan's 20 mV budget, which did not count the line's own dip. It stays listed in signoff/pending. A smaller per-cycle dip needs a slower or smaller line, which would cost fall and latency, so it is left as it is.
+
 ## Simulation cost
 
-The whole macro is about 1,900 transistors of the kit's subcircuits. With `ngbehavior=hsa` set in `.spiceinit` the subcircuits expand in a few seconds, and KLU solves the transient. In the detect run at typical (`signoff sim signoff/nervetap.toml detect --corner typical`, about seven runs sharing eight cores), the 15.6-cycle trim took 241 s and the 50.5-cycle measured transient 955 s, so one simulated cycle of nt_top costs 15 to 19 s and one detect run about 20 CPU-minutes.
+The whole macro is about 1,900 transistors of the kit's subcircuits. With `ngbehavior=hsa` set in `.spiceinit` the subcircuits expand in a few seconds, and KLU solves the transient. On the first cut one simulated cycle of nt_top cost 15 to 19 s, one detect run about 20 CPU-minutes, and the whole sign-off 330 to 370 CPU-minutes (2,949 s of CI wall time on 8 cores), over the budget of 320 with the extracted reruns still to come (F1).
 
-A whole sign-off runs detect 6 times (three corners, each also at the 100 mV stretch depth), step 23 times (three corners and 20 mismatch samples at fast), wake 3 times and the block and deck benches at each corner. At these rates that is about 370 CPU-minutes, well over the plan's budget of 200 (finding R5). The block benches (tap, saff, launch, headers) are not run by the sign-off, because no row uses them. The whole CI run (`.ci/run` in a clean clone, 8 cores) took 2,949 s, of which the spec check took 2,933 s. That fits the 120 minutes that CI allows on this machine, but at the same CPU time a 2-core machine would need about three hours, so the bench lengths or the simulator settings must come down before CI moves to a smaller machine.
+### Levers
+
+| lever | effect |
+|---|---|
+| Trim read straight from the isolated sampler outputs and PHI, 3 ns after each clock edge, rather than through the logic's pipeline | the trim needs no wake wait or baseline, so it starts reading at the seventh clock edge |
+| Trim that reads code 3 first, then the predicted code and its neighbours (readings fall about 5 codes a code), then only an unread neighbour that could lie nearer 47 | 3 to 4 codes read in place of 8; the trim transient pauses (`stop when`), a Python step plans the next codes from the readings so far, the coarse-delay sources are altered and the run resumes, all in one ngspice run, so the die keeps its mismatch draw |
+| Bench lengths | step 22 cycles in all (trim and 10 measured), wake 33, detect 63, the 100 mV stretch run 33 with no quiet cycles |
+| Print step 200 ps in place of 100 ps (it also caps the time step) | see below, kept |
+
+The simulator settings were compared side by side on one step run at typical. The run folder of `signoff sim signoff/nervetap.toml step --corner typical --samples 0` was copied once per setting, its deck edited, and ngspice run on the copies at the same time (three or four at once on the 8-core machine, beside other work), with user CPU time taken by `/usr/bin/time`.
+
+| setting | CPU s | trim readings (codes 2, 3, 4) | code | fall | parity | kept |
+|---|---|---|---|---|---|---|
+| today's (KLU, trapezoidal, reltol 1e-3, print step 100 ps) | 293 | 53, 48, 43 | 48, 48 | 10, 10 | 0 | |
+| print step 200 ps | 279 | 53, 48, 43 | 48, 48 | 10, 10 | 0 | yes |
+| method=gear | 370 | 53, 48, 43 | 48, 48 | 11, 10 | 0 | no, slower |
+| reltol=2e-3 | 206 | 53, 48, 42 | 48, 47 | 11, 9 | 1 | no |
+
+A reltol of 2e-3 saves 30%, and each figure moves by at most one code, but the parity figure moved from 0 to 1, which is the whole of the parity row's budget, so it is not used.
+

@@ -47,3 +47,25 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **The leak figure read a charge redistribution, not leakage.** With the gated rails started at mid-supply, the first version averaged the current over 10 to 20 ns while the rails were still settling (2.7 uA at fast, falling to 0.57 uA by 20 ns), and ramping the supplies pushed VLINE up through the header's junction capacitance. The leak deck now holds its supplies at their value from time zero, runs ten cycles and averages the last two (0.65 uA at fast).
 - **The first valid decision was missed by the quiet count.** d_cosim delays its outputs by 1 ns by default, so VALID rose 1 ns after its clock edge and the detect bench counted 29 quiet decisions in place of 30. The logic model now has a 300 ps output delay, a flip-flop's clock-to-output time.
 - **The logic bench did not build in a clean clone.** The Makefile wrote its build log into a folder that did not exist yet. The rule now creates the folder first.
+
+## Drawn core
+
+- **The first drawing read 17 at typical.** MID and OUT ran in the far routing columns, with 7.9 and 7.1 fF of wiring. They now take the columns nearest the devices, with the ground column between them, for 4.0 and 5.6 fF.
+- **The drawn tap was 28% slower than its budget.** With the drawn wiring the tap took 189 ps at typical against 145 to 150 ps, because the schematic had been sized with 3 fF on each node and the tap gains about 11 ps per fF. The channels were shortened from 0.21 to 0.15 um.
+- **Rise and fall parted under the drawn loads.** With unequal loads on MID (4.0 fF) and OUT (5.6 fF), the equal inverters at a p/n width ratio of 2 gave rising edges 4.2 ps a tap slower than falling ones, about one code over 47 taps. A narrower NMOS (0.45 um, ratio 2.8) brings the difference under 1 ps a tap.
+- **A channel of 0.155 um was drawn as 0.16 um.** The script centres each gate on its row, so an odd number of 5 nm grid steps cannot be drawn, and LVS failed on the length. Channel lengths of the core are multiples of 10 nm.
+- **The core bench printed no figures.** Its threshold read a node that was not saved. It now reads the saved clean rail.
+- **The core bench's failure check could misfire.** A check for a negative level flagged a low output at -14 uV. A failed measurement now leaves -1, and only levels below -0.5 count as failures.
+- **The gate load of the spine budget was 1000 times low.** The oxide capacitance was given in the wrong unit. The known-answer test caught it, after its comparisons were moved to femtofarads, since `pytest.approx` has an absolute tolerance of 1e-12 and passes any femtofarad value.
+- **A fast die trimmed to 55 at code 7.** Once the core's estimated wire capacitors left its schematic for the layout, a whole-macro run on the schematic had a tap of 82 ps at fast, and no code reached the trim window. The whole-macro benches now simulate the extracted core.
+
+## RC-timed coarse delay
+
+- **Inverter receivers drift on a slow RC ramp.** Nine inverter receivers (long-channel, short-channel, low-Vt, source-degenerated) moved the code-3 gap by 10 to 17% between 1.62 V, 85 C and 1.98 V, -20 C, because an inverter's threshold share of the supply moves and its output lags a slow ramp. A differential comparator against a divider of VCLN moved it by 0 to 4%.
+- **The comparator's tail kicked the reference.** With 50 fF on the divider's output it moved about 70 mV, for 104 ps of launch skew at code 7 (ff, 1.62 V, 85 C). The reference was given 2 x 150 fF of MIM.
+- **The reference then settled for several cycles after power-up.** Behind 50 kohm, 300 fF settles with a time constant of 15 to 24 ns, so the launch moved by 50 to 70 ps a cycle through the step bench's readings, and the rising and falling readings differed by 3 codes at ss, 1.62 V and 85 C. The reference now has 2 x 30 fF, which settles within five cycles at slow (0.2 mV short at the sixth), and the skew stayed 7.4 ps at that ff crossing.
+- **X was not empty after a code-7 launch at slow.** The next launch moved, for 42 ps of code-7 skew. The discharge NMOS was widened from 2 to 4 um.
+- **`res_generic_pd` is unusable in ngspice.** It gave quantized values with no temperature coefficient. The divider uses `res_generic_nd`.
+- **`signoff sim` started every sample and every `at` row at once.** Ten whole-macro runs started together, and one was killed by the kernel when memory ran out (exit -9). Runs by hand now use `-j 2`, or a scratch configuration with no rows.
+- **A sampler sat at mid-rail at the read time.** At ss with low passives, 1.62 V and -20 C, the edge met a sampler at the sampling instant, and its output was still at 0.93 V 3 ns after the clock edge, so the bench refused the word. The benches now read the isolated outputs 8 ns after the clock edge, as the logic does at the next edge, which gives a sampler most of a cycle to resolve.
+- **The extracted-net probe read a model name.** Magic writes the kit's devices as `X` instances with their parameters last, and the parser took the model name for a net. It now drops parameters first and then the last word.
