@@ -69,3 +69,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **`signoff sim` started every sample and every `at` row at once.** Ten whole-macro runs started together, and one was killed by the kernel when memory ran out (exit -9). Runs by hand now use `-j 2`, or a scratch configuration with no rows.
 - **A sampler sat at mid-rail at the read time.** At ss with low passives, 1.62 V and -20 C, the edge met a sampler at the sampling instant, and its output was still at 0.93 V 3 ns after the clock edge, so the bench refused the word. The benches now read the isolated outputs 8 ns after the clock edge, as the logic does at the next edge, which gives a sampler most of a cycle to resolve.
 - **The extracted-net probe read a model name.** Magic writes the kit's devices as `X` instances with their parameters last, and the parser took the model name for a net. It now drops parameters first and then the last word.
+
+## Rise and fall parity under mismatch
+
+- **One yield sample at fast splits rising and falling readings by 2 codes (open, first attempt).** In the clean-clone sign-off, sample 8 of the 20 at fast read 57 for its rising launch and 55 for its falling one, against the project's parity row of 1 code. Over the 20 samples the rising reading was 0.45 codes above the falling one on average, and at ss, 1.62 V and 85 C the split went the other way. The tap's rise and fall balance on the drawn loads rests on its p/n width ratio, which was set at tt and 1.8 V, because the drawn OUT wiring (5.6 fF) is heavier than MID's (4.0 fF), and the balance of a p/n ratio moves with process and supply. The shorter, narrower tap (L = 0.15 um, NMOS 0.45 um) also has more mismatch than the first cut's. The next attempt is to draw MID and OUT with equal wiring, so that the two inverters of a tap balance each other at every corner, and then to size the tap with more area at a longer channel. With K = 1 and a threshold of 1.5 codes a 2-code split does not alarm (the baseline sits between the two readings), so the detect rows still pass.
