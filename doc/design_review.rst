@@ -135,8 +135,9 @@ doc/blocks.md with the commands that printed them.
        the coarse-delay sources altered and the run resumed). Step runs 22
        cycles, wake 33, detect 63 and the 100 mV stretch run 33. Simulator
        settings were compared side by side on the step bench.
-     - Levers and CPU-minutes in doc/blocks.md (Simulation cost); the
-       clean-clone CI run.
+     - Levers and CPU-minutes in doc/blocks.md (Simulation cost): about
+       262 CPU-minutes with the extracted core, the longest run (detect at
+       fast) 19.5 minutes.
    * - F2
      - The detect onset sat mid-flight, the best phase (1.33 cycles). An
        onset just after a sampling edge is seen only by the next launch.
@@ -157,8 +158,11 @@ doc/blocks.md with the commands that printed them.
        alarms every other quiet cycle, and the detect bench runs no
        mismatch.
      - High
-     - The step bench prints ``parity_codes`` for every yield sample.
-     - Project row ``parity`` (1 code or less, 20 samples at fast).
+     - The step bench prints ``parity_codes`` for every yield sample. Open:
+       in the clean-clone sign-off, sample 8 of 20 at fast read 57 and 55
+       (2 codes), the others 0 or 1 (doc/failures.md).
+     - Project row ``parity`` (1 code or less, 20 samples at fast), listed
+       in signoff/pending.
    * - F5
      - The grid dip at wake sat on its 20 mV budget at fast (20.0 mV).
      - Low

@@ -189,3 +189,17 @@ The simulator settings were compared side by side on one step run at typical. Th
 
 A reltol of 2e-3 saves 30%, and each figure moves by at most one code, but the parity figure moved from 0 to 1, which is the whole of the parity row's budget, so it is not used.
 
+### Cost of the sign-off
+
+Two clean-clone runs of this design (`.ci/run` on 8 cores, with the extracted core) gave identical figures. The first ran the spec check of signoff/nervetap.toml in 2,294 s and its planted fault in 153 s, 2,473 s of CI in all, and stopped there on the parity row, before signoff/nt_core.toml; two launch benches of the crossings were still finishing beside it for its first minutes. The second, with the parity row listed as open, ran the spec check in 1,947 s, the fault in 136 s and signoff/nt_core.toml (DRC, LVS, the core's row at three corners and its fault) in about 210 s, 2,296 s of CI in all. The time of each run of the second, from its folder's first to its last file, with up to eight runs sharing the eight cores:
+
+| bench | runs | minutes in all | longest run (minutes) |
+|---|---|---|---|
+| detect (three corners, each also at 100 mV) | 6 | 81.9 | 19.5 (fast) |
+| step (three corners, 20 samples at fast, four crossings) | 27 | 142.4 | 6.0 |
+| wake | 3 | 17.3 | 6.5 |
+| leak, power | 2 | 6.3 | 4.0 |
+| planted fault (leak at three corners) | 3 | about 6 | |
+| nt_core.toml (core at three corners, DRC, LVS) | 3 | about 8 | |
+
+That is about 262 CPU-minutes for the whole sign-off, where the first cut took 330 to 370 on the schematic, within the 320 allowed, and no run took more than 20 minutes. The detect run at fast is the closest, at 19.5 minutes in the second run and 21.2 in the first, which shared the machine with two other runs for its first minutes.
