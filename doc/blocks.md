@@ -133,6 +133,19 @@ Each block's shortest bench was run once at the crossings that the specification
 
 Every block works at every crossing, and the sampler resolves crossing inputs everywhere. The tap and sampler have no passive device, so their passives crossings repeat the slow and fast figures. Two header budgets of the plan (not rows of the specification) are missed at crossings. The VDD inrush at wake reaches 12.1 mA (ss_high_cold) and 12.9 mA (ff_high_cold) against 10 mA, because the clean header's gate ramp is set by a transistor current that rises with the supply. The clean rail settles within 1% in 42.3 ns at ss_low_hot against 40 ns, 8 ns before the first reading of the baseline, so the wake count is unchanged. Both stay listed in signoff/pending until the clean header is retuned.
 
+### Tap of the final design at the crossings
+
+The tables above are of the first cut's tap (L = 0.21 um, 3 fF of wiring a node). The tap of the final design (L = 0.15 um, NMOS 0.45 um, the drawn 4.0 and 5.6 fF on MID and OUT) was run at the same crossings with `signoff sim build/scratch/crossings2.toml tap --corner CORNER --samples 0`, where the ss crossings carry high passives and the ff crossings low ones, as in the step runs below.
+
+| tap, final design | ss_low_hot | ss_high_cold | ff_low_hot | ff_high_cold | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|---|
+| tap_ps | 207.4 | 142.6 | 135.8 | 100.8 | 211.7 | 104.0 |
+| tap_rise_ps, tap_fall_ps | 205.6, 209.1 | 142.0, 143.3 | 135.7, 136.0 | 101.0, 100.6 | 211.8, 211.7 | 103.7, 104.3 |
+| tap_low_ps (VLINE 200 mV lower) | 274.4 | 172.6 | 170.2 | 117.8 | 304.4 | 118.6 |
+| slowdown at 200 mV lower (%) | 32.3 | 21.0 | 25.3 | 16.9 | 43.8 | 14.1 |
+
+The rising and falling delays of one tap part by up to 3.6 ps at ss, 1.62 V and 85 C, where they were equal at typical, because under the unequal drawn loads the balance rests on the p/n ratio (see the parity entry in doc/failures.md).
+
 ### Step at the crossings
 
 The step bench ran once at each crossing on the final design (RC-timed coarse delay, tap of L = 0.15 um, extracted core), each with its own trim at 1.8 V and 27 C, by `signoff sim build/scratch/crossings2.toml step --corner CORNER --samples 0`. That scratch configuration holds the same benches as signoff/nervetap.toml with no rows, and its crossings keep the passives of their process's sign-off corner (ss with resistors and capacitors high, ff low), as the project's crossing rows do.
@@ -202,4 +215,4 @@ Two clean-clone runs of this design (`.ci/run` on 8 cores, with the extracted co
 | planted fault (leak at three corners) | 3 | about 6 | |
 | nt_core.toml (core at three corners, DRC, LVS) | 3 | about 8 | |
 
-That is about 262 CPU-minutes for the whole sign-off, where the first cut took 330 to 370 on the schematic, within the 320 allowed, and no run took more than 20 minutes. The detect run at fast is the closest, at 19.5 minutes in the second run and 21.2 in the first, which shared the machine with two other runs for its first minutes.
+A third clean-clone run, on the commit that also prints signoff/pending in CI, took 1,981 s and ended the same way. That is about 262 CPU-minutes (second run) for the whole sign-off, where the first cut took 330 to 370 on the schematic, within the 320 allowed, and no run took more than 20 minutes. The detect run at fast is the closest, at 19.5 minutes in the second run and 21.2 in the first, which shared the machine with two other runs for its first minutes.
