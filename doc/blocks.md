@@ -88,7 +88,7 @@ The clean-rail settling at slow (37.4 of 40 ns) and the inrush at fast (9.1 of 1
 
 The spine load is the extracted wiring plus the sampler tail gates, computed from the kit's oxide thickness and overlap, because a capacitance-only extraction holds no gate charge. The spine resistance uses the kit's highest third-metal sheet resistance.
 
-The drawn wiring is heavier than the 3 fF a node that the schematic was sized with, and the first drawn tap took 189 ps at typical. The tap was resized to L = 0.15 um, with the NMOS narrowed to 0.45 um to balance rising and falling edges under the unequal MID and OUT loads (doc/failures.md). On the extracted core, `signoff sim signoff/nt_core.toml core --corner C --samples 0` then printed:
+The drawn wiring is heavier than the 3 fF a node that the schematic was sized with, and the first drawn tap took 189 ps at typical (`signoff sim signoff/nt_core.toml core --corner typical --samples 0`, before the resize). The tap was resized to L = 0.15 um, with the NMOS narrowed to 0.45 um to balance rising and falling edges under the unequal MID and OUT loads (doc/failures.md). On the extracted core, `signoff sim signoff/nt_core.toml core --corner C --samples 0` then printed:
 
 | figure | typical | slow | fast |
 |---|---|---|---|
@@ -97,7 +97,7 @@ The drawn wiring is heavier than the 3 fF a node that the schematic was sized wi
 | code, rising and falling launch (sampling 4 ns after the launch) | 29, 29 | 19, 20 | 38, 38 |
 | fall, rising and falling launch | 5, 5 | 5, 6 | 4, 4 |
 
-The tap bench now loads MID and OUT with the drawn 4.0 and 5.6 fF. It printed 138.2 ps at typical (rising 137.7, falling 138.7), 211.7 ps at slow and 104.0 ps at fast, about 5% under the extracted core, whose wiring also couples to its neighbours.
+The tap bench now loads MID and OUT with the drawn 4.0 and 5.6 fF. `signoff sim signoff/nervetap.toml tap --corner C --samples 0` printed 138.2 ps at typical (rising 137.7, falling 138.7), 211.7 ps at slow and 104.0 ps at fast, about 5% under the extracted core, whose wiring also couples to its neighbours.
 
 ## Crossings
 
@@ -186,7 +186,7 @@ The whole macro is about 1,900 transistors of the kit's subcircuits. With `ngbeh
 
 | lever | effect |
 |---|---|
-| Trim read straight from the isolated sampler outputs and PHI, 3 ns after each clock edge, rather than through the logic's pipeline | the trim needs no wake wait or baseline, so it starts reading at the seventh clock edge |
+| Trim read straight from the isolated sampler outputs and PHI, late in each cycle (3 ns after the clock edge when the settings below were compared, 8 ns now), rather than through the logic's pipeline | the trim needs no wake wait or baseline, so it starts reading at the seventh clock edge |
 | Trim that reads code 3 first, then the predicted code and its neighbours (readings fall about 5 codes a code), then only an unread neighbour that could lie nearer 47 | 3 to 4 codes read in place of 8; the trim transient pauses (`stop when`), a Python step plans the next codes from the readings so far, the coarse-delay sources are altered and the run resumes, all in one ngspice run, so the die keeps its mismatch draw |
 | Bench lengths | step 22 cycles in all (trim and 10 measured), wake 33, detect 63, the 100 mV stretch run 33 with no quiet cycles |
 | Print step 200 ps in place of 100 ps (it also caps the time step) | see below, kept |

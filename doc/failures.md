@@ -73,3 +73,8 @@ Each entry is a failure met while designing, with its cause and the fix.
 ## Rise and fall parity under mismatch
 
 - **One yield sample at fast splits rising and falling readings by 2 codes (open, first attempt).** In the clean-clone sign-off, sample 8 of the 20 at fast read 57 for its rising launch and 55 for its falling one, against the project's parity row of 1 code. Over the 20 samples the rising reading was 0.45 codes above the falling one on average, and at ss, 1.62 V and 85 C the split went the other way. The tap's rise and fall balance on the drawn loads rests on its p/n width ratio, which was set at tt and 1.8 V, because the drawn OUT wiring (5.6 fF) is heavier than MID's (4.0 fF), and the balance of a p/n ratio moves with process and supply. The shorter, narrower tap (L = 0.15 um, NMOS 0.45 um) also has more mismatch than the first cut's. The next attempt is to draw MID and OUT with equal wiring, so that the two inverters of a tap balance each other at every corner, and then to size the tap with more area at a longer channel. With K = 1 and a threshold of 1.5 codes a 2-code split does not alarm (the baseline sits between the two readings), so the detect rows still pass.
+
+## Benches and scratch runs
+
+- **The scratch crossing configuration ran no deck.** Its corners had no `vclean` parameter, so every block bench stopped on an undefined parameter. Each scratch corner now sets `vclean` to its supply, as the locked corners do.
+- **The first clean-clone sign-off of this design was slowed by leftover runs.** Two launch benches of the crossings were still running at its start, and its detect run at fast took 21.2 minutes against 19.5 in the next run. Nothing runs beside a whole sign-off now.
