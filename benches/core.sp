@@ -85,7 +85,7 @@ Cq63 q63 0 8f
 
 .control
 set num_threads=1
-save launch sclk vline vcln xcore.out4 xcore.out14 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63
+save launch sclk vline vcln xcore.out4 xcore.out14 xcore.out34 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63
 tran 10p 39n
 
 * read each word while the sampler clock is high; a failed measure keeps the -1 put in before it
@@ -162,7 +162,12 @@ meas tran lr when v(xcore.out4)=$&low_half rise=2 > /dev/null
 meas tran la when v(xcore.out14)=$&low_half rise=2 > /dev/null
 meas tran lf when v(xcore.out4)=$&low_half fall=2 > /dev/null
 meas tran lb when v(xcore.out14)=$&low_half fall=2 > /dev/null
-foreach name nr na nf nb lr la lf lb
+* rising against falling flight over taps 4 to 34, before the rail drops at every corner
+let sr = -1
+let sf = -1
+meas tran sr when v(xcore.out34)=$&line_half rise=1 > /dev/null
+meas tran sf when v(xcore.out34)=$&line_half fall=1 > /dev/null
+foreach name nr na nf nb lr la lf lb sr sf
   if $name < 0
     let failed = failed + 1
   end
@@ -192,6 +197,8 @@ if failed = 0
   let tap_low = ((la - lr) + (lb - lf))/20e-12
   echo "tap_ps = $&tap"
   echo "tap_low_ps = $&tap_low"
+  let split = ((sr - nr) - (sf - nf))/1e-12
+  echo "split_ps = $&split"
 else
   echo "core bench: $&failed measurements failed, no figures"
 end

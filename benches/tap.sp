@@ -22,8 +22,8 @@ Xtap IN MID OUT RAIL 0 nt_tap
 Xsaff OUT MID SCLK Q QB VCLN 0 nt_saff
 Cq Q 0 8f
 Cqb QB 0 8f
-Cmid MID 0 4.0f
-Cout OUT 0 5.6f
+Cmid MID 0 6.1f
+Cout OUT 0 6.1f
 .ends slice
 
 * chain on the nominal rail

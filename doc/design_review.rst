@@ -158,11 +158,14 @@ doc/blocks.md with the commands that printed them.
        alarms every other quiet cycle, and the detect bench runs no
        mismatch.
      - High
-     - The step bench prints ``parity_codes`` for every yield sample. Open:
-       in the clean-clone sign-off, sample 8 of 20 at fast read 57 and 55
-       (2 codes), the others 0 or 1 (doc/failures.md).
-     - Project row ``parity`` (1 code or less, 20 samples at fast), listed
-       in signoff/pending.
+     - The step bench prints ``parity_codes`` for every yield sample. The
+       first drawing failed it (sample 8 of 20 at fast read 57 and 55). MID
+       now carries a twin of OUT's route, so both carry 6.1 fF of wiring,
+       and the tap is four equal devices of 1.26 um by 0.17 um, which cut
+       the mismatch of the rise and fall split by three (doc/failures.md).
+     - Project row ``parity`` (1 code or less, 20 samples at fast): 0 or 1
+       in all 20 samples in ``signoff sim signoff/nervetap.toml step
+       --corner fast --samples 20``.
    * - F5
      - The grid dip at wake sat on its 20 mV budget at fast (20.0 mV).
      - Low

@@ -35,6 +35,16 @@ COLUMN = 0.28
 SPINE = 1.0
 FEED = 1.0
 
+# MID's twin of the route that carries OUT to the next slice's gates: its gate
+# stubs on the second inverter's rows run from the slice's left edge to this x,
+# so that MID and OUT carry equal wiring and rise and fall balance at every corner
+TWIN_END = 6.76
+# Past the last column that the second inverter's rows reach, a plate joins the
+# two twins and reaches TWIN_MARGIN beyond them, to make up the rest of OUT's
+# load (OUT also runs down its column to the next slice's rows)
+TWIN_WIDE_FROM = 4.1
+TWIN_MARGIN = 0.38
+
 # Contact sizes and enclosures (um)
 CUT = 0.17
 CUT_PITCH = 0.34
@@ -75,12 +85,12 @@ SAMPLER_N = [
     ("inp", "n", 0.42, 0.15, "dm", "OUT", "tail"),
 ]
 TAP_N = [
-    ("n1", "n", 0.45, 0.15, "MID", "IN", "VSS"),
-    ("n2", "n", 0.45, 0.15, "OUT", "MID", "VSS"),
+    ("n1", "n", 1.26, 0.17, "MID", "IN", "VSS"),
+    ("n2", "n", 1.26, 0.17, "OUT", "MID", "VSS"),
 ]
 TAP_P = [
-    ("p2", "p", 1.26, 0.15, "OUT", "MID", "VLINE"),
-    ("p1", "p", 1.26, 0.15, "MID", "IN", "VLINE"),
+    ("p2", "p", 1.26, 0.17, "OUT", "MID", "VLINE"),
+    ("p1", "p", 1.26, 0.17, "MID", "IN", "VLINE"),
 ]
 
 # Routing columns, shared by nets whose rows never overlap. MID and OUT take
@@ -222,6 +232,14 @@ def draw_slice(layout, plan):
                 continue
             draw_stub(drawing, net, x, y)
             reach(net, y)
+
+    # MID's twin route over the second inverter's gate rows
+    for row in ("n2", "p2"):
+        y = plan.rows[row]
+        drawing.box("met1", 0.0, y - STUB / 2, TWIN_END, y + STUB / 2)
+    bottom = plan.rows["n2"] - STUB / 2 - TWIN_MARGIN
+    top = plan.rows["p2"] + STUB / 2 + TWIN_MARGIN
+    drawing.box("met1", TWIN_WIDE_FROM, bottom, TWIN_END, top)
 
     # rails with their well and substrate tap contacts
     count = int((PITCH - 0.8) / CUT_PITCH) + 1

@@ -24,7 +24,7 @@ The circuits are hand-written SPICE on the SKY130 1.8 V devices (sky130A). The l
 | nt_header_line | VMON | weak low-Vt precharge PMOS, then a 500 um high-Vt PMOS switch with a ramped gate; drivers on VMON; no capacitor on VLINE | spice/nt_header_line.sp |
 | nt_header_clean | VDD | precharge PMOS, 3,200 um high-Vt PMOS switch, drivers, 101 pF of PMOS decoupling on VCLN | spice/nt_header_clean.sp |
 | nt_launch | VCLN | clock receiver, sampler clock driver, toggle flip-flop with PH out, coarse delay timed by a poly resistor and a 3-bit bank of MIM capacitors, launch flip-flop and driver | spice/nt_launch.sp |
-| nt_tap | VLINE | two equal inverters (L = 0.15 um), 145.7 ps at tt in the extracted core (doc/blocks.md) | spice/nt_tap.sp |
+| nt_tap | VLINE | two equal inverters (W = 1.26 um, L = 0.17 um, equal drawn loads on MID and OUT), 149.2 ps at tt in the extracted core (doc/blocks.md) | spice/nt_tap.sp |
 | nt_saff | VCLN | StrongARM latch with NMOS input pair and four reset devices, NAND set-reset latch | spice/nt_saff.sp |
 | nt_isogate | VDD | NAND2 that holds a sampler output (or PH) off the logic until SEN rises | spice/nt_isogate.sp |
 | nt_core | | 64 taps and samplers between two dummy slices, drawn by `layout/nt_core.py` | spice/nt_core.sp (generated), layout/nt_core.py |

@@ -1,6 +1,6 @@
 # Block characterisation
 
-Each figure below was printed by the named run of `signoff sim signoff/nervetap.toml BENCH --corner CORNER --samples 0`. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). The tap, sampler and header tables come from the first cut, on the schematic with estimated wire loads and the tap of L = 0.21 um. The launch, drawn core, crossings and wake figures come from this design, with the RC-timed coarse delay, the tap of L = 0.15 um and the extracted core.
+Each figure below was printed by the named run of `signoff sim signoff/nervetap.toml BENCH --corner CORNER --samples 0`. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). The tap, sampler and header tables come from the first cut, on the schematic with estimated wire loads and the tap of L = 0.21 um. The launch, drawn core, crossings and wake figures come from this design, with the RC-timed coarse delay, the tap of L = 0.17 um with four equal devices of W = 1.26 um, and the extracted core.
 
 ## Tap
 
@@ -77,27 +77,30 @@ The clean-rail settling at slow (37.4 of 40 ns) and the inrush at fast (9.1 of 1
 
 ![nt_core layout](nt_core_layout.png)
 
-`signoff run signoff/nt_core.toml` runs KLayout's DRC deck and Magic's full rules, the LVS match, the core's own row and its planted fault. `make budgets` extracts the core (`signoff extract`) and runs `layout/budgets.py` on the GDS and the extracted netlist. With the tap of L = 0.15 um:
+`signoff run signoff/nt_core.toml` runs KLayout's DRC deck and Magic's full rules, the LVS match, the core's own row and its planted fault. `make budgets` extracts the core (`signoff extract`) and runs `layout/budgets.py` on the GDS and the extracted netlist. With the balanced drawing and the tap of L = 0.17 um:
 
 | budget | figure | limit |
 |---|---|---|
 | SCLK skew between any two samplers at slow (Elmore from the centre feed, 0.386 ohm and 14.1 fF a slice) | 2.92 ps | 10 ps |
-| MID wiring of slices 1 to 62 | 3.99 fF, spread 0.0% | 2% |
-| OUT wiring of slices 1 to 62 | 5.60 fF, spread 0.0% | 2% |
+| MID wiring of slices 1 to 62 | 6.12 fF, spread 0.0% | 2% |
+| OUT wiring of slices 1 to 62 | 6.11 fF, spread 0.0% | 2% |
 | core area | 14,127 um2 (455.4 x 31.02 um) | |
 
 The spine load is the extracted wiring plus the sampler tail gates, computed from the kit's oxide thickness and overlap, because a capacitance-only extraction holds no gate charge. The spine resistance uses the kit's highest third-metal sheet resistance.
 
-The drawn wiring is heavier than the 3 fF a node that the schematic was sized with, and the first drawn tap took 189 ps at typical (`signoff sim signoff/nt_core.toml core --corner typical --samples 0`, before the resize). The tap was resized to L = 0.15 um, with the NMOS narrowed to 0.45 um to balance rising and falling edges under the unequal MID and OUT loads (doc/failures.md). On the extracted core, `signoff sim signoff/nt_core.toml core --corner C --samples 0` then printed:
+The drawn wiring is heavier than the 3 fF a node that the schematic was sized with, and the first drawn tap took 189 ps at typical (`signoff sim signoff/nt_core.toml core --corner typical --samples 0`, before the resize). The tap was first resized to L = 0.15 um with the NMOS narrowed to 0.45 um, to balance rising and falling edges under the unequal MID and OUT wiring of that drawing (4.0 and 5.6 fF). That balance held at typical but not over mismatch: one of the 20 yield samples at fast split its readings by 2 codes (doc/failures.md). MID now carries a twin of OUT's route to the next slice, so that both nodes carry the same wiring and the two inverters of a tap balance each other at every corner, and the tap is four equal devices of W = 1.26 um and L = 0.17 um, whose larger NMOS cuts the mismatch of the split by three. On the extracted core, the nt_core sign-off (`signoff run signoff/nt_core.toml`, SIGNOFF PASS) printed:
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| tap_ps (taps 4 to 14) | 145.7 | 224.7 | 109.5 |
-| tap_low_ps (VLINE 200 mV lower) | 180.2 | 325.9 | 125.0 |
-| code, rising and falling launch (sampling 4 ns after the launch) | 29, 29 | 19, 20 | 38, 38 |
-| fall, rising and falling launch | 5, 5 | 5, 6 | 4, 4 |
+| tap_ps (taps 4 to 14) | 149.2 | 231.2 | 110.3 |
+| tap_low_ps (VLINE 200 mV lower) | 191.1 | 356.4 | 128.9 |
+| code, rising and falling launch (sampling 4 ns after the launch) | 29, 28 | 19, 20 | 38, 38 |
+| fall, rising and falling launch | 7, 6 | 7, 7 | 5, 5 |
+| split_ps, rising less falling flight from tap 4 to tap 34 | 7.8 | 34.3 | 0.9 |
 
-The tap bench now loads MID and OUT with the drawn 4.0 and 5.6 fF. `signoff sim signoff/nervetap.toml tap --corner C --samples 0` printed 138.2 ps at typical (rising 137.7, falling 138.7), 211.7 ps at slow and 104.0 ps at fast, about 5% under the extracted core, whose wiring also couples to its neighbours.
+`signoff sim signoff/nt_core.toml core --corner fast --samples 20` gave a split of -33.7 to 15.7 ps over the 20 samples (sigma 11.6 ps), about 0.15 codes over the 56 taps of a fast reading; the previous drawing gave -24 ps without mismatch and a sigma of 38 ps.
+
+The tap bench loads MID and OUT with the drawn 6.1 fF each. `signoff sim signoff/nervetap.toml tap --corner C --samples 0` printed 137.6 ps at typical (rising 137.59, falling 137.60), 211.5 ps at slow and 102.2 ps at fast, about 8% under the extracted core, whose wiring also couples to its neighbours.
 
 ## Crossings
 
@@ -135,32 +138,32 @@ Every block works at every crossing, and the sampler resolves crossing inputs ev
 
 ### Tap of the final design at the crossings
 
-The tables above are of the first cut's tap (L = 0.21 um, 3 fF of wiring a node). The tap of the final design (L = 0.15 um, NMOS 0.45 um, the drawn 4.0 and 5.6 fF on MID and OUT) was run at the same crossings with `signoff sim build/scratch/crossings2.toml tap --corner CORNER --samples 0`, where the ss crossings carry high passives and the ff crossings low ones, as in the step runs below.
+The tables above are of the first cut's tap (L = 0.21 um, 3 fF of wiring a node). The tap of the final design (four equal devices of W = 1.26 um and L = 0.17 um, the drawn 6.1 fF on MID and on OUT) was run at the same crossings with `signoff sim build/scratch/crossings2.toml tap --corner CORNER --samples 0`, where the ss crossings carry high passives and the ff crossings low ones, as in the step runs below.
 
 | tap, final design | ss_low_hot | ss_high_cold | ff_low_hot | ff_high_cold | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|---|
-| tap_ps | 207.4 | 142.6 | 135.8 | 100.8 | 211.7 | 104.0 |
-| tap_rise_ps, tap_fall_ps | 205.6, 209.1 | 142.0, 143.3 | 135.7, 136.0 | 101.0, 100.6 | 211.8, 211.7 | 103.7, 104.3 |
-| tap_low_ps (VLINE 200 mV lower) | 274.4 | 172.6 | 170.2 | 117.8 | 304.4 | 118.6 |
-| slowdown at 200 mV lower (%) | 32.3 | 21.0 | 25.3 | 16.9 | 43.8 | 14.1 |
+| tap_ps | 195.5 | 134.1 | 139.6 | 100.0 | 211.5 | 102.2 |
+| tap_rise_ps, tap_fall_ps | 195.47, 195.49 | 134.05, 134.07 | 139.60, 139.61 | 99.98, 99.99 | 211.47, 211.49 | 102.15, 102.17 |
+| tap_low_ps (VLINE 200 mV lower) | 264.7 | 166.9 | 181.7 | 120.7 | 322.7 | 119.1 |
+| slowdown at 200 mV lower (%) | 35.4 | 24.5 | 30.1 | 20.7 | 52.6 | 16.6 |
 
-The rising and falling delays of one tap part by up to 3.6 ps at ss, 1.62 V and 85 C, where they were equal at typical, because under the unequal drawn loads the balance rests on the p/n ratio (see the parity entry in doc/failures.md).
+With equal loads on MID and OUT the rising and falling delays of one tap agree within 0.02 ps at every crossing. The previous tap, balanced by its p/n ratio under unequal loads, parted them by up to 3.6 ps at ss, 1.62 V and 85 C (see the parity entry in doc/failures.md).
 
 ### Step at the crossings
 
-The step bench ran once at each crossing on the final design (RC-timed coarse delay, tap of L = 0.15 um, extracted core), each with its own trim at 1.8 V and 27 C, by `signoff sim build/scratch/crossings2.toml step --corner CORNER --samples 0`. That scratch configuration holds the same benches as signoff/nervetap.toml with no rows, and its crossings keep the passives of their process's sign-off corner (ss with resistors and capacitors high, ff low), as the project's crossing rows do.
+The step bench ran once at each crossing on the final design (RC-timed coarse delay, tap of four equal devices of W = 1.26 um and L = 0.17 um, equal drawn loads on MID and OUT, extracted core), each with its own trim at 1.8 V and 27 C, by `signoff sim build/scratch/crossings2.toml step --corner CORNER --samples 0`. That scratch configuration holds the same benches as signoff/nervetap.toml with no rows, and its crossings keep the passives of their process's sign-off corner (ss with resistors and capacitors high, ff low), as the project's crossing rows do.
 
 | crossing | code (trim reading) | code, rising and falling | fall, rising and falling | parity |
 |---|---|---|---|---|
-| slow: ss, 1.62 V, -20 C | 1 (46) | 38, 38 | 11, 12 | 0 |
-| ss, 1.62 V, 85 C | 1 (46) | 38, 39 | 9, 10 | 1 |
-| ss, 1.98 V, -20 C | 1 (46) | 55, 55 | 10, 10 | 0 |
-| ff, 1.62 V, 85 C | 7 (50) | 43, 44 | 8, 10 | 1 |
-| ff, 1.98 V, -20 C | 7 (50) | 57, 57 | 8, 8 | 0 |
-| ss, passives low, 1.62 V, -20 C | 2 (47) | 38, 39 | 10, 12 | 1 |
-| ff, passives high, 1.98 V, 85 C | 4 (45) | 51, 52 | 7, 8 | 1 |
+| slow: ss, 1.62 V, -20 C | 1 (48) | 37, 37 | 13, 13 | 0 |
+| ss, 1.62 V, 85 C | 1 (48) | 39, 40 | 10, 11 | 1 |
+| ss, 1.98 V, -20 C | 1 (48) | 57, 57 | 11, 11 | 0 |
+| ff, 1.62 V, 85 C | 7 (48) | 42, 41 | 11, 9 | 1 |
+| ff, 1.98 V, -20 C | 7 (48) | 56, 56 | 10, 9 | 0 |
+| ss, passives low, 1.62 V, -20 C | 2 (49) | 38, 37 | 13, 13 | 1 |
+| ff, passives high, 1.98 V, 85 C | 4 (44) | 51, 51 | 8, 8 | 0 |
 
-One die now spans 38 to 57 codes over every crossing, inside 30 to 63 with 8 codes of margin at the low end and 6 at the high end. The crossings of supply and temperature are kept as the project's rows range_slow_hot, range_slow_high, range_fast_cold and range_fast_low in signoff/nervetap.toml. The passives crossings have no row, because a row cannot change a corner's passives.
+One die now spans 37 to 57 codes over every crossing, inside 30 to 63 with 7 codes of margin at the low end and 6 at the high end. The crossings of supply and temperature are kept as the project's rows range_slow_hot, range_slow_high, range_fast_cold and range_fast_low in signoff/nervetap.toml. The passives crossings have no row, because a row cannot change a corner's passives. At ff with high passives the codes step 7 readings apart (codes 3, 4 and 5 read 51, 44 and 36), so the trim took 44, the floor of the trim window, as the reading inside the window nearest its target of 47.
 
 Two failures met on the way are in doc/failures.md: a sampler left at mid-rail at the read time (ss with low passives), and a launch that drifted for several cycles after power-up, which split the rising and falling readings by 3 codes at ss, 1.62 V and 85 C before it was fixed.
 

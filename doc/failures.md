@@ -52,7 +52,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 - **The first drawing read 17 at typical.** MID and OUT ran in the far routing columns, with 7.9 and 7.1 fF of wiring. They now take the columns nearest the devices, with the ground column between them, for 4.0 and 5.6 fF.
 - **The drawn tap was 28% slower than its budget.** With the drawn wiring the tap took 189 ps at typical against 145 to 150 ps, because the schematic had been sized with 3 fF on each node and the tap gains about 11 ps per fF. The channels were shortened from 0.21 to 0.15 um.
-- **Rise and fall parted under the drawn loads.** With unequal loads on MID (4.0 fF) and OUT (5.6 fF), the equal inverters at a p/n width ratio of 2 gave rising edges 4.2 ps a tap slower than falling ones, about one code over 47 taps. A narrower NMOS (0.45 um, ratio 2.8) brings the difference under 1 ps a tap.
+- **Rise and fall parted under the drawn loads.** With unequal loads on MID (4.0 fF) and OUT (5.6 fF), the equal inverters at a p/n width ratio of 2 gave rising edges 4.2 ps a tap slower than falling ones, about one code over 47 taps. A narrower NMOS (0.45 um, ratio 2.8) brought the difference under 1 ps a tap at typical, but not at every corner or sample; MID and OUT now carry equal wiring (see the parity entry below).
 - **A channel of 0.155 um was drawn as 0.16 um.** The script centres each gate on its row, so an odd number of 5 nm grid steps cannot be drawn, and LVS failed on the length. Channel lengths of the core are multiples of 10 nm.
 - **The core bench printed no figures.** Its threshold read a node that was not saved. It now reads the saved clean rail.
 - **The core bench's failure check could misfire.** A check for a negative level flagged a low output at -14 uV. A failed measurement now leaves -1, and only levels below -0.5 count as failures.
@@ -72,7 +72,11 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 ## Rise and fall parity under mismatch
 
-- **One yield sample at fast splits rising and falling readings by 2 codes (open, first attempt).** In the clean-clone sign-off, sample 8 of the 20 at fast read 57 for its rising launch and 55 for its falling one, against the project's parity row of 1 code. Over the 20 samples the rising reading was 0.45 codes above the falling one on average, and at ss, 1.62 V and 85 C the split went the other way. The tap's rise and fall balance on the drawn loads rests on its p/n width ratio, which was set at tt and 1.8 V, because the drawn OUT wiring (5.6 fF) is heavier than MID's (4.0 fF), and the balance of a p/n ratio moves with process and supply. The shorter, narrower tap (L = 0.15 um, NMOS 0.45 um) also has more mismatch than the first cut's. The next attempt is to draw MID and OUT with equal wiring, so that the two inverters of a tap balance each other at every corner, and then to size the tap with more area at a longer channel. With K = 1 and a threshold of 1.5 codes a 2-code split does not alarm (the baseline sits between the two readings), so the detect rows still pass.
+- **One yield sample at fast split rising and falling readings by 2 codes (fixed at the second attempt).** In the clean-clone sign-off, sample 8 of the 20 at fast read 57 for its rising launch and 55 for its falling one, against the project's parity row of 1 code. Over the 20 samples the rising reading was 0.45 codes above the falling one on average, and at ss, 1.62 V and 85 C the split went the other way. The tap's rise and fall balance on the drawn loads rests on its p/n width ratio, which was set at tt and 1.8 V, because the drawn OUT wiring (5.6 fF) is heavier than MID's (4.0 fF), and the balance of a p/n ratio moves with process and supply. The shorter, narrower tap (L = 0.15 um, NMOS 0.45 um) also has more mismatch than the first cut's. The next attempt is to draw MID and OUT with equal wiring, so that the two inverters of a tap balance each other at every corner, and then to size the tap with more area at a longer channel. With K = 1 and a threshold of 1.5 codes a 2-code split does not alarm (the baseline sits between the two readings), so the detect rows still pass.
+
+  The core bench now prints `split_ps`, the rising flight less the falling flight from tap 4 to tap 34. On the drawn core of that sign-off, `signoff sim signoff/nt_core.toml core --corner fast --samples 20` gave -24 ps without mismatch and a spread of 38 ps (one sigma) over the 20 samples: mismatch, not the p/n balance, made most of the split. A 30-tap chain bench in a scratch configuration, run at fast with 10 samples a size, showed that the NMOS sets most of it (38.6 ps at NMOS 0.45 um and L = 0.15 um, 22.6 ps at 0.63 um, 12.6 ps at 1.26 um and L = 0.17 um).
+
+  Fix: MID now carries a twin of OUT's route to the next slice (its gate stubs on the second inverter's rows run across the slice, joined by a plate past the last column), which brings the extracted wiring to 6.12 fF on MID and 6.11 fF on OUT, so the two inverters of a tap balance each other at every corner whatever their p/n ratio. The tap is now four equal devices of W = 1.26 um and L = 0.17 um, 149.2 ps at typical on the extracted core. The same core bench at fast gave a split of 0.9 ps without mismatch and a spread of 11.6 ps over the 20 samples, and `signoff sim signoff/nervetap.toml step --corner fast --samples 20` read a parity of 0 or 1 in all 20 samples.
 
 ## Benches and scratch runs
 
