@@ -135,9 +135,9 @@ doc/blocks.md with the commands that printed them.
        the coarse-delay sources altered and the run resumed). Step runs 22
        cycles, wake 33, detect 63 and the 100 mV stretch run 33. Simulator
        settings were compared side by side on the step bench.
-     - Levers and CPU-minutes in doc/blocks.md (Simulation cost): about
-       262 CPU-minutes with the extracted core, the longest run (detect at
-       fast) 19.5 minutes.
+     - Levers and CPU-minutes in doc/blocks.md (Simulation cost): 224.6
+       CPU-minutes and 2,049 s in the last clean-clone run with the
+       extracted core, the longest run (detect at typical) 15.1 minutes.
    * - F2
      - The detect onset sat mid-flight, the best phase (1.33 cycles). An
        onset just after a sampling edge is seen only by the next launch.
@@ -170,7 +170,8 @@ doc/blocks.md with the commands that printed them.
      - The grid dip at wake sat on its 20 mV budget at fast (20.0 mV).
      - Low
      - Not fixed. Most of the dip is the running line's own dip at every
-       clock edge, not the wake's inrush. The bench now prints that dip
+       clock edge, not the wake's inrush; the wider tap that closed F4 made
+       it 32.0 mV at fast (18.2 mV of it the line's own dip). The bench now prints that dip
        (``ripple_mv``), and the budget miss is listed in signoff/pending.
      - ``wake.grid_dip_mv`` and ``wake.ripple_mv`` at every corner;
        doc/blocks.md (Wake).

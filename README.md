@@ -56,37 +56,37 @@ A reading is the index of the first tap whose sample differs from PH, scanning f
 
 ## Results
 
-Every transistor figure here was printed by the whole sign-off, `.ci/run` in a clean clone on an 8-core machine, in two runs of this design with identical tables: the first took 2,473 s and stopped on the parity row, and the second, with that row listed as open, took 2,296 s and ended `SIGNOFF OPEN` for signoff/nervetap.toml and `SIGNOFF PASS` for signoff/nt_core.toml. step, range, yield, wake, detect, leak and power ran on the extracted netlist of the drawn core with the schematics of the other blocks. The sign-off labels these rows "met on the schematic" because the other blocks have no layout; the `extracted` row shows that step read a net that only the extracted core has. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, passives high) and fast (ff, 1.98 V, 85 C, passives low).
+Every transistor figure here was printed by the whole sign-off, `.ci/run` in a clean clone on an 8-core machine, in the run of this design on the commit that balanced MID and OUT and widened the tap: it took 2,049 s and ended `SIGNOFF OPEN` for signoff/nervetap.toml, with only the rows listed in signoff/pending open, and `SIGNOFF PASS` for signoff/nt_core.toml. step, range, yield, wake, detect, leak and power ran on the extracted netlist of the drawn core with the schematics of the other blocks. The sign-off labels these rows "met on the schematic" because the other blocks have no layout; the `extracted` row shows that step read a net that only the extracted core has. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, passives high) and fast (ff, 1.98 V, 85 C, passives low).
 
 | row | figure | limit | typical | slow | fast |
 |---|---|---|---|---|---|
 | detection latency, onset just after a sampling edge | detect.latency_cycles | 3 cycles at most | 1.91 | 1.90 | 1.92 |
 | quiet cycles (30 decisions) | detect.false_alarms | 0 | 0 | 0 | 0 |
 | transient length | detect.run_cycles | 50 at most | 49.0 | 49.0 | 49.0 |
-| droop depth at the grid node | detect.droop_mv | 200 requested | 199.6 | 198.4 | 197.9 |
+| droop depth at the grid node | detect.droop_mv | 200 requested | 198.9 | 197.0 | 196.9 |
 | 100 mV droop (stretch, printed only) | detect.latency_cycles | 3 | 1.91 | 1.90 | 1.92 |
-| coarse code chosen by the trim | step.coarse_code | | 4 | 1 | 7 |
-| trim window | step.trim_reading | 44 to 52 | 45 | 46 | 50 |
-| range | step.code (rising, falling) | 30 to 63 | 45, 45 | 38, 38 | 56, 56 |
-| range margin (project row) | step.code | 33 to 60 | 45 | 38 | 56 |
-| step | step.fall (rising, falling) | 2 codes at least | 9, 8 | 12, 11 | 7, 7 |
-| yield, 20 mismatch samples | step.fall_ok | 0.95 at least | | | 1.00 (falls 6 to 9) |
-| parity, 20 mismatch samples (project row) | step.parity_codes | 1 at most | | | 0 to 2 (open, sample 8 reads 57 and 55) |
+| coarse code chosen by the trim | step.coarse_code | | 3 | 1 | 7 |
+| trim window | step.trim_reading | 44 to 52 | 49 | 48 | 48 |
+| range | step.code (rising, falling) | 30 to 63 | 49, 49 | 37, 37 | 56, 56 |
+| range margin (project row) | step.code | 33 to 60 | 49 | 37 | 56 |
+| step | step.fall (rising, falling) | 2 codes at least | 11, 11 | 13, 13 | 8, 8 |
+| yield, 20 mismatch samples | step.fall_ok | 0.95 at least | | | 1.00 (falls 7 to 9) |
+| parity, 20 mismatch samples (project row) | step.parity_codes | 1 at most | | | 0 to 1 |
 | wake | wake.cycles | 20 at most | 13.5 | 13.5 | 13.5 |
-| grid dip at wake | wake.grid_dip_mv | 20 (budget) | 18.3 | 11.5 | 23.6 (open) |
-| the line's own dip every cycle | wake.ripple_mv | | 10.7 | 7.4 | 14.9 |
-| VDD inrush at wake | wake.vdd_inrush_ma | 10 (budget) | 7.7 | 5.0 | 9.5 |
-| leakage, both headers off | leak.off_ua | 5 uA at fast | | | 0.73 |
-| power when enabled | power.enabled_mw | 2.5 mW at typical | 1.72 | | |
+| grid dip at wake | wake.grid_dip_mv | 20 (budget) | 24.0 (open) | 10.6 | 32.0 (open) |
+| the line's own dip every cycle | wake.ripple_mv | | 12.9 | 10.1 | 18.2 |
+| VDD inrush at wake | wake.vdd_inrush_ma | 10 (budget) | 7.7 | 4.8 | 9.5 |
+| leakage, both headers off | leak.off_ua | 5 uA at fast | | | 0.70 |
+| power when enabled | power.enabled_mw | 2.5 mW at typical | 1.82 | | |
 | clean-rail dip | power.vcln_dip_mv | 30 (budget) | 10.3 | | |
 | logic bench | logic.failures | 0 | 0 | | |
 | reset test | logic.unknown_outputs | 0 | 0 | | |
 
-At the crossings of supply and temperature, kept as the project's rows, the readings were 38 and 39 (ss, 1.62 V, 85 C), 55 (ss, 1.98 V, -20 C), 57 (ff, 1.98 V, -20 C) and 43 and 44 (ff, 1.62 V, 85 C). The power is about twice the first cut's, mostly the drawn SCLK spine (0.93 pF with its samplers) and the line's drawn wiring.
+At the crossings of supply and temperature, kept as the project's rows, the readings were 39 and 40 (ss, 1.62 V, 85 C), 57 (ss, 1.98 V, -20 C), 56 (ff, 1.98 V, -20 C) and 41 and 42 (ff, 1.62 V, 85 C). The power is about twice the first cut's, mostly the drawn SCLK spine (0.93 pF with its samplers) and the line's drawn wiring.
 
-The drawn core alone (`signoff run signoff/nt_core.toml`) is clean in KLayout's DRC deck and Magic's full rules, matches its schematic, and its reading falls by 5, 5 and 4 codes at typical, slow and fast with its line rail 200 mV low (doc/blocks.md, Drawn core). Its SCLK spine skew is 2.9 ps at slow and its MID and OUT wiring is equal in every slice.
+The drawn core alone (`signoff run signoff/nt_core.toml`) is clean in KLayout's DRC deck and Magic's full rules, matches its schematic, and its reading falls by 6, 7 and 5 codes at typical, slow and fast with its line rail 200 mV low (doc/blocks.md, Drawn core). Its SCLK spine skew is 2.9 ps at slow, and MID and OUT carry 6.12 and 6.11 fF of wiring, the same in every slice.
 
-Not yet met or not yet built, and listed in `signoff/pending`: the model's agreement row, the logic's OpenROAD flow rows, the parity of one mismatch sample, three wake budgets of the plan, two of the four planted faults (the layout fault and a circuit fault in the isolation gate are built), and the datasheet.
+Not yet met or not yet built, and listed in `signoff/pending`: the model's agreement row, the logic's OpenROAD flow rows, three wake budgets of the plan, two of the four planted faults (the layout fault and a circuit fault in the isolation gate are built), and the datasheet.
 
 ![detect at typical](doc/detect_typical.png)
 

@@ -181,6 +181,8 @@ An onset at the clock edge still slows the edge in flight before the sampling ed
 
 The wake bench measures the grid dip as the lowest grid voltage in the five cycles after EN rises, below its level just before. That window also holds the running line's own dip, which the line draws from the 50 ohm grid at every clock edge of normal operation, so the bench now prints that dip too (`ripple_mv`, over the last three cycles of the run). In `signoff sim signoff/nervetap.toml wake --corner fast --samples 0` on the extracted core, the grid dip at wake was 23.6 mV and the per-cycle dip 14.9 mV. The first cut's 20.0 mV at fast had the same make-up. The wake itself adds about 9 mV, in the cycle in which the main line switch closes, and the rest is the line's switching current of every cycle, which grew with the faster drawn tap. The dip as measured is therefore not below the 18 mV that finding F5 asked for, and it is over the plan's 20 mV budget, which did not count the line's own dip. It stays listed in signoff/pending. A smaller per-cycle dip needs a slower or smaller line, which would cost fall and latency, so it is left as it is.
 
+The wider tap that closed the parity row (four devices of 1.26 um by 0.17 um, 6.1 fF of wiring on each node) draws more charge at each edge. In the clean-clone sign-off of that design (2,049 s) the grid dip at wake was 24.0, 10.6 and 32.0 mV at typical, slow and fast, of which the line's own dip every cycle was 12.9, 10.1 and 18.2 mV, so the budget is now missed at typical too.
+
 ## Simulation cost
 
 The whole macro is about 1,900 transistors of the kit's subcircuits. With `ngbehavior=hsa` set in `.spiceinit` the subcircuits expand in a few seconds, and KLU solves the transient. On the first cut one simulated cycle of nt_top cost 15 to 19 s, one detect run about 20 CPU-minutes, and the whole sign-off 330 to 370 CPU-minutes (2,949 s of CI wall time on 8 cores), over the budget of 320 with the extracted reruns still to come (F1).
@@ -207,15 +209,15 @@ A reltol of 2e-3 saves 30%, and each figure moves by at most one code, but the p
 
 ### Cost of the sign-off
 
-Two clean-clone runs of this design (`.ci/run` on 8 cores, with the extracted core) gave identical figures. The first ran the spec check of signoff/nervetap.toml in 2,294 s and its planted fault in 153 s, 2,473 s of CI in all, and stopped there on the parity row, before signoff/nt_core.toml; two launch benches of the crossings were still finishing beside it for its first minutes. The second, with the parity row listed as open, ran the spec check in 1,947 s, the fault in 136 s and signoff/nt_core.toml (DRC, LVS, the core's row at three corners and its fault) in about 210 s, 2,296 s of CI in all. The time of each run of the second, from its folder's first to its last file, with up to eight runs sharing the eight cores:
+The clean-clone run of the design that balanced MID and OUT and widened the tap (`.ci/run` on 8 cores, with the extracted core, nothing else running) took 2,049 s of wall time and 224.6 CPU-minutes of user time, as `time` printed for the whole of `.ci/run`. It ran the spec check of signoff/nervetap.toml in 1,714 s and its planted fault in 118 s, then signoff/nt_core.toml (DRC, LVS, the core's row at three corners and its fault). The time of each run, from its folder's first to its last file, with up to eight runs sharing the eight cores:
 
 | bench | runs | minutes in all | longest run (minutes) |
 |---|---|---|---|
-| detect (three corners, each also at 100 mV) | 6 | 81.9 | 19.5 (fast) |
-| step (three corners, 20 samples at fast, four crossings) | 27 | 142.4 | 6.0 |
-| wake | 3 | 17.3 | 6.5 |
-| leak, power | 2 | 6.3 | 4.0 |
-| planted fault (leak at three corners) | 3 | about 6 | |
-| nt_core.toml (core at three corners, DRC, LVS) | 3 | about 8 | |
+| detect (three corners, each also at 100 mV) | 6 | 62.7 | 15.1 (typical) |
+| step (three corners, 20 samples at fast, four crossings) | 27 | 129.1 | 5.3 |
+| wake | 3 | 18.7 | 6.8 |
+| leak, power | 2 | 5.4 | 3.4 |
 
-A third clean-clone run, on the commit that also prints signoff/pending in CI, took 1,981 s and ended the same way. That is about 262 CPU-minutes (second run) for the whole sign-off, where the first cut took 330 to 370 on the schematic, within the 320 allowed, and no run took more than 20 minutes. The detect run at fast is the closest, at 19.5 minutes in the second run and 21.2 in the first, which shared the machine with two other runs for its first minutes.
+The whole sign-off is therefore within the 320 CPU-minutes allowed, where the first cut took 330 to 370 on the schematic, and no run took more than 20 minutes.
+
+Earlier clean-clone runs of the first drawing (tap of L = 0.15 um, unequal MID and OUT wiring) took 2,473 s (stopped on the parity row), 2,296 s and 1,981 s, about 262 CPU-minutes in the second, whose detect run at fast took 19.5 minutes.

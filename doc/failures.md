@@ -78,6 +78,8 @@ Each entry is a failure met while designing, with its cause and the fix.
 
   Fix: MID now carries a twin of OUT's route to the next slice (its gate stubs on the second inverter's rows run across the slice, joined by a plate past the last column), which brings the extracted wiring to 6.12 fF on MID and 6.11 fF on OUT, so the two inverters of a tap balance each other at every corner whatever their p/n ratio. The tap is now four equal devices of W = 1.26 um and L = 0.17 um, 149.2 ps at typical on the extracted core. The same core bench at fast gave a split of 0.9 ps without mismatch and a spread of 11.6 ps over the 20 samples, and `signoff sim signoff/nervetap.toml step --corner fast --samples 20` read a parity of 0 or 1 in all 20 samples.
 
+- **The wider tap deepened the grid dip at wake.** Each edge of the tap of four 1.26 um devices on 6.1 fF nodes draws more charge from the 50 ohm grid, and in the clean-clone sign-off (2,049 s) the grid dip at wake rose from 18.3 to 24.0 mV at typical and from 23.6 to 32.0 mV at fast, against the plan's 20 mV budget (the line's own dip every cycle went from 14.9 to 18.2 mV at fast). The parity row, a row of the project's configuration from finding F4, was kept over this budget of the plan, and the miss stays listed in signoff/pending under wake_budgets.
+
 ## Benches and scratch runs
 
 - **The scratch crossing configuration ran no deck.** Its corners had no `vclean` parameter, so every block bench stopped on an undefined parameter. Each scratch corner now sets `vclean` to its supply, as the locked corners do.
