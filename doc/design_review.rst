@@ -171,8 +171,10 @@ doc/blocks.md with the commands that printed them.
      - Low
      - Not fixed. Most of the dip is the running line's own dip at every
        clock edge, not the wake's inrush; the wider tap that closed F4 made
-       it 32.0 mV at fast (18.2 mV of it the line's own dip). The bench now prints that dip
-       (``ripple_mv``), and the budget miss is listed in signoff/pending.
+       it 32.0 mV at fast (18.2 mV of it the line's own dip) in the clean-clone
+       sign-off of 2,049 s. The bench now prints that dip
+       (``ripple_mv``). The budget is the plan's, not a row, and its miss
+       is recorded in doc/blocks.md (Wake).
      - ``wake.grid_dip_mv`` and ``wake.ripple_mv`` at every corner;
        doc/blocks.md (Wake).
    * - F6

@@ -40,8 +40,9 @@ FEED = 1.0
 # so that MID and OUT carry equal wiring and rise and fall balance at every corner
 TWIN_END = 6.76
 # Past the last column that the second inverter's rows reach, a plate joins the
-# two twins and reaches TWIN_MARGIN beyond them, to make up the rest of OUT's
-# load (OUT also runs down its column to the next slice's rows)
+# two twins and reaches TWIN_MARGIN beyond them; the twins alone, held inside
+# the pitch, leave MID short of OUT, and the margin is set so that the
+# extracted MID and OUT wiring agree (make budgets)
 TWIN_WIDE_FROM = 4.1
 TWIN_MARGIN = 0.38
 

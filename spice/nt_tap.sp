@@ -2,7 +2,7 @@
 .subckt nt_tap IN MID OUT VLINE VSS
 
 * first inverter
-Xp1 MID IN VLINE VLINE sky130_fd_pr__pfet_01v8 w=1.26 l=0.17 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ widest device that the slice's gate pads allow; L=0.17 sets 146 ps with the drawn 6.2 fF on MID and on OUT
+Xp1 MID IN VLINE VLINE sky130_fd_pr__pfet_01v8 w=1.26 l=0.17 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ widest device that the slice's gate pads allow; L=0.17 sets 149 ps at typical with the drawn 6.1 fF on MID and on OUT
 Xn1 MID IN VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.17 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ as wide as the PMOS: the NMOS sets most of the rise and fall mismatch, which this area brings to 0.17 codes at fast
 
 * second inverter, same as the first

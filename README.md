@@ -84,9 +84,9 @@ Every transistor figure here was printed by the whole sign-off, `.ci/run` in a c
 
 At the crossings of supply and temperature, kept as the project's rows, the readings were 39 and 40 (ss, 1.62 V, 85 C), 57 (ss, 1.98 V, -20 C), 56 (ff, 1.98 V, -20 C) and 41 and 42 (ff, 1.62 V, 85 C). The power is about twice the first cut's, mostly the drawn SCLK spine (0.93 pF with its samplers) and the line's drawn wiring.
 
-The drawn core alone (`signoff run signoff/nt_core.toml`) is clean in KLayout's DRC deck and Magic's full rules, matches its schematic, and its reading falls by 6, 7 and 5 codes at typical, slow and fast with its line rail 200 mV low (doc/blocks.md, Drawn core). Its SCLK spine skew is 2.9 ps at slow, and MID and OUT carry 6.12 and 6.11 fF of wiring, the same in every slice.
+The drawn core alone (`signoff run signoff/nt_core.toml`) is clean in KLayout's DRC deck and Magic's full rules, matches its schematic, and its reading falls by 6, 7 and 5 codes at typical, slow and fast with its line rail 200 mV low (doc/blocks.md, Drawn core). Its SCLK spine skew is 2.9 ps at slow, and MID and OUT carry 6.12 and 6.11 fF of wiring, the same in every slice (`make budgets`).
 
-Not yet met or not yet built, and listed in `signoff/pending`: the model's agreement row, the logic's OpenROAD flow rows, three wake budgets of the plan, two of the four planted faults (the layout fault and a circuit fault in the isolation gate are built), and the datasheet.
+Not yet met or not yet built, and listed in `signoff/pending`: the model's agreement row, the logic's OpenROAD flow rows, two of the four planted faults (the layout fault and a circuit fault in the isolation gate are built), and the datasheet. Three wake budgets of the plan, which are not rows, are missed: the grid dip at wake (table above), the VDD inrush and the clean rail's settling at the crossings (doc/blocks.md, Crossings and Wake).
 
 ![detect at typical](doc/detect_typical.png)
 

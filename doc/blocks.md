@@ -134,7 +134,7 @@ Each block's shortest bench was run once at the crossings that the specification
 | vcln_dip_mv | 27.8 | 24.9 | 26.5 | 24.3 | 27.9 | 24.3 |
 | off_ua | 0.0020 | 0.0012 | 0.019 | 0.0015 | 0.0006 | 0.025 |
 
-Every block works at every crossing, and the sampler resolves crossing inputs everywhere. The tap and sampler have no passive device, so their passives crossings repeat the slow and fast figures. Two header budgets of the plan (not rows of the specification) are missed at crossings. The VDD inrush at wake reaches 12.1 mA (ss_high_cold) and 12.9 mA (ff_high_cold) against 10 mA, because the clean header's gate ramp is set by a transistor current that rises with the supply. The clean rail settles within 1% in 42.3 ns at ss_low_hot against 40 ns, 8 ns before the first reading of the baseline, so the wake count is unchanged. Both stay listed in signoff/pending until the clean header is retuned.
+Every block works at every crossing, and the sampler resolves crossing inputs everywhere. The tap and sampler have no passive device, so their passives crossings repeat the slow and fast figures. Two header budgets of the plan (not rows of the specification) are missed at crossings. The VDD inrush at wake reaches 12.1 mA (ss_high_cold) and 12.9 mA (ff_high_cold) against 10 mA, because the clean header's gate ramp is set by a transistor current that rises with the supply. The clean rail settles within 1% in 42.3 ns at ss_low_hot against 40 ns, 8 ns before the first reading of the baseline, so the wake count is unchanged. Both stay unmet until the clean header is retuned; they are budgets of the plan, not rows, so they are recorded here and not in signoff/pending.
 
 ### Tap of the final design at the crossings
 
@@ -179,9 +179,9 @@ An onset at the clock edge still slows the edge in flight before the sampling ed
 
 ## Wake
 
-The wake bench measures the grid dip as the lowest grid voltage in the five cycles after EN rises, below its level just before. That window also holds the running line's own dip, which the line draws from the 50 ohm grid at every clock edge of normal operation, so the bench now prints that dip too (`ripple_mv`, over the last three cycles of the run). In `signoff sim signoff/nervetap.toml wake --corner fast --samples 0` on the extracted core, the grid dip at wake was 23.6 mV and the per-cycle dip 14.9 mV. The first cut's 20.0 mV at fast had the same make-up. The wake itself adds about 9 mV, in the cycle in which the main line switch closes, and the rest is the line's switching current of every cycle, which grew with the faster drawn tap. The dip as measured is therefore not below the 18 mV that finding F5 asked for, and it is over the plan's 20 mV budget, which did not count the line's own dip. It stays listed in signoff/pending. A smaller per-cycle dip needs a slower or smaller line, which would cost fall and latency, so it is left as it is.
+The wake bench measures the grid dip as the lowest grid voltage in the five cycles after EN rises, below its level just before. That window also holds the running line's own dip, which the line draws from the 50 ohm grid at every clock edge of normal operation, so the bench now prints that dip too (`ripple_mv`, over the last three cycles of the run). In `signoff sim signoff/nervetap.toml wake --corner fast --samples 0` on the extracted core, the grid dip at wake was 23.6 mV and the per-cycle dip 14.9 mV. The first cut's 20.0 mV at fast had the same make-up. The wake itself adds about 9 mV, in the cycle in which the main line switch closes, and the rest is the line's switching current of every cycle, which grew with the faster drawn tap. The dip as measured is therefore not below the 18 mV that finding F5 asked for, and it is over the plan's 20 mV budget, which did not count the line's own dip. A smaller per-cycle dip needs a slower or smaller line, which would cost fall and latency, so it is left as it is.
 
-The wider tap that closed the parity row (four devices of 1.26 um by 0.17 um, 6.1 fF of wiring on each node) draws more charge at each edge. In the clean-clone sign-off of that design (2,049 s) the grid dip at wake was 24.0, 10.6 and 32.0 mV at typical, slow and fast, of which the line's own dip every cycle was 12.9, 10.1 and 18.2 mV, so the budget is now missed at typical too.
+The wider tap that closed the parity row (four devices of 1.26 um by 0.17 um, 6.1 fF of wiring on each node) draws more charge at each edge. In the clean-clone sign-off of that design (2,049 s) the grid dip at wake was 24.0, 10.6 and 32.0 mV at typical, slow and fast, of which the line's own dip every cycle was 12.9, 10.1 and 18.2 mV, so the budget is now missed at typical too. These misses of the plan's wake budgets (this dip, and the VDD inrush and clean-rail settling at the crossings below) are not rows of the specification or of the project's configuration, so no sign-off check fails on them and they are not in signoff/pending; they stay unmet and are recorded here.
 
 ## Simulation cost
 

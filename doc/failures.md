@@ -74,13 +74,17 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 - **One yield sample at fast split rising and falling readings by 2 codes (fixed at the second attempt).** In the clean-clone sign-off, sample 8 of the 20 at fast read 57 for its rising launch and 55 for its falling one, against the project's parity row of 1 code. Over the 20 samples the rising reading was 0.45 codes above the falling one on average, and at ss, 1.62 V and 85 C the split went the other way. The tap's rise and fall balance on the drawn loads rests on its p/n width ratio, which was set at tt and 1.8 V, because the drawn OUT wiring (5.6 fF) is heavier than MID's (4.0 fF), and the balance of a p/n ratio moves with process and supply. The shorter, narrower tap (L = 0.15 um, NMOS 0.45 um) also has more mismatch than the first cut's. The next attempt is to draw MID and OUT with equal wiring, so that the two inverters of a tap balance each other at every corner, and then to size the tap with more area at a longer channel. With K = 1 and a threshold of 1.5 codes a 2-code split does not alarm (the baseline sits between the two readings), so the detect rows still pass.
 
-  The core bench now prints `split_ps`, the rising flight less the falling flight from tap 4 to tap 34. On the drawn core of that sign-off, `signoff sim signoff/nt_core.toml core --corner fast --samples 20` gave -24 ps without mismatch and a spread of 38 ps (one sigma) over the 20 samples: mismatch, not the p/n balance, made most of the split. A 30-tap chain bench in a scratch configuration, run at fast with 10 samples a size, showed that the NMOS sets most of it (38.6 ps at NMOS 0.45 um and L = 0.15 um, 22.6 ps at 0.63 um, 12.6 ps at 1.26 um and L = 0.17 um).
+  The core bench now prints `split_ps`, the rising flight less the falling flight from tap 4 to tap 34. On the drawn core of that sign-off, `signoff sim signoff/nt_core.toml core --corner fast --samples 20` gave -24 ps without mismatch and a spread of 38 ps (one sigma) over the 20 samples: mismatch, not the p/n balance, made most of the split. A 30-tap chain bench in a scratch configuration (`signoff sim build/scratch/tapsize2/SIZE.toml split --corner fast --samples 10`, one configuration a size) showed that the NMOS sets most of it (38.6 ps at NMOS 0.45 um and L = 0.15 um, 22.6 ps at 0.63 um, 12.6 ps at 1.26 um and L = 0.17 um).
 
-  Fix: MID now carries a twin of OUT's route to the next slice (its gate stubs on the second inverter's rows run across the slice, joined by a plate past the last column), which brings the extracted wiring to 6.12 fF on MID and 6.11 fF on OUT, so the two inverters of a tap balance each other at every corner whatever their p/n ratio. The tap is now four equal devices of W = 1.26 um and L = 0.17 um, 149.2 ps at typical on the extracted core. The same core bench at fast gave a split of 0.9 ps without mismatch and a spread of 11.6 ps over the 20 samples, and `signoff sim signoff/nervetap.toml step --corner fast --samples 20` read a parity of 0 or 1 in all 20 samples.
+  Fix: MID now carries a twin of OUT's route to the next slice (its gate stubs on the second inverter's rows run across the slice, joined by a plate past the last column), which brings the extracted wiring to 6.12 fF on MID and 6.11 fF on OUT (`make budgets`), so the two inverters of a tap balance each other at every corner whatever their p/n ratio. The tap is now four equal devices of W = 1.26 um and L = 0.17 um, 149.2 ps at typical on the extracted core (`signoff run signoff/nt_core.toml`). The same core bench at fast gave a split of 0.9 ps without mismatch and a spread of 11.6 ps over the 20 samples, and `signoff sim signoff/nervetap.toml step --corner fast --samples 20` read a parity of 0 or 1 in all 20 samples.
 
-- **The wider tap deepened the grid dip at wake.** Each edge of the tap of four 1.26 um devices on 6.1 fF nodes draws more charge from the 50 ohm grid, and in the clean-clone sign-off (2,049 s) the grid dip at wake rose from 18.3 to 24.0 mV at typical and from 23.6 to 32.0 mV at fast, against the plan's 20 mV budget (the line's own dip every cycle went from 14.9 to 18.2 mV at fast). The parity row, a row of the project's configuration from finding F4, was kept over this budget of the plan, and the miss stays listed in signoff/pending under wake_budgets.
+- **MID's twin stubs alone left it 0.25 fF short of OUT.** Held inside the slice pitch, the twin stubs brought MID from 4.0 to 5.84 fF while OUT rose to 6.09 fF through its new coupling to them (`make budgets`). A plate joining the two stubs past the last column they cross, with its margin set to 0.38 um, closes the gap to 0.01 fF.
+
+- **The wider tap deepened the grid dip at wake.** Each edge of the tap of four 1.26 um devices on 6.1 fF nodes draws more charge from the 50 ohm grid, and in the clean-clone sign-off (2,049 s) the grid dip at wake rose from 18.3 to 24.0 mV at typical and from 23.6 to 32.0 mV at fast, against the plan's 20 mV budget (the line's own dip every cycle went from 14.9 to 18.2 mV at fast). The parity row, a row of the project's configuration from finding F4, was kept over this budget of the plan. The miss is not fixed and is recorded in doc/blocks.md (Wake).
 
 ## Benches and scratch runs
+
+- **The scratch chain bench printed no figures.** Its threshold read v(vline), which its save list left out, so every measure failed. The save list now holds the rail.
 
 - **The scratch crossing configuration ran no deck.** Its corners had no `vclean` parameter, so every block bench stopped on an undefined parameter. Each scratch corner now sets `vclean` to its supply, as the locked corners do.
 - **The first clean-clone sign-off of this design was slowed by leftover runs.** Two launch benches of the crossings were still running at its start, and its detect run at fast took 21.2 minutes against 19.5 in the next run. Nothing runs beside a whole sign-off now.
