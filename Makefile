@@ -10,7 +10,7 @@ RTL     := rtl/nt_logic.sv
 COSIM   := $(BUILD)/cosim/nt_cosim.so
 CORE    := $(BUILD)/layout/nt_core.gds
 
-.PHONY: all cosim layout layout-plot budgets logic logic-bench reset-test unit test signoff check detect clean
+.PHONY: all cosim layout layout-plot budgets logic logic-bench reset-test unit test signoff check detect detect-routed map clean
 
 all: cosim
 
@@ -74,9 +74,38 @@ signoff: cosim layout
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
+# Run the logic through the OpenROAD flow and print its sign-off figures
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py --work $(BUILD)/flow
+
 # Run the detection bench at the typical corner
 detect: cosim
 	$(SIGNOFF) sim signoff/nervetap.toml detect --corner typical
+
+# Rerun detect at fast with the routed logic's clock insertion and input paths
+ROUTED := $(BUILD)/detect-routed
+detect-routed: cosim layout
+	mkdir -p $(ROUTED)
+	$(PYTHON) flow/run.py --work $(BUILD)/flow > $(ROUTED)/flow.txt || { cat $(ROUTED)/flow.txt; exit 1; }
+	NERVETAP_CLOCK_INSERTION_NS=$$(sed -n 's/^clock_insertion_max_fast_ns = //p' $(ROUTED)/flow.txt) \
+	NERVETAP_PH_PATH_NS=$$(sed -n 's/^ph_path_fast_ns = //p' $(ROUTED)/flow.txt) \
+	NERVETAP_Q_PATH_NS=$$(sed -n 's/^q_path_fast_ns = //p' $(ROUTED)/flow.txt) \
+	$(SIGNOFF) sim signoff/nervetap.toml detect --corner fast --samples 0 --out $(ROUTED)/sim
+
+# Map detection over the attack from the model, fitted by the model bench at each corner
+MAP_CORNERS := typical slow fast
+map: cosim layout
+	mkdir -p $(BUILD)/map
+	pids=""; for corner in $(MAP_CORNERS); do \
+		echo "map: model bench at $$corner"; \
+		$(SIGNOFF) sim signoff/nervetap.toml model --corner $$corner --samples 0 --out $(BUILD)/map/$$corner \
+			> $(BUILD)/map/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+	$(PYTHON) -m model.map $(foreach corner,$(MAP_CORNERS),$(BUILD)/map/$(corner)/spec/model/$(corner)/model_parameters.json) \
+		--out doc --json $(BUILD)/map/detection_map.json
+	$(PYTHON) scripts/plot_supply.py $(BUILD)/map/typical/spec/model/typical/model_parameters.json \
+		--out doc/reading_supply.png --label "(make map)"
 
 check: unit logic budgets signoff
 

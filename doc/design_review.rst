@@ -110,9 +110,7 @@ Review of the first cut
 The first cut was read at a design review (netlists, benches, logic, the
 sign-off configuration and its clean-clone report), and the revised plan was
 given to one more reviewer who had no part in it. The rows F1 to F6 and F9
-below are the circuit findings; F7 (the model cannot see the drawn tap load)
-and F8 (PH hold against the logic's clock tree) get their rows with the model
-and the flow. The figures named in the last column are recorded in
+below are the circuit findings, F7 the model's and F8 the logic's timing. The figures named in the last column are recorded in
 doc/blocks.md with the commands that printed them.
 
 .. list-table::
@@ -189,6 +187,31 @@ doc/blocks.md with the commands that printed them.
        ``extracted_core``.
      - Unit tests of the deck writer and the net probe; project row
        ``extracted`` on ``step.extracted_core``.
+   * - F7
+     - The model cannot see the drawn tap load. A tap slows about 14 ps per
+       fF on MID and OUT, and 0.5 fF more than the schematic's 3 fF estimate
+       moves the reading by 2 to 3 codes against a model fitted on the
+       schematic tap.
+     - High
+     - The model bench fits the tap delay (rising and falling, sampler clock
+       high and low) from nt_launch driving the extracted core itself at 1.4,
+       1.6, 1.8 and 2.0 V, so the drawn spine loads the sampler clock too,
+       and the aperture of the samplers from the words that this run reads.
+     - Row ``agreement`` (``model.max_error_codes``, 2 codes at most at
+       typical): 1 code in ``signoff sim signoff/nervetap.toml model
+       --corner typical --samples 0``; doc/blocks.md (Model).
+   * - F8
+     - PH changes about 0.2 ns after the CLK pin at fast, and the logic must
+       capture its previous value, so a clock tree of 0.2 to 0.3 ns can miss
+       it. Constrained like the sampler word, its hold slack is overstated,
+       and the co-simulated logic has no clock tree.
+     - High
+     - The flow constrains PH with its own measured input delays (0.220 ns
+       min at fast, 0.509 ns max at slow) and the sampler word with its own
+       (1.164 and 4.298 ns). ``make detect-routed`` reruns detect at fast
+       with the routed clock insertion delay on the co-simulated logic
+       clock and the routed shortest paths on PH and the sampler word.
+     - Row ``flow_hold``; the detect rerun in doc/blocks.md (Logic timing).
    * - F9
      - One die spanned about 33 of the 34 codes of the window across the
        crossings (64 at ff, 1.98 V, -20 C; 31 at ff, 1.62 V, 85 C), because

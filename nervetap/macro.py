@@ -48,16 +48,27 @@ CODES_PER_STEP = 5.3
 TRIM_ROUNDS = 4
 
 # Clock edges of each measured transient (edge k at k periods)
-DETECT_ONSET_EDGE = 44
+DETECT_ONSET_EDGE = 46
 DETECT_STOP = 50.5
-STRETCH_ONSET_EDGE = 16
+STRETCH_ONSET_EDGE = 18
 ONSET_AFTER_SAMPLING = 0.4e-9
-STRETCH_STOP = 21.5
+STRETCH_STOP = 23.5
 STEP_NOMINAL_READS = (6, 7)
 STEP_DROP_AT = 7.35
 STEP_LOW_READS = (9, 10)
-WAKE_STOP = 17.6
+WAKE_STOP = 18.6
 RIPPLE_CYCLES = 3
+
+# Supply sweep of the model's agreement: four cycles a level, the first two
+# discarded while the launch block settles after the step (its launch moved by
+# up to 75 ps in the first cycle), the last two read, one of each polarity
+SWEEP_SUPPLIES = (1.62, 1.71, 1.80, 1.89, 1.98)
+SWEEP_FIRST_READ = 6
+SWEEP_CYCLES = 4
+# The rails move 3 ns after the sampling edge of a level's last read; the
+# samplers hold that word until it is read
+SWEEP_CHANGE_AFTER_EDGE = 3e-9
+SWEEP_RAMP = 1e-9
 
 # Onset-phase sweep: droops spaced far enough apart for the reading to recover
 SWEEP_FIRST_LAUNCH = 17
@@ -67,6 +78,22 @@ SWEEP_PHASES = tuple(i / 10 for i in range(10))
 
 def read_time(edge):
     return edge * PERIOD + READ_DELAY
+
+
+def supply_reads():
+    """Clock edges whose words are read at each level of the supply sweep."""
+    return [(SWEEP_FIRST_READ + SWEEP_CYCLES * level, SWEEP_FIRST_READ + SWEEP_CYCLES * level + 1)
+            for level in range(len(SWEEP_SUPPLIES))]
+
+
+def supply_steps():
+    """Grid and clean supply of the sweep: both rails step together between reads."""
+    points = [0, 0, SUPPLY_RAMP, SWEEP_SUPPLIES[0]]
+    reads = supply_reads()
+    for level in range(1, len(SWEEP_SUPPLIES)):
+        at = reads[level - 1][-1] * PERIOD + SWEEP_CHANGE_AFTER_EDGE
+        points += [at, SWEEP_SUPPLIES[level - 1], at + SWEEP_RAMP, SWEEP_SUPPLIES[level]]
+    return pwl(points)
 
 
 def step_stop():
@@ -112,6 +139,42 @@ def pwl(points):
 # Print step of the transients, which also caps the time step; 200 ps ran 5%
 # faster than 100 ps with every step figure unchanged
 TRAN_STEP = "200p"
+
+
+# Routed timing of the logic, for one recorded detect rerun: the clock tree's
+# insertion delay and the shortest paths from PHI and the sampler word to a
+# register, in ns, as the flow prints them. Unset, every bridge has 10 ps.
+ROUTED_DELAYS = {"clock": "NERVETAP_CLOCK_INSERTION_NS", "phase": "NERVETAP_PH_PATH_NS",
+                 "samples": "NERVETAP_Q_PATH_NS"}
+
+
+def routed_delays(env=os.environ):
+    delays = {}
+    for name, variable in ROUTED_DELAYS.items():
+        text = env.get(variable)
+        if text is None:
+            continue
+        try:
+            delays[name] = float(text) * 1e-9
+        except ValueError:
+            raise MeasureError(f"{variable} is '{text}', not a number of ns") from None
+        if not 0 <= delays[name] < 2e-9:
+            raise MeasureError(f"{variable} = {text} ns lies outside 0 to 2 ns")
+    if delays and len(delays) != len(ROUTED_DELAYS):
+        raise MeasureError("set all of " + ", ".join(ROUTED_DELAYS.values()) + " or none")
+    if delays:
+        print("logic bridges with routed delays: " + ", ".join(f"{k} {v * 1e12:.0f} ps" for k, v in delays.items()))
+    return delays
+
+
+def logic_bridges(logic_v, delays):
+    """Bridges into the logic, each adding its share of the routed delays to 10 ps."""
+    lines = []
+    for suffix, name in (("", None), ("_clock", "clock"), ("_phase", "phase"), ("_samples", "samples")):
+        delay = 10e-12 + delays.get(name, 0.0)
+        lines.append(f".model to_logic{suffix} adc_bridge in_low={logic_v / 2} in_high={logic_v / 2} "
+                     f"rise_delay={delay:.4e} fall_delay={delay:.4e}")
+    return lines
 
 
 # Trim schedule
@@ -238,6 +301,8 @@ class Stimulus:
             return step_stop()
         if self.kind == "sweep":
             return self.sweep_onsets()[-1] + 4 * PERIOD
+        if self.kind == "supply":
+            return read_time(supply_reads()[-1][-1]) + 0.3e-9
         return WAKE_STOP * PERIOD
 
     def clock(self, supply):
@@ -250,9 +315,13 @@ class Stimulus:
         if self.kind == "step" and measured:
             at = STEP_DROP_AT * PERIOD
             return pwl([0, 0, SUPPLY_RAMP, vdd, at, vdd, at + 1e-9, vdd - 0.2])
+        if self.kind == "supply" and measured:
+            return supply_steps()
         return pwl([0, 0, SUPPLY_RAMP, vdd])
 
-    def supply(self, vclean):
+    def supply(self, vclean, measured=True):
+        if self.kind == "supply" and measured:
+            return supply_steps()
         return pwl([0, 0, SUPPLY_RAMP, vclean])
 
     def laser(self, *onsets):
@@ -447,7 +516,7 @@ def deck(kind, corner):
         "* clean supply",
         "* Every supply ramps up from 0 V, so the operating point is all-zero and",
         "* no latch starts from a failed one.",
-        f"vvdd vddsrc 0 PWL({stimulus.supply(trim_v)})",
+        f"vvdd vddsrc 0 PWL({stimulus.supply(trim_v, measured=False)})",
         "rvdd vddsrc vdd 1",
         "",
         "* clock and pins through their source impedance",
@@ -474,13 +543,13 @@ def deck(kind, corner):
         "* logic",
         "* The logic's outputs follow its clock edge by a flip-flop's clock-to-output delay",
         f".model nt_logic d_cosim simulation=\"{cosim}\" delay={LOGIC_DELAY:.0e}",
-        f".model to_logic adc_bridge in_low={logic_v / 2} in_high={logic_v / 2} "
-        "rise_delay=10p fall_delay=10p",
+        *logic_bridges(logic_v, routed_delays()),
         f".model from_logic dac_bridge out_low=0 out_high={logic_v} t_rise=100p t_fall=100p",
         ".model observe dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p",
-        "apins [clk en sel1 sel0 th3 th2 th1 th0 phi] "
-        "[d_clk d_en d_sel1 d_sel0 d_th3 d_th2 d_th1 d_th0 d_phi] to_logic",
-        f"asamples [{samples}] [{digital_samples}] to_logic",
+        "aclock [clk] [d_clk] to_logic_clock",
+        "apins [en sel1 sel0 th3 th2 th1 th0] [d_en d_sel1 d_sel0 d_th3 d_th2 d_th1 d_th0] to_logic",
+        "aphase [phi] [d_phi] to_logic_phase",
+        f"asamples [{samples}] [{digital_samples}] to_logic_samples",
         "alogic [d_clk d_en d_sel1 d_sel0 d_th3 d_th2 d_th1 d_th0 d_phi "
         f"{digital_samples}] [d_sen d_alarm d_valid {digital_code}] nt_logic",
         f"aobserve [d_alarm d_valid {digital_code}] [alarm valid {observed_code}] observe",
@@ -623,6 +692,23 @@ def step_figures(run, supply):
     }
 
 
+def supply_figures(run):
+    """Rising and falling readings at each level of the supply sweep."""
+    figures = {"reading_rise": [], "reading_fall": []}
+    for level, edges in enumerate(supply_reads()):
+        by_polarity = {}
+        for edge in edges:
+            at = read_time(edge)
+            time = run["time"]
+            polarity = measure.levels_at(time, [measure.column(run, "v(phi)")], at, TRIM_SUPPLY / 2)[0]
+            by_polarity["rise" if polarity else "fall"] = read_word(run, at, TRIM_SUPPLY / 2)
+        if len(by_polarity) != 2:
+            raise MeasureError(f"both reads at {SWEEP_SUPPLIES[level]} V had the same polarity")
+        figures["reading_rise"].append(by_polarity["rise"])
+        figures["reading_fall"].append(by_polarity["fall"])
+    return figures
+
+
 def wake_figures(run):
     time = run["time"]
     en = measure.column(run, "v(en)")
@@ -740,10 +826,16 @@ def run_bench(kind):
             print(f"net {probe} of the extracted core read in the transient")
     elif kind == "wake":
         figures.update(wake_figures(run))
+    elif kind == "supply":
+        figures.update(supply_figures(run))
     elif kind == "sweep":
         t_launch, t_sclk = launch_timing(trim, replay.launch_edge[code])
         print(f"launch {t_launch * 1e9:.3f} ns and sampler clock {t_sclk * 1e9:.3f} ns after the clock edge")
         figures.update(sweep_figures(run, Stimulus(kind, corner).sweep_onsets()))
+    return figures
+
+
+def print_figures(figures):
     for name, value in figures.items():
         for item in value if isinstance(value, list) else [value]:
             print(f"{name} = {item:.6g}" if isinstance(item, float) else f"{name} = {item}")
@@ -751,7 +843,7 @@ def run_bench(kind):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("action", choices=["detect", "step", "wake", "sweep", "plan"])
+    parser.add_argument("action", choices=["detect", "step", "wake", "sweep", "supply", "plan"])
     parser.add_argument("table", nargs="?", help="trim table, for plan")
     parser.add_argument("--kind", default="detect")
     parser.add_argument("--round", type=int, default=1, help="trim round, for plan")
@@ -763,7 +855,7 @@ def main(argv=None):
                 raise MeasureError("plan needs a trim table and --out")
             plan(args.table, args.kind, args.round, args.out)
         else:
-            run_bench(args.action)
+            print_figures(run_bench(args.action))
     except MeasureError as error:
         print(f"{args.action} failed: {error}", file=sys.stderr)
         return 1

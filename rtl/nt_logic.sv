@@ -15,23 +15,29 @@ module nt_logic (
   localparam int WaitCycles = 5;
   localparam int BaseCycles = 8;
 
-  typedef enum logic [1:0] {Wait, Base, Run} state_t;
+  // The baseline sum starts at 2, so that its shift to half codes rounds
+  // without an adder of its own
+  localparam logic [9:0] BaseRounding = 10'd2;
 
-  state_t      state;
-  logic [3:0]  count;
-  logic [1:0]  sel_held;
-  logic [3:0]  th_held;
-  logic [6:0]  history [8];
-  logic [9:0]  sum;
-  logic [9:0]  base_sum;
-  logic [7:0]  baseline2;
-  logic        base_held;
+  typedef enum logic [1:0] {Wait, Base, Settle, Run} state_t;
+
+  state_t             state;
+  logic [3:0]         count;
+  logic [1:0]         sel_held;
+  logic [3:0]         th_held;
+  logic [6:0]         history [8];
+  logic               primed;
+  logic [9:0]         base_sum;
+  logic signed [11:0] bound;
+  logic signed [11:0] partial;
+  logic [9:0]         older;
+  logic [6:0]         dropped;
 
   // Decode against the launched polarity
   logic [63:0] passed;
   logic [6:0]  reading;
 
-  assign passed = ~(q ^ {64{ph}});
+  assign passed   = ~(q ^ {64{ph}});
 
   always_comb begin
     reading = 7'd64;
@@ -39,21 +45,54 @@ module nt_logic (
       if (!passed[i]) reading = 7'(i);
   end
 
-  // Running sum over the last K readings
-  logic [2:0]  oldest;
-  logic [6:0]  dropped;
-  logic [9:0]  sum_next;
+  // Alarm rule, (baseline2 << SEL) - 2 sumK >= TH << SEL, rewritten as
+  // reading <= partial - history[0] (for K > 1), with partial = bound -
+  // (history[1] to history[K-2]) kept as a register. The
+  // sampler word then reaches the alarm through a tap mask and an OR tree.
+  // It arrives late in the cycle at the slow corner, and an adder after the
+  // decoder misses setup there.
+  logic [2:0]         k_less_one;
+  logic signed [11:0] limit;
+  logic [63:0]        below;
+  logic               decision;
 
-  assign oldest   = 3'((4'd1 << sel_held) - 4'd1);
-  assign dropped  = history[oldest];
-  assign sum_next = sum + 10'(reading) - 10'(dropped);
+  assign k_less_one = 3'((4'd1 << sel_held) - 4'd1);
+  assign limit      = (k_less_one != 3'd0) ? partial - $signed({5'b0, history[0]}) : partial;
 
-  // Compare without dividing, so the K-reading average is never truncated
-  logic signed [13:0] margin;
-  logic signed [13:0] limit;
+  always_comb begin
+    for (int i = 0; i < 64; i++) below[i] = (limit >= $signed(12'(i)));
+  end
 
-  assign margin = $signed({6'b0, baseline2} << sel_held) - $signed({3'b0, sum_next, 1'b0});
-  assign limit  = $signed({10'b0, th_held} << sel_held);
+  assign decision = (limit >= 12'sd64) || |(below & ~passed);
+
+  // Sum of history[1] to history[K-2], kept as the history shifts. dropped
+  // holds history[K-2], registered so that no mux sits in the adder's path.
+  logic [9:0] older_next;
+
+  always_comb begin
+    if (k_less_one >= 3'd2)
+      older_next = older + 10'(history[0]) - 10'(dropped);
+    else
+      older_next = '0;
+  end
+
+  // Next partial as a tree, bound - older and the window's change side by
+  // side, then one subtraction, because the chain bound - older_next misses
+  // setup at the slow corner
+  logic signed [11:0] headroom;
+  logic signed [7:0]  change;
+
+  assign headroom = bound - $signed({2'b0, older});
+  assign change   = (k_less_one >= 3'd2) ? $signed({1'b0, history[0]}) - $signed({1'b0, dropped}) : 8'sd0;
+
+  // Baseline from the registered readings
+  logic [9:0]         base_total;
+  logic [7:0]         base_rounded;
+  logic signed [11:0] base_margin;
+
+  assign base_total   = base_sum + 10'(history[0]);
+  assign base_rounded = 8'(base_total >> 2);
+  assign base_margin  = ($signed({4'b0, base_rounded}) - $signed({8'b0, th_held})) <<< sel_held;
 
   always_ff @(posedge clk) begin
     if (!en) begin
@@ -61,10 +100,12 @@ module nt_logic (
       count     <= '0;
       sel_held  <= sel;
       th_held   <= th;
-      sum       <= '0;
-      base_sum  <= '0;
-      baseline2 <= '0;
-      base_held <= 1'b0;
+      primed    <= 1'b0;
+      base_sum  <= BaseRounding;
+      bound     <= '0;
+      partial   <= '0;
+      older     <= '0;
+      dropped   <= '0;
       code      <= '0;
       valid     <= 1'b0;
       alarm     <= 1'b0;
@@ -76,7 +117,9 @@ module nt_logic (
         code       <= reading;
         history[0] <= reading;
         for (int i = 1; i < 8; i++) history[i] <= history[i-1];
-        sum <= sum_next;
+        dropped <= (k_less_one >= 3'd2) ? history[k_less_one - 3'd2] : 7'd0;
+        older   <= older_next;
+        partial <= headroom - $signed({{4{change[7]}}, change});
       end
 
       case (state)
@@ -90,21 +133,35 @@ module nt_logic (
           end
         end
 
-        // Accumulate the baseline and fill the window
+        // Count eight in-range readings in a row, each one edge after it was
+        // taken, from the registered reading, so that the late sampler word
+        // meets no adder. A stalled or overflowing line starts the count over,
+        // because a droop during wake-up would otherwise pull the baseline down
+        // and blind the alarm. At the eighth, round the sum to half codes and
+        // fold in the threshold.
         Base: begin
-          base_sum <= base_sum + 10'(reading);
-          count    <= count + 4'd1;
-          if (count == 4'(BaseCycles - 1)) begin
-            baseline2 <= 8'((base_sum + 10'(reading) + 10'd2) >> 2);
-            base_held <= 1'b1;
-            state     <= Run;
+          primed <= 1'b1;
+          if (primed) begin
+            if (history[0] == 7'd0 || history[0] == 7'd64) begin
+              count    <= '0;
+              base_sum <= BaseRounding;
+            end else if (count == 4'(BaseCycles - 1)) begin
+              bound <= base_margin >>> 1;
+              state <= Settle;
+            end else begin
+              count    <= count + 4'd1;
+              base_sum <= base_total;
+            end
           end
         end
 
+        // Let partial take up the new bound
+        Settle: state <= Run;
+
         // Decide every cycle
         Run: begin
-          valid <= base_held;
-          alarm <= base_held && (margin >= limit);
+          valid <= 1'b1;
+          alarm <= decision;
         end
 
         default: state <= Wait;

@@ -257,3 +257,63 @@ def test_wake_figures_without_valid_leave_cycles_out():
     table = wake_table(wake_dip=0.012, ripple=0.008)
     table["v(valid)"] = np.zeros_like(table["time"])
     assert "cycles" not in macro.wake_figures(table)
+
+
+def test_supply_sweep_steps_between_reads():
+    points = [float(word) for word in macro.supply_steps().split()]
+    times, levels = points[0::2], points[1::2]
+    assert levels[1] == pytest.approx(1.62)
+    assert levels[-1] == pytest.approx(1.98)
+    reads = macro.supply_reads()
+    assert reads[0] == (6, 7) and reads[-1] == (22, 23)
+    # every step starts after the sampling edge of its level's last read and
+    # ends at least one cycle before the edge that launches the flight of the
+    # next level's first read
+    for level in range(1, len(macro.SWEEP_SUPPLIES)):
+        start = times[2 * level]
+        assert start > reads[level - 1][-1] * PERIOD + 2e-9
+        assert start + macro.SWEEP_RAMP < (reads[level][0] - 2) * PERIOD
+
+
+def test_supply_figures_split_the_polarities():
+    words = {}
+    for level, (first, second) in enumerate(macro.supply_reads()):
+        words[first] = (40 + 4 * level, 1)
+        words[second] = (39 + 4 * level, 0)
+    table = word_table(words, macro.supply_reads()[-1][-1] + 1)
+    figures = macro.supply_figures(table)
+    assert figures["reading_rise"] == [40, 44, 48, 52, 56]
+    assert figures["reading_fall"] == [39, 43, 47, 51, 55]
+
+
+def test_supply_figures_refuse_one_polarity_twice():
+    words = {}
+    for first, second in macro.supply_reads():
+        words[first] = (40, 1)
+        words[second] = (41, 1)
+    table = word_table(words, macro.supply_reads()[-1][-1] + 1)
+    with pytest.raises(MeasureError):
+        macro.supply_figures(table)
+
+
+def test_routed_delays_reach_their_own_bridges():
+    env = {"NERVETAP_CLOCK_INSERTION_NS": "0.27", "NERVETAP_PH_PATH_NS": "0.67", "NERVETAP_Q_PATH_NS": "0.57"}
+    delays = macro.routed_delays(env)
+    assert delays == pytest.approx({"clock": 0.27e-9, "phase": 0.67e-9, "samples": 0.57e-9})
+    lines = {line.split()[1]: line for line in macro.logic_bridges(1.8, delays)}
+    assert "rise_delay=2.8000e-10" in lines["to_logic_clock"]
+    assert "rise_delay=6.8000e-10" in lines["to_logic_phase"]
+    assert "rise_delay=5.8000e-10" in lines["to_logic_samples"]
+    assert "rise_delay=1.0000e-11" in lines["to_logic"]
+    assert macro.routed_delays({}) == {}
+
+
+def test_routed_delays_refuse_a_partial_or_garbled_set():
+    with pytest.raises(MeasureError):
+        macro.routed_delays({"NERVETAP_CLOCK_INSERTION_NS": "0.27"})
+    with pytest.raises(MeasureError):
+        macro.routed_delays({"NERVETAP_CLOCK_INSERTION_NS": "0.27 ns", "NERVETAP_PH_PATH_NS": "0.67",
+                             "NERVETAP_Q_PATH_NS": "0.57"})
+    with pytest.raises(MeasureError):
+        macro.routed_delays({"NERVETAP_CLOCK_INSERTION_NS": "270", "NERVETAP_PH_PATH_NS": "0.67",
+                             "NERVETAP_Q_PATH_NS": "0.57"})

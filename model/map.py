@@ -1,0 +1,246 @@
+"""Detection map: alarm rate and latency over the attack's parameters, from the model."""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import attack
+from model.line import Die, ModelError, PERIOD_NS
+
+DEPTHS_MV = (50, 100, 150, 200, 250, 300)
+WIDTHS_NS = (2, 5, 10, 20, 40)
+GRID_OHMS = (25.0, 50.0, 100.0)
+GRID_PF = (5.0, 10.0, 20.0)
+SELS = (0, 1, 2, 3)
+NOMINAL = {"depth": 200, "width": 20, "ohms": 50.0, "pf": 10.0, "sel": 0}
+THRESHOLD_HALF_CODES = 3
+PHASES = 10
+DIES = 20
+SEED = 20261223
+LIMIT_CYCLES = 3.0
+
+# The droop starts at clock edge ONSET_EDGE plus its phase; readings run
+# until WATCH cycles after it, and eight steady readings before set the baseline
+ONSET_EDGE = 12
+WATCH = 6
+STEP_NS = 0.01
+
+
+class Corner:
+    """One corner's die, its trim code and its mismatch and jitter draws."""
+
+    def __init__(self, parameters):
+        for key in ("corner", "blocks", "header_ohms", "tap_sigma", "correlation", "stage_jitter_ps",
+                    "coarse_code", "supply_v", "clean_v"):
+            if key not in parameters:
+                raise ModelError(f"the parameters have no {key}")
+        self.name = parameters["corner"]
+        self.code = int(parameters["coarse_code"])
+        self.supply = float(parameters["supply_v"])
+        self.clean = float(parameters["clean_v"])
+        self.parameters = parameters
+        self.stage_jitter_ps = float(parameters["stage_jitter_ps"])
+
+    def die(self, grid_ohms):
+        p = self.parameters
+        return Die(p["blocks"], p["header_ohms"], grid_ohms, p["tap_sigma"], p["correlation"],
+                   p["stage_jitter_ps"])
+
+
+def scenario(corner, depth_mv, width_ns, grid_ohms, grid_pf, sel, rng):
+    """Detection rate within the limit and the worst latency over phases and dies."""
+    die = corner.die(grid_ohms)
+    rows = PHASES * DIES
+    phases = np.repeat(np.arange(PHASES) / PHASES, DIES)
+    onset = (ONSET_EDGE + phases) * PERIOD_NS
+    deviations = die.deviations(rng, rows)
+
+    # grid node of each phase, then the line rail behind the header
+    start = (ONSET_EDGE - 10) * PERIOD_NS
+    t = np.arange(start, (ONSET_EDGE + WATCH + 2) * PERIOD_NS, STEP_NS)
+    node = attack.grid_node(t, corner.supply, onset[::DIES], width_ns, depth_mv * 1e-3, grid_ohms, grid_pf)
+    line = np.repeat(die.line_supply(node), DIES, axis=0)
+    row = np.arange(rows)
+
+    def rail(at):
+        index = np.clip((np.asarray(at) - start) / STEP_NS, 0, len(t) - 2)
+        low = index.astype(int)
+        frac = index - low
+        return line[row, low] * (1 - frac) + line[row, low + 1] * frac
+
+    def jitter(reach):
+        return 1e-3 * corner.stage_jitter_ps * np.sqrt(reach + 1) * rng.standard_normal(reach.shape)
+
+    first = ONSET_EDGE - 8 - (1 << sel)
+    readings = attack.readings_under(die, corner.code, rail, first, ONSET_EDGE + WATCH, corner.clean,
+                                     deviations, jitter)
+    baseline2 = attack.baseline_half_codes(readings[:, :8])
+    decided = attack.alarms(readings[:, 8 - (1 << sel) + 1:], baseline2, sel, THRESHOLD_HALF_CODES)
+    sampled = np.arange(first + 8, ONSET_EDGE + WATCH + 1)
+    alarm_at = (sampled + 1) * PERIOD_NS + attack.LOGIC_DELAY_NS
+    after = alarm_at[None, :] > onset[:, None]
+    false = np.any(decided & ~after, axis=1)
+    hit = decided & after
+    latency = np.where(hit.any(axis=1), (np.where(hit, alarm_at[None, :], np.inf).min(axis=1) - onset)
+                       / PERIOD_NS, np.inf)
+    detected = latency <= LIMIT_CYCLES
+    finite = latency[np.isfinite(latency)]
+    return {
+        "rate": float(detected.mean()),
+        "worst_latency": float(finite.max()) if len(finite) == rows else float("inf"),
+        "false_alarms": int(false.sum()),
+        "baseline_codes": float(np.mean(baseline2) / 2),
+    }
+
+
+def sweep(corner):
+    rng = np.random.default_rng(SEED)
+    results = []
+
+    def run(**changes):
+        settings = dict(NOMINAL, **changes)
+        outcome = scenario(corner, settings["depth"], settings["width"], settings["ohms"], settings["pf"],
+                           settings["sel"], rng)
+        results.append(dict(settings, corner=corner.name, **outcome))
+        print(f"map: {corner.name} {settings} rate {outcome['rate']:.2f} "
+              f"worst {outcome['worst_latency']:.2f} cycles", flush=True)
+
+    for depth in DEPTHS_MV:
+        for width in WIDTHS_NS:
+            run(depth=depth, width=width)
+    for ohms in GRID_OHMS:
+        for pf in GRID_PF:
+            run(ohms=ohms, pf=pf)
+            run(ohms=ohms, pf=pf, depth=100)
+    for sel in SELS:
+        for depth in (100, 200):
+            run(sel=sel, depth=depth)
+    return results
+
+
+def table(results, corner, rows, columns, row_key, column_key, fixed):
+    lines = [f"| {row_key} \\ {column_key} | " + " | ".join(str(c) for c in columns) + " |",
+             "|---|" + "---|" * len(columns)]
+    for r in rows:
+        cells = []
+        for c in columns:
+            match = [x for x in results if x["corner"] == corner and x[row_key] == r and x[column_key] == c
+                     and all(x[k] == v for k, v in fixed.items())]
+            if not match:
+                cells.append("")
+                continue
+            x = match[0]
+            worst = "never" if not np.isfinite(x["worst_latency"]) else f"{x['worst_latency']:.2f}"
+            cells.append(f"{x['rate']:.2f} ({worst})")
+        lines.append(f"| {r} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def write_report(corners, results, out):
+    lines = [
+        "# Detection map",
+        "",
+        "Generated by `make map` (model/map.py) from the model's parameters at each corner; do not edit.",
+        "",
+        f"Each cell gives the fraction of {PHASES} onset phases times {DIES} mismatch draws that raise the "
+        f"alarm within {LIMIT_CYCLES:g} cycles of the onset, and in parentheses the longest latency in cycles "
+        "over those that alarm at all ('never' where some never alarm in "
+        f"{WATCH} cycles). K = 2^SEL, threshold {THRESHOLD_HALF_CODES} half codes, the die's own trim code. "
+        "Sampler jitter is an estimate from .noise.",
+        "",
+    ]
+    for corner in corners:
+        die = corner.die(NOMINAL["ohms"])
+        lines += [
+            f"## {corner.name}",
+            "",
+            f"Coarse code {corner.code}, supply {corner.supply:g} V, blind gap {die.gap_ns(corner.code, corner.clean):.2f} ns "
+            "(from the sampling edge until the next edge enters the line).",
+            "",
+            "Depth (mV) against width (ns), grid 50 ohm and 10 pF, SEL 0:",
+            "",
+            *table(results, corner.name, DEPTHS_MV, WIDTHS_NS, "depth", "width",
+                   {"ohms": 50.0, "pf": 10.0, "sel": 0}),
+            "",
+            "Grid resistance (ohm) against capacitance (pF), 200 mV and 20 ns, SEL 0:",
+            "",
+            *table(results, corner.name, GRID_OHMS, GRID_PF, "ohms", "pf", {"depth": 200, "width": 20, "sel": 0}),
+            "",
+            "The same at 100 mV:",
+            "",
+            *table(results, corner.name, GRID_OHMS, GRID_PF, "ohms", "pf", {"depth": 100, "width": 20, "sel": 0}),
+            "",
+            "SEL against depth (mV), 20 ns, grid 50 ohm and 10 pF:",
+            "",
+            *table(results, corner.name, SELS, (100, 200), "sel", "depth", {"width": 20, "ohms": 50.0, "pf": 10.0}),
+            "",
+        ]
+        false = sum(x["false_alarms"] for x in results if x["corner"] == corner.name)
+        lines += [f"False alarms before the onset, all scenarios: {false}.", ""]
+    (out / "detection_map.md").write_text("\n".join(lines))
+
+
+def plot(corners, results, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, len(corners), figsize=(3.2 * len(corners), 3.0), sharey=True)
+    axes = np.atleast_1d(axes)
+    for axis, corner in zip(axes, corners):
+        grid = np.zeros((len(DEPTHS_MV), len(WIDTHS_NS)))
+        for i, depth in enumerate(DEPTHS_MV):
+            for j, width in enumerate(WIDTHS_NS):
+                x = [r for r in results if r["corner"] == corner.name and r["depth"] == depth
+                     and r["width"] == width and r["ohms"] == 50.0 and r["pf"] == 10.0 and r["sel"] == 0][0]
+                grid[i, j] = x["rate"]
+        axis.imshow(grid, origin="lower", cmap="viridis", vmin=0, vmax=1, aspect="auto")
+        for i in range(len(DEPTHS_MV)):
+            for j in range(len(WIDTHS_NS)):
+                axis.text(j, i, f"{grid[i, j]:.2f}", ha="center", va="center", fontsize=6,
+                          color="white" if grid[i, j] < 0.5 else "black")
+        axis.set_xticks(range(len(WIDTHS_NS)), [str(w) for w in WIDTHS_NS])
+        axis.set_yticks(range(len(DEPTHS_MV)), [str(d) for d in DEPTHS_MV])
+        axis.set_xlabel("droop width (ns)")
+        axis.set_title(f"{corner.name}, code {corner.code}", fontsize=9)
+    axes[0].set_ylabel("droop depth (mV)")
+    figure.suptitle("alarm within 3 cycles (model, SEL 0, 50 ohm, 10 pF)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("parameters", nargs="+", help="model_parameters.json of each corner")
+    parser.add_argument("--out", default="doc")
+    parser.add_argument("--json", help="file for every scenario's figures")
+    args = parser.parse_args(argv)
+    try:
+        corners = []
+        for path in args.parameters:
+            path = Path(path)
+            if not path.is_file():
+                raise ModelError(f"no parameters at {path}")
+            corners.append(Corner(json.loads(path.read_text())))
+        order = {"typical": 0, "slow": 1, "fast": 2}
+        corners.sort(key=lambda c: order.get(c.name, 3))
+        results = []
+        for corner in corners:
+            results += sweep(corner)
+    except (ModelError, ValueError, json.JSONDecodeError) as error:
+        print(f"map failed: {error}", file=sys.stderr)
+        return 1
+    out = Path(args.out)
+    write_report(corners, results, out)
+    if args.json:
+        Path(args.json).write_text(json.dumps(results, indent=1) + "\n")
+    plot(corners, results, out / "detection_map.png")
+    print(f"map: wrote {out / 'detection_map.md'} and {out / 'detection_map.png'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

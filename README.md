@@ -48,11 +48,13 @@ The levels nt_core and nt_top are written by `scripts/make_levels.py`. Each samp
 | alarm | out | registered decision of the current cycle |
 | sample_en | out | drives SEN, the enable of the isolation gates |
 
-After en rises the logic waits five cycles while the rails settle (SEN rises after the fourth), then sums eight readings and holds the baseline in half codes, baseline2 = (sum8 + 2) >> 2. The running sum keeps the last K readings. The alarm rule compares without dividing, in signed arithmetic, so the K-reading average is never truncated:
+After en rises the logic waits five cycles while the rails settle (SEN rises after the fourth), then takes eight readings in a row and holds the baseline in half codes, baseline2 = (sum8 + 2) >> 2. The logic counts and sums each reading one edge after it was taken, folds the baseline and TH into a register at the edge after the eighth reading, and decides from the edge after that. During the baseline a reading of 0 (stalled line) or 64 (overflow) starts the count over, so a droop during wake-up cannot pull the baseline down, and valid stays low until eight readings from 1 to 63 have come in a row. The alarm rule compares K readings without dividing, so the K-reading average is never truncated:
 
     alarm = valid && ((baseline2 << SEL) - 2 sumK >= (TH << SEL))
 
-A reading is the index of the first tap whose sample differs from PH, scanning from the input end, so a line stalled by a deep droop reads 0 and alarms. The first valid decision comes 14 clock edges after en is sampled high.
+The logic evaluates it in the equivalent form reading <= bound - (the last K - 1 readings), with bound = ((baseline2 - TH) << SEL) >>> 1, and keeps bound less the older readings as a register, so that the sampler word reaches the alarm register through a tap mask and an OR tree, not through the decoder and an adder. The word arrives up to 4.3 ns after the clock edge at the slow corner. A reading is the index of the first tap whose sample differs from PH, scanning from the input end, so a line stalled by a deep droop reads 0 and alarms. The first valid decision comes 16 clock edges after en is sampled high.
+
+If en goes low during the wait or the baseline, the logic is back in reset at the next edge, and the next enable starts the wait and the baseline over. SEL and TH are taken on the last edge with en low, so a change while enabled takes effect at the next enable. When the clock stops, the outputs hold whatever the inputs do, and on restart the logic carries on where it stopped. The logic testbench checks each of these sequences against its cycle reference.
 
 ## Results
 
@@ -107,6 +109,15 @@ Draw the core and plot it (the GDS goes to build/layout/, never into the reposit
     make layout
     make layout-plot
 
+Take the logic through the OpenROAD flow, and rerun detect at fast with the routed clock insertion delay and input paths applied to the co-simulated logic:
+
+    make flow
+    make detect-routed
+
+Map detection over droop depth, width, grid R and C and SEL from the model at each corner (it runs the model bench at the three corners, about half an hour, and writes doc/detection_map.md, doc/detection_map.png and doc/reading_supply.png):
+
+    make map
+
 Run the tests (measurement tests, logic testbenches, the drawn core's budgets, and `signoff run` on every configuration in signoff/):
 
     make check
@@ -123,7 +134,9 @@ The sign-off command `signoff` is a tool that this project needs and does not co
 | wake | command, d_cosim | trim, then enable with K = 8; cycles to the first valid decision, grid dip, VDD inrush |
 | leak | deck | both headers off, gated rails started at mid-supply, current from a transient |
 | power | deck | enabled, supply power over four steady cycles, logic excluded |
-| logic | command | Verilator testbench against a cycle reference, Icarus reset test |
+| model | command | block runs at the corner (nt_launch driving the extracted core at 1.4 to 2.0 V, a mismatch draw of the core, .noise of one stage, the line header), the fitted numpy model, then the whole macro stepped through 1.62 to 1.98 V after its trim; prints the largest error in codes |
+| logic | command | Verilator testbench against a cycle reference, every pin sequence included, and the Icarus reset test |
+| flow | command | rtl/nt_logic.sv through the kit's stock OpenROAD flow for sky130hd at its slow and fast corners with a 5% derate; prints slack, violations and derate |
 
 Every whole-macro bench first trims its own die in the same ngspice run, at 1.8 V and 27 C: it reads code 3, then the code that the reading predicts and its neighbours, and takes the code whose reading is nearest 47 (the window is 44 to 52). The trim transient pauses after each read, `nervetap/macro.py plan` picks the next codes, and the run resumes. The bench then alters its sources to the corner and runs the measured transient without a reset, so the mismatch draw is kept. The whole-macro benches simulate the extracted netlist of the drawn core, which the sign-off gives them, and include only nt_top above it; the deck writer fails if a subcircuit is defined twice with different contents. The grid is a source through 50 ohm with 10 pF at the monitored node, and the laser is a photocurrent I = (aV + b) alpha pulse S drawn from that node, with a = 0.25/V, b = 0.55 and S = 1 (Matsuda et al., Japanese Journal of Applied Physics 59, Section 3, Equation (1)). The droop depth is measured at the node.
 
@@ -131,6 +144,8 @@ Every whole-macro bench first trims its own die in the same ngspice run, at 1.8 
 
 | file | contents |
 |---|---|
-| doc/blocks.md | block figures at each corner, the drawn core and its budgets, the crossings, the onset-phase sweep, simulation cost and its levers |
+| doc/datasheet.md | the user guide: pins, operating conditions, trim, alarm settings, every row at each corner, the main curves |
+| doc/detection_map.md | detection rate and latency over the attack's parameters at each corner, from the model (`make map`) |
+| doc/blocks.md | block figures at each corner, the drawn core and its budgets, the crossings, the onset-phase sweep, the model, the planted faults, logic timing, simulation cost and its levers |
 | doc/design_review.rst | the failing cases found by reviewing the plan, the first cut and the RC-timed coarse delay, with their fixes and covering runs |
 | doc/failures.md | design failures met, with cause and fix |

@@ -183,6 +183,89 @@ The wake bench measures the grid dip as the lowest grid voltage in the five cycl
 
 The wider tap that closed the parity row (four devices of 1.26 um by 0.17 um, 6.1 fF of wiring on each node) draws more charge at each edge. In the clean-clone sign-off of that design (2,049 s) the grid dip at wake was 24.0, 10.6 and 32.0 mV at typical, slow and fast, of which the line's own dip every cycle was 12.9, 10.1 and 18.2 mV, so the budget is now missed at typical too. These misses of the plan's wake budgets (this dip, and the VDD inrush and clean-rail settling at the crossings below) are not rows of the specification or of the project's configuration, so no sign-off check fails on them and they are not in signoff/pending; they stay unmet and are recorded here.
 
+## Model
+
+`model/line.py` computes a die's reading from its block figures. The edge launched at a clock edge enters tap 0 after the launch delay t_launch(code) and the first tap's delay, and then crosses one tap after another, each tap taking the delay of the line rail and of the sampler clock's state at its own instant. The samplers decide at the clock period plus t_sclk plus the aperture, and the reading is the number of taps that the edge has crossed by then. The line rail is the grid less the line's own current (one tap's charge per tap delay) through the grid's 50 ohm and the line header. Rising and falling launches keep their own figures. Mismatch draws each tap's delay from the relative sigma of one tap, and the sampling instant gets a jitter of the stage noise over the crossing slope, growing with the square root of the taps crossed. `model/attack.py` adds the grid node under the laser's photocurrent, C dv/dt = (V - v)/R - I, and the logic's rule, and `model/map.py` sweeps the attack.
+
+The model bench (`python3 -m nervetap.model_bench`, the command bench `model`) takes every figure from block runs at its corner, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`:
+
+| run | what it gives |
+|---|---|
+| nt_launch driving the extracted nt_core, 1 ohm rails at 1.6, 1.8 and 2.0 V, codes 0 to 7 for a rising and a falling launch each, then six cycles stretched by 25 to 150 ps | launch delay by code and polarity, t_sclk (rise and fall), tap delay with SCLK high and low, first-tap delay, the samplers' aperture (the instant after SCLK that the most read words bound between their last passed and first unpassed tap), line charge per tap, crossing slope |
+| the same at 1.4 V, four cycles | the line's figures only, so that the tap fit reaches the rail of a deep droop (the samplers on a 1.4 V clean rail resolve too late to read) |
+| the extracted core with the kit's mismatch on (seed 7), four launches on a held sampler clock | relative sigma of one tap's delay, rising and falling, and their correlation |
+| .noise of one tap at its trip point, with the drawn MID capacitance read from the extracted netlist and a sampler and a tap as its load, 50 MHz to 100 GHz | output noise of one stage, which over the crossing slope gives the jitter estimate |
+| .op of nt_header_line with 0.2 mA out of VLINE | the line header's resistance |
+
+The tap delay is fitted to the alpha-power law t = k V / (V - vt)^alpha, and every clean-rail figure to a parabola in the supply. The bench then runs the whole macro (trim at 1.8 V and 27 C, then the grid and clean supplies stepped together through 1.62, 1.71, 1.80, 1.89 and 1.98 V, four cycles a level, the last two read) and prints the largest difference between the model and the macro at the die's code as `max_error_codes`.
+
+`signoff sim signoff/nervetap.toml model --corner typical --samples 0` at typical printed:
+
+| figure | value |
+|---|---|
+| tap delay at 1.6, 1.8, 2.0 V (rising, SCLK low) | 195.0, 150.7, 128.4 ps |
+| the same with SCLK high | 198.5, 153.6, 130.1 ps |
+| tap delay at 1.4 V | 273.2 ps |
+| t_sclk at 1.6, 1.8, 2.0 V | 1.102, 0.815, 0.654 ns |
+| launch delay at code 3, 1.8 V (rising) | 3.615 ns |
+| aperture at 1.8 V (rising, falling) | 229, 271 ps |
+| line charge per tap at 1.8 V | 24.6 fC |
+| line header | 7.6 ohm |
+| tap sigma (rising, falling) | 1.71%, 1.54% |
+| stage noise, jitter estimate at the reading | 3.3 mV, 2.1 ps (an estimate from .noise) |
+| model's own trim, readings of codes 0 to 7 | code 3; 63, 58, 53, 48, 43, 38, 34, 29 |
+
+| supply (V) | model, rising/falling | macro, rising/falling |
+|---|---|---|
+| 1.62 | 39 / 40 | 40 / 40 |
+| 1.71 | 44 / 44 | 44 / 44 |
+| 1.80 | 48 / 48 | 49 / 49 |
+| 1.89 | 52 / 52 | 53 / 53 |
+| 1.98 | 56 / 56 | 57 / 57 |
+
+The largest error is 1 code. The model reads up to one code low. Part of it is the launch: in the previous model run at typical (before the sweep discarded two cycles a level) the macro launched 25 to 75 ps earlier than the block run at code 3, and that difference has not been traced to its cause. The rest is the aperture, which is known only to within the brackets of the words read.
+
+`make map` runs the model bench at the three corners and writes doc/detection_map.md and doc/detection_map.png (see there for the figures and the run).
+
+## Planted faults
+
+Each planted fault is a patch under tests/faults/ that the sign-off applies to a copy and that a named row must catch.
+
+| fault | slip | caught by | what it moves |
+|---|---|---|---|
+| isogate_enable_slip | the enable device of an isolation gate takes its gate from the sampler output | row `leakage` | supply current with both headers off |
+| gate_contact_spacing (nt_core.toml) | a gate contact drawn too close in the core's slice | DRC | the drawn core |
+| coarse_bit_slip | the second unit capacitor of CD1 wired to the switch node of CD2, so CD1 adds one unit and CD2 five | row `trim_window` | the model's launch delay at 1.8 V: codes 2 and 3 move by -0.79 and -0.77 ns, codes 4 and 5 by +0.75 and +0.77 ns; the model's readings of codes 3 and 4 go from 48 and 43 to 53 and 38 |
+| baseline_truncated | the baseline is shifted to half codes without rounding | row `logic_bench` | the logic's alarm edge |
+
+The launch figures of coarse_bit_slip were printed by the model bench on a patched copy (`signoff sim signoff/nervetap.toml model --corner typical --samples 0` in that copy, before the bench gained its stretched cycles). In the same copy the step bench at typical read 54 at code 3 and 39 at code 4, so no code landed in the trim window of 44 to 52. The logic bench on a copy with baseline_truncated printed 30 failures, in the cases `baseline_rounding` and `random`.
+
+## Logic timing
+
+`flow/run.py` takes rtl/nt_logic.sv through the kit's stock OpenROAD flow for sky130hd (flow/config.mk) up to the finished layout and reads the flow's own reports. The flow's `make lvs` fails as installed, so it is left out. The flow repairs and times both corners in one session, slow with the ss, -40 C, 1.60 V library and fast with the ff, 100 C, 1.95 V one, the libraries nearest the macro's corners, with a 5% derate (-early 0.95, -late 1.05). The clock is 10 ns. The input delays of the sampler word q and of PH were measured by `python3 -m nervetap.timing` from the detect and step transients of the clean-clone sign-off of commit 1e138e0, min at fast and max at slow, counted from the CLK pin, so that the logic's clock tree is charged against their hold:
+
+| port | min (fast) | max (slow) |
+|---|---|---|
+| q[63:0] | 1.164 ns | 4.298 ns |
+| ph | 0.220 ns | 0.509 ns |
+
+The late max of q comes from samplers near the line's crossing that resolve late. PH changes 0.22 ns after the CLK pin, and the logic must still capture its previous value (finding F8). Its own min delay, rather than the word's, is what the hold check of PH uses.
+
+`make -s flow` on the final logic (428 s on the loaded machine, 1,454 cells, 13,140 um2 of core at 52% utilization) printed:
+
+| figure | slow | fast |
+|---|---|---|
+| worst setup slack | 0.190 ns | 4.220 ns |
+| worst hold slack | 0.654 ns | 0.241 ns |
+| routing and antenna violations | 0 | |
+| clock insertion delay at the registers | | 0.302 to 0.311 ns |
+| shortest path from PH to a register (no derate) | | 0.581 ns |
+| shortest path from q to a register (no derate) | | 0.412 ns |
+
+The worst hold is on en, sel and th, whose min input delay is 0, and the flow put seven hold buffers there. PH reaches its registers 0.22 + 0.58 = 0.80 ns after the CLK pin, against a clock that arrives 0.31 ns after it, so it holds without repair.
+
+`make detect-routed` runs the flow and then detect at fast with the co-simulated logic's clock delayed by the routed clock insertion delay (the latest register) and PHI and the sampler word delayed by their shortest routed paths, each added to the 10 ps of its bridge. DETECT_ROUTED_RESULT
+
 ## Simulation cost
 
 The whole macro is about 1,900 transistors of the kit's subcircuits. With `ngbehavior=hsa` set in `.spiceinit` the subcircuits expand in a few seconds, and KLU solves the transient. On the first cut one simulated cycle of nt_top cost 15 to 19 s, one detect run about 20 CPU-minutes, and the whole sign-off 330 to 370 CPU-minutes (2,949 s of CI wall time on 8 cores), over the budget of 320 with the extracted reruns still to come (F1).

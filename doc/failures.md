@@ -88,3 +88,17 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 - **The scratch crossing configuration ran no deck.** Its corners had no `vclean` parameter, so every block bench stopped on an undefined parameter. Each scratch corner now sets `vclean` to its supply, as the locked corners do.
 - **The first clean-clone sign-off of this design was slowed by leftover runs.** Two launch benches of the crossings were still running at its start, and its detect run at fast took 21.2 minutes against 19.5 in the next run. Nothing runs beside a whole sign-off now.
+
+## Model
+
+- **The tap's crossing times picked up the previous edge.** At 1.6 V a tap takes about 195 ps, so an edge needs 12.5 ns to leave the 64 taps and is still in the far end when the next one is launched. Taking each tap's first crossing after the launch mixed the two edges, and the aperture brackets of the falling launches disagreed by a whole tap. Each tap's crossing is now the first after the previous tap's, so one edge is followed along the line.
+- **The sampling instant is not one fixed time after SCLK.** At typical and 1.6 V three falling words bound it between 332 and 530 ps after the SCLK crossing and two between 100 and 299 ps, because a tap that crosses close to the sampler clock edge is moved by the samplers' kickback. The aperture is now the instant that the most words hold, which leaves the model an uncertainty of about one tap in a word whose crossing lies near the sampling instant.
+- **The samplers on a 1.4 V clean rail resolve too late to read.** The launch and core run at 1.4 V, added so that the tap fit reaches the rail of a deep droop, left eight of its sixteen words near mid-rail 3.5 ns after SCLK. That run now gives the line's figures alone (tap delay, first tap and charge), and the clean rail's figures come from the runs at 1.6 to 2.0 V.
+- **The first noise estimate integrated the whole tap's gain.** With the tap's input held at its trip point, the output noise across OUT less MID was 74 mV rms from 1 kHz to 100 GHz, the first inverter's noise amplified by the second at DC. The estimate is now the output noise of one inverter stage (MID) at its trip point, from half the clock rate up, since slower noise moves many readings together and the baseline follows it: 3.3 mV rms at typical.
+
+## Logic timing
+
+- **The logic missed setup at the slow corner by 5.7 ns.** The sampler word arrives up to 4.3 ns after the clock edge at slow (a sampler near the line's crossing resolves late), and the first form of the logic took it through the decoder, the running sum and the compare in the same cycle, about 11.5 ns of logic in the ss, -40 C, 1.60 V library. Mapping the adders through abc instead of the kit's full-adder cells gained about 3.4 ns. The alarm rule was then rewritten as reading <= bound - (the last K - 1 readings), with the right-hand side kept in registers, so that the word reaches the alarm through a tap mask and an OR tree only (-0.34 ns).
+- **A shifted thermometer of the bound was too large to route.** Shifting a 129-bit thermometer of the bound by the last reading, to keep every adder out of the alarm path, tripled the logic to about 3,100 cells, global routing failed on congestion at 40% utilization, and at 58% the detailed router ran for over 15 minutes with -2.7 ns of setup. It was dropped for the 64 comparisons against one subtraction.
+- **The register paths then set the slack.** bound less the next window sum was a chain of three adders (-0.12 ns), the baseline's restart and sum were selected by flags decoded from the late word (-0.42 ns), and the last reading was gated by K on its way into a register. The window's change is now computed beside bound less the older readings, the baseline counts and sums the registered reading one edge later, and the gating by K moved to the compare. Setup closed with 0.15 ns at slow. The first valid decision comes two edges later than in the first form, 16 edges after en, well inside the wake row's 20 cycles, and the detect bench's onset moved two cycles later to keep its 30 quiet decisions.
+- **A (* keep *) on the tap mask made setup worse.** It kept abc from merging the compare into the OR tree, which became a chain of weak OR4 cells (-1.26 ns), so it was removed.
