@@ -88,11 +88,11 @@ At the crossings of supply and temperature, kept as the project's rows, the read
 
 The drawn core alone (`signoff run signoff/nt_core.toml`) is clean in KLayout's DRC deck and Magic's full rules, matches its schematic, and its reading falls by 6, 7 and 5 codes at typical, slow and fast with its line rail 200 mV low (doc/blocks.md, Drawn core). Its SCLK spine skew is 2.9 ps at slow, and MID and OUT carry 6.12 and 6.11 fF of wiring, the same in every slice (`make budgets`).
 
-Not yet met or not yet built, and listed in `signoff/pending`: the model's agreement row, the logic's OpenROAD flow rows, two of the four planted faults (the layout fault and a circuit fault in the isolation gate are built), and the datasheet. Three wake budgets of the plan, which are not rows, are missed: the grid dip at wake (table above), the VDD inrush and the clean rail's settling at the crossings (doc/blocks.md, Crossings and Wake).
+Every row of the specification is built and `signoff/pending` lists nothing. Three wake budgets of the plan, which are not rows, are missed: the grid dip at wake (table above), the VDD inrush and the clean rail's settling at the crossings (doc/blocks.md, Crossings and Wake). The datasheet (doc/datasheet.md) gives every row at each corner with its source and run, the model's agreement, the detection map and the logic's timing.
 
 ![detect at typical](doc/detect_typical.png)
 
-The plot, made by `scripts/plot_detect.py` from the `run.txt` of a detect run at typical of the first cut (`signoff sim`, before the logic's output delay was set to 300 ps, so ALARM rises 0.7 ns later than in the sign-off), shows the 200 mV, 20 ns droop at the grid node and on VLINE, the launch and sampler clock, three taps slowing down, and ALARM rising 1.4 cycles after an onset in the middle of the flight.
+The plot, made by `scripts/plot_detect.py` from the `run.txt` of `signoff sim signoff/nervetap.toml detect --corner typical --samples 0` on this design, shows the 200 mV, 20 ns droop at the grid node and on VLINE, the launch and sampler clock, three taps slowing down, and ALARM rising 1.91 cycles after an onset 0.4 ns after a sampling edge.
 
 ## Using it
 

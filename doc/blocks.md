@@ -264,7 +264,7 @@ The late max of q comes from samplers near the line's crossing that resolve late
 
 The worst hold is on en, sel and th, whose min input delay is 0, and the flow put seven hold buffers there. PH reaches its registers 0.22 + 0.58 = 0.80 ns after the CLK pin, against a clock that arrives 0.31 ns after it, so it holds without repair.
 
-`make detect-routed` runs the flow and then detect at fast with the co-simulated logic's clock delayed by the routed clock insertion delay (the latest register) and PHI and the sampler word delayed by their shortest routed paths, each added to the 10 ps of its bridge. DETECT_ROUTED_RESULT
+`make detect-routed` runs the flow and then detect at fast with the co-simulated logic's clock delayed by the routed clock insertion delay (the latest register) and PHI and the sampler word delayed by their shortest routed paths, each added to the 10 ps of its bridge. Run before the last two timing fixes of the logic, which left its function unchanged, it applied 308 ps to the clock, 513 ps to PHI and 403 ps to the word, and printed a latency of 1.95 cycles (1.92 without the routed delays in the clean-clone sign-off of commit 1e138e0), 30 quiet decisions with no false alarm, and 1.95 cycles at 100 mV. A PHI captured after its change would invert every decoded bit, read 0 and alarm in every quiet cycle.
 
 ## Simulation cost
 
