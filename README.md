@@ -58,7 +58,7 @@ If en goes low during the wait or the baseline, the logic is back in reset at th
 
 ## Results
 
-Every transistor figure here was printed by the whole sign-off, `.ci/run` in a clean clone on an 8-core machine, in the run of this design on the commit that balanced MID and OUT and widened the tap: it took 2,049 s and ended `SIGNOFF OPEN` for signoff/nervetap.toml, with only the rows listed in signoff/pending open, and `SIGNOFF PASS` for signoff/nt_core.toml. step, range, yield, wake, detect, leak and power ran on the extracted netlist of the drawn core with the schematics of the other blocks. The sign-off labels these rows "met on the schematic" because the other blocks have no layout; the `extracted` row shows that step read a net that only the extracted core has. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, passives high) and fast (ff, 1.98 V, 85 C, passives low).
+Every figure here was printed by the whole sign-off, `.ci/run` in a clean clone on an 8-core machine, on commit 31fdbfb: it ended `SIGNOFF PASS` for signoff/nervetap.toml and signoff/nt_core.toml (doc/blocks.md, Cost of the sign-off). step, range, yield, wake, detect, leak, power and the model's macro run ran on the extracted netlist of the drawn core with the schematics of the other blocks. The sign-off labels these rows "met on the schematic" because the other blocks have no layout; the `extracted` row shows that step read a net that only the extracted core has. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, passives high) and fast (ff, 1.98 V, 85 C, passives low). The datasheet (doc/datasheet.md) gives the same rows as a user guide.
 
 | row | figure | limit | typical | slow | fast |
 |---|---|---|---|---|---|
@@ -74,15 +74,19 @@ Every transistor figure here was printed by the whole sign-off, `.ci/run` in a c
 | step | step.fall (rising, falling) | 2 codes at least | 11, 11 | 13, 13 | 8, 8 |
 | yield, 20 mismatch samples | step.fall_ok | 0.95 at least | | | 1.00 (falls 7 to 9) |
 | parity, 20 mismatch samples (project row) | step.parity_codes | 1 at most | | | 0 to 1 |
-| wake | wake.cycles | 20 at most | 13.5 | 13.5 | 13.5 |
+| wake | wake.cycles | 20 at most | 15.5 | 15.5 | 15.5 |
 | grid dip at wake | wake.grid_dip_mv | 20 (budget) | 24.0 (open) | 10.6 | 32.0 (open) |
 | the line's own dip every cycle | wake.ripple_mv | | 12.9 | 10.1 | 18.2 |
 | VDD inrush at wake | wake.vdd_inrush_ma | 10 (budget) | 7.7 | 4.8 | 9.5 |
 | leakage, both headers off | leak.off_ua | 5 uA at fast | | | 0.70 |
 | power when enabled | power.enabled_mw | 2.5 mW at typical | 1.82 | | |
 | clean-rail dip | power.vcln_dip_mv | 30 (budget) | 10.3 | | |
+| model against the macro | model.max_error_codes | 2 codes at typical | 1 (doc/blocks.md, Model) | | |
 | logic bench | logic.failures | 0 | 0 | | |
 | reset test | logic.unknown_outputs | 0 | 0 | | |
+| setup slack of the routed logic, 5% derate | flow.setup_slack_ns | 0 at least | | 0.190 | 4.220 |
+| hold slack of the routed logic, 5% derate | flow.hold_slack_ns | 0 at least | | 0.654 | 0.241 |
+| routing and antenna violations | flow.route_violations | 0 | 0 | | |
 
 At the crossings of supply and temperature, kept as the project's rows, the readings were 39 and 40 (ss, 1.62 V, 85 C), 57 (ss, 1.98 V, -20 C), 56 (ff, 1.98 V, -20 C) and 41 and 42 (ff, 1.62 V, 85 C). The power is about twice the first cut's, mostly the drawn SCLK spine (0.93 pF with its samplers) and the line's drawn wiring.
 

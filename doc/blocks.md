@@ -225,7 +225,16 @@ The tap delay is fitted to the alpha-power law t = k V / (V - vt)^alpha, and eve
 
 The largest error is 1 code. The model reads up to one code low. Part of it is the launch: in the previous model run at typical (before the sweep discarded two cycles a level) the macro launched 25 to 75 ps earlier than the block run at code 3, and that difference has not been traced to its cause. The rest is the aperture, which is known only to within the brackets of the words read.
 
-`make map` runs the model bench at the three corners and writes doc/detection_map.md and doc/detection_map.png (see there for the figures and the run).
+`make map` runs the model bench at the three corners and writes doc/detection_map.md, doc/detection_map.png and doc/reading_supply.png. The recorded map was made from the model benches that `make map` ran at typical and fast, and at slow from a rerun (`signoff sim signoff/nervetap.toml model --corner slow --samples 0 --out build/map/slow`) after the first failed: its mismatch run spaced the launches 14 ns apart, and at slow an edge takes about 15 ns to leave the line, so the fourth launch did not reach the last tap before the run ended (the spacing is now 20 ns). `python3 -m model.map` then read the three parameter files. At slow and fast the model also read the whole macro across the supply, against which it erred by up to 2 codes (slow, code 1) and 3 codes (fast, code 7), always low. The agreement row is held at typical only.
+
+| corner | code | blind gap | tap sigma | line header | jitter estimate at the reading | model against macro, 1.62 to 1.98 V |
+|---|---|---|---|---|---|---|
+| typical | 3 | 2.80 ns | 1.71% | 7.6 ohm | 2.1 ps | -1 to 0 codes |
+| slow | 1 | 1.64 ns | 2.10% | 9.8 ohm | 1.4 ps | -2 to 0 codes |
+| fast | 7 | 3.94 ns | 1.34% | 6.8 ohm | 1.5 ps | -3 to -1 codes |
+
+In the map a 200 mV droop of 5 ns or more alarms within three cycles at typical and slow, and of 10 ns or more at fast, whose blind gap is the longest. A 2 ns droop of 200 mV is missed in 30%, 9% and 50% of the phases and draws at typical, slow and fast, when it falls inside the gap. A 50 mV droop of 20 ns is caught at typical and slow, but only in 61% of phases and draws at fast. Averaging (K = 8) delays the alarm past three cycles in part of the cases at fast. At slow the model raised 9 false alarms in its quiet cycles, all with a grid of 25 ohm or at 100 mV. The model's falling aperture at slow is poorly bounded (many words there resolve too late to read 3.5 ns after SCLK), which splits its rising and falling readings by a code, and mismatch then crosses the 1.5-code threshold. The transistor runs at slow show no split (project row `parity` and `detect.false_alarms`).
+
 
 ## Planted faults
 

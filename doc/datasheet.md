@@ -55,13 +55,48 @@ where sumK is the sum of the last K readings. With K = 1 and TH = 3 (1.5 codes) 
 
 ### Blind gap
 
-The line measures nothing from a sampling edge until the next launched edge enters tap 0. This blind gap is the launch delay less the sampling delay at the die's code. A droop shorter than the gap that falls wholly inside it is not seen. The gap of each corner's die is given in doc/detection_map.md, and 20 ns droops always cover a whole cycle.
+The line measures nothing from a sampling edge until the next launched edge enters tap 0. This blind gap is the launch delay less the sampling delay at the die's code. A droop shorter than the gap that falls wholly inside it is not seen. From the model at each corner's die and trim code:
+
+| corner | code | blind gap |
+|---|---|---|
+| typical | 3 | 2.80 ns |
+| slow | 1 | 1.64 ns |
+| fast | 7 | 3.94 ns |
+
+A 20 ns droop always covers a whole cycle. A 2 ns droop of 200 mV is missed in 30%, 9% and 50% of onset phases and mismatch draws at typical, slow and fast (detection map below).
 
 ## Characteristics
 
 Every row of the specification at each corner. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Source: "extracted" means the extracted netlist of the drawn core with the schematics of the other blocks, "schematic" the schematics with estimated wire loads, "model" the numpy model.
 
-RESULTS_TABLE
+Every figure below was printed by the clean-clone sign-off of commit 31fdbfb (`.ci/run`, doc/blocks.md, Cost of the sign-off), except where a row names another run.
+
+| row | limit | typical | slow | fast | source |
+|---|---|---|---|---|---|
+| main function at typical: 200 mV, 20 ns droop to alarm (K = 1, TH = 1.5 codes, onset at the worst phase) | 3 cycles at most | 1.91 | | | extracted core |
+| detection latency, same droop | 3 cycles at most | 1.91 | 1.90 | 1.92 | extracted core |
+| alarms in the 30 decisions after the baseline | 0 | 0 | 0 | 0 | extracted core |
+| length of the detection transient | 50 cycles at most | 49.0 | 49.0 | 49.0 | extracted core |
+| droop depth at the grid node | 200 mV requested | 199.0 | 197.0 | 196.9 | extracted core |
+| 100 mV, 20 ns droop to alarm (stretch, printed only) | 3 cycles | 1.91 | 1.90 | 1.92 | extracted core |
+| coarse code chosen by the trim | | 3 | 1 | 7 | extracted core |
+| reading at 1.8 V and 27 C at that code | 44 to 52 | 49 | 48 | 48 | extracted core |
+| reading at the corner supply (rising, falling) | 30 to 63 | 49, 49 | 37, 37 | 56, 56 | extracted core |
+| fall with VMON 200 mV lower (rising, falling) | 2 codes at least | 11, 11 | 13, 13 | 8, 8 | extracted core |
+| yield: share of 20 mismatch samples with a fall of 2 codes or more | 0.95 at least | | | 1.00 (falls 7 to 9) | extracted core |
+| enable to the first valid decision, K = 8 | 20 cycles at most | 15.5 | 15.5 | 15.5 | extracted core |
+| supply current, both headers off | 5 uA at most | | | 0.70 | extracted core |
+| power when enabled, logic excluded | 2.5 mW at most | 1.82 | | | extracted core |
+| model against the macro, 1.62 to 1.98 V | 2 codes at most | 1 (the model bench run of doc/blocks.md, Model) | | | model against the extracted core |
+| logic testbench mismatches (10,206 checks) | 0 | 0 | | | RTL |
+| unknown outputs after reset (Icarus) | 0 | 0 | | | RTL |
+| worst setup slack, 5% derate | 0 ns at least | | 0.190 | 4.220 | routed logic |
+| worst hold slack, 5% derate | 0 ns at least | | 0.654 | 0.241 | routed logic |
+| routing and antenna violations | 0 | 0 | | | routed logic |
+
+The project's own rows, printed by the same run: the reading stays within 33 to 60 at the three corners (37 to 56), the rising and falling readings of each of the 20 mismatch samples at fast differ by 1 code at most (0 in 9, 1 in 11), and at the crossings of supply and temperature the die reads 39 and 40 (ss, 1.62 V, 85 C), 57 (ss, 1.98 V, -20 C), 56 (ff, 1.98 V, -20 C) and 41 and 42 (ff, 1.62 V, 85 C). The drawn core alone (signoff/nt_core.toml) falls by 6, 7 and 5 codes with its line 200 mV low.
+
+Three budgets of the design plan, which are not rows of the specification, are missed: the grid dip at wake is 24.0, 10.6 and 32.0 mV at typical, slow and fast against 20 mV (of which 12.9, 10.1 and 18.2 mV is the line's own dip at every clock edge), and the VDD inrush and the clean rail's settling miss theirs at some crossings (doc/blocks.md, Wake and Crossings).
 
 ## Model and jitter
 
@@ -71,7 +106,7 @@ The numpy model in model/ reads a die from its block figures (doc/blocks.md, Mod
 
 ![Detection map](detection_map.png)
 
-The map (doc/detection_map.md, made by `make map`) gives the share of onset phases and mismatch draws that alarm within three cycles, over droop depth and width, grid resistance and capacitance, and SEL, at each corner, from the model.
+The map (doc/detection_map.md, made by `make map`, run as described in doc/blocks.md, Model) gives the share of 10 onset phases times 20 mismatch draws that alarm within three cycles, over droop depth (50 to 300 mV) and width (2 to 40 ns), grid resistance (25 to 100 ohm) and capacitance (5 to 20 pF), and SEL, at each corner, from the model. A 200 mV droop of 5 ns or more alarms within three cycles at typical and slow, and of 10 ns or more at fast. A 50 mV, 20 ns droop is caught at typical and slow but in only 61% of the cases at fast. Against the whole macro the model reads up to 1, 2 and 3 codes low at typical, slow and fast, and at slow it raised 9 false alarms that the transistor runs do not show (doc/blocks.md, Model), so treat the map as a guide to the trade-offs, not as a guarantee.
 
 ## Detection waveform
 
