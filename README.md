@@ -81,7 +81,7 @@ Every figure here was printed by the whole sign-off, `.ci/run` in a clean clone 
 | leakage, both headers off | leak.off_ua | 5 uA at fast | | | 0.70 |
 | power when enabled | power.enabled_mw | 2.5 mW at typical | 1.82 | | |
 | clean-rail dip | power.vcln_dip_mv | 30 (budget) | 10.3 | | |
-| model against the macro | model.max_error_codes | 2 codes at typical | 1 (doc/blocks.md, Model) | | |
+| model against the macro | model.max_error_codes | 2 codes at typical | 1 | | |
 | logic bench | logic.failures | 0 | 0 | | |
 | reset test | logic.unknown_outputs | 0 | 0 | | |
 | setup slack of the routed logic, 5% derate | flow.setup_slack_ns | 0 at least | | 0.190 | 4.220 |

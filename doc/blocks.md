@@ -301,6 +301,11 @@ A reltol of 2e-3 saves 30%, and each figure moves by at most one code, but the p
 
 ### Cost of the sign-off
 
+The clean-clone run of commit 31fdbfb, with the model bench, the flow and the two new planted faults (`.ci/run` on 8 cores, nothing else heavy running), ran the spec check of signoff/nervetap.toml in 3,759 s (25 of 25 items passed). The model bench started late in that check and ran alone at its end. CI_TOTAL
+
+The earlier run below is kept for comparison.
+
+
 The clean-clone run of the design that balanced MID and OUT and widened the tap (`.ci/run` on 8 cores, with the extracted core, nothing else running) took 2,049 s of wall time and 224.6 CPU-minutes of user time, as `time` printed for the whole of `.ci/run`. It ran the spec check of signoff/nervetap.toml in 1,714 s and its planted fault in 118 s, then signoff/nt_core.toml (DRC, LVS, the core's row at three corners and its fault). The time of each run, from its folder's first to its last file, with up to eight runs sharing the eight cores:
 
 | bench | runs | minutes in all | longest run (minutes) |

@@ -87,7 +87,7 @@ Every figure below was printed by the clean-clone sign-off of commit 31fdbfb (`.
 | enable to the first valid decision, K = 8 | 20 cycles at most | 15.5 | 15.5 | 15.5 | extracted core |
 | supply current, both headers off | 5 uA at most | | | 0.70 | extracted core |
 | power when enabled, logic excluded | 2.5 mW at most | 1.82 | | | extracted core |
-| model against the macro, 1.62 to 1.98 V | 2 codes at most | 1 (the model bench run of doc/blocks.md, Model) | | | model against the extracted core |
+| model against the macro, 1.62 to 1.98 V | 2 codes at most | 1 | | | model against the extracted core |
 | logic testbench mismatches (10,206 checks) | 0 | 0 | | | RTL |
 | unknown outputs after reset (Icarus) | 0 | 0 | | | RTL |
 | worst setup slack, 5% derate | 0 ns at least | | 0.190 | 4.220 | routed logic |
