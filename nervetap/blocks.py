@@ -1,6 +1,5 @@
 """Block runs that the numpy model takes its parameters from."""
 
-import os
 import re
 import subprocess
 from pathlib import Path
@@ -8,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from nervetap import measure
+from nervetap.macro import Corner  # noqa: F401  (the model bench's corner settings)
 from nervetap.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -54,22 +54,6 @@ NOISE_STOP = 1e11
 
 # Header run: the line's mean current while an edge is in flight
 HEADER_LOAD = 0.2e-3
-
-
-class Corner:
-    """Corner settings that signoff passes in the environment."""
-
-    def __init__(self, env=os.environ):
-        try:
-            self.name = env["SIGNOFF_CORNER"]
-            self.vdd = float(env["SIGNOFF_VDD"])
-            self.temp = float(env["SIGNOFF_TEMP"])
-            self.vclean = float(env.get("SIGNOFF_VCLEAN", env["SIGNOFF_VDD"]))
-            self.header = Path(env["SIGNOFF_HEADER"])
-            self.netlist = Path(env["SIGNOFF_NETLIST"])
-            self.folder = Path(env["SIGNOFF_DIR"])
-        except KeyError as missing:
-            raise MeasureError(f"signoff did not set {missing}") from None
 
 
 def pwl(points):

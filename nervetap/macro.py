@@ -114,8 +114,8 @@ class Corner:
             self.vdd = float(env["SIGNOFF_VDD"])
             self.temp = float(env["SIGNOFF_TEMP"])
             self.vclean = float(env.get("SIGNOFF_VCLEAN", env["SIGNOFF_VDD"]))
-            self.header = env["SIGNOFF_HEADER"]
-            self.netlist = env["SIGNOFF_NETLIST"]
+            self.header = Path(env["SIGNOFF_HEADER"])
+            self.netlist = Path(env["SIGNOFF_NETLIST"])
             self.folder = Path(env["SIGNOFF_DIR"])
         except KeyError as missing:
             raise MeasureError(f"signoff did not set {missing}") from None

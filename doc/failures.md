@@ -102,3 +102,6 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **A shifted thermometer of the bound was too large to route.** Shifting a 129-bit thermometer of the bound by the last reading, to keep every adder out of the alarm path, tripled the logic to about 3,100 cells, global routing failed on congestion at 40% utilization, and at 58% the detailed router ran for over 15 minutes with -2.7 ns of setup. It was dropped for the 64 comparisons against one subtraction.
 - **The register paths then set the slack.** bound less the next window sum was a chain of three adders (-0.12 ns), the baseline's restart and sum were selected by flags decoded from the late word (-0.42 ns), and the last reading was gated by K on its way into a register. The window's change is now computed beside bound less the older readings, the baseline counts and sums the registered reading one edge later, and the gating by K moved to the compare. Setup closed with 0.15 ns at slow. The first valid decision comes two edges later than in the first form, 16 edges after en, well inside the wake row's 20 cycles, and the detect bench's onset moved two cycles later to keep its 30 quiet decisions.
 - **A (* keep *) on the tap mask made setup worse.** It kept abc from merging the compare into the OR tree, which became a chain of weak OR4 cells (-1.26 ns), so it was removed.
+- **The model bench at slow failed on its mismatch run.** Its four launches were 14 ns apart, and at slow an edge takes about 15 ns to leave the 64 taps, so the last launch had not crossed every tap when the run ended and the bench stopped ("launch 3 did not cross every tap"). The launches are now 20 ns apart, and the slow corner's run for the map was repeated.
+- **The flow's final-report hook could not write its figures.** ORFS runs step hooks inside a Tcl procedure, so a plain `set` of the file handle was local and the first run stopped on an unknown variable. The handle is now a global.
+- **The input-delay measurement skipped a cycle of PH and read runt pulses as slow edges.** The isolation gate's opening was first found from each port's own column, and a transition was any pair of 10% and 90% crossings, which gave 78 ns at fast. The opening is now the first change of the whole isolated word after EN rises, and only back-to-back crossings count as a transition.
