@@ -1,13 +1,12 @@
 """Block runs that the numpy model takes its parameters from."""
 
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from nervetap import measure
-from nervetap.macro import Corner  # noqa: F401  (the model bench's corner settings)
+from nervetap.macro import Corner, run_ngspice  # noqa: F401  (Corner: the model bench's corner settings)
 from nervetap.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -569,15 +568,5 @@ def run_deck(folder, name, text):
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    log_path = folder / f"{name}.log"
     print(f"model: running {deck.name}", flush=True)
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, check=False)
-    text = log_path.read_text()
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice exited with {result.returncode}; see {log_path}")
-    for marker in ("Error", "error:", "Timestep too small", "failed:"):
-        if marker in text:
-            raise MeasureError(f"ngspice reported '{marker}'; see {log_path}")
-    return text
+    return run_ngspice(folder, deck.name, folder / f"{name}.log")

@@ -778,6 +778,21 @@ def plan(table_path, kind, round_number, out):
     Path(out).write_text("\n".join(words) + "\n")
 
 
+def run_ngspice(folder, deck_name, log_path, env=None):
+    """Run one deck in batch mode in its folder and return its log; a non-zero exit or an
+    error line in the log (a failed .meas, a time step too small) fails the run."""
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=env,
+                                stdout=log, stderr=subprocess.STDOUT, check=False)
+    log_text = Path(log_path).read_text()
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice exited with {result.returncode}; see {log_path}")
+    for marker in ("Error", "error:", "Timestep too small", "failed:"):
+        if marker in log_text:
+            raise MeasureError(f"ngspice reported '{marker}'; see {log_path}")
+    return log_text
+
+
 def run_bench(kind):
     corner = Corner()
     folder = corner.folder
@@ -792,16 +807,7 @@ def run_bench(kind):
 
     env = dict(os.environ)
     env["PYTHONPATH"] = str(ROOT) + os.pathsep + env.get("PYTHONPATH", "")
-    log_path = folder / f"{kind}.log"
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=env,
-                                stdout=log, stderr=subprocess.STDOUT, check=False)
-    log_text = log_path.read_text()
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice exited with {result.returncode}; see {log_path}")
-    for marker in ("Error", "error:", "Timestep too small", "failed:"):
-        if marker in log_text:
-            raise MeasureError(f"ngspice reported '{marker}'; see {log_path}")
+    log_text = run_ngspice(folder, deck_path.name, folder / f"{kind}.log", env)
 
     trim = measure.read_table(folder / "trim.txt")
     replay = TrimReplay(trim, TRIM_SUPPLY)

@@ -317,3 +317,34 @@ def test_routed_delays_refuse_a_partial_or_garbled_set():
     with pytest.raises(MeasureError):
         macro.routed_delays({"NERVETAP_CLOCK_INSERTION_NS": "270", "NERVETAP_PH_PATH_NS": "0.67",
                              "NERVETAP_Q_PATH_NS": "0.57"})
+
+
+DIVIDER = """* divider
+v1 a 0 1.8
+r1 a b 1k
+r2 b 0 3k
+.tran 1n 10n
+.control
+run
+print v(b)[0]
+{meas}
+.endc
+.end
+"""
+
+
+def test_run_ngspice_returns_the_log(tmp_path):
+    (tmp_path / "ok.sp").write_text(DIVIDER.format(meas=""))
+    text = macro.run_ngspice(tmp_path, "ok.sp", tmp_path / "ok.log")
+    assert "v(b)[0] = 1.350000e+00" in text
+
+
+def test_run_ngspice_fails_on_a_failed_measurement(tmp_path):
+    (tmp_path / "bad.sp").write_text(DIVIDER.format(meas="meas tran never when v(b)=5"))
+    with pytest.raises(MeasureError):
+        macro.run_ngspice(tmp_path, "bad.sp", tmp_path / "bad.log")
+
+
+def test_run_ngspice_fails_on_a_missing_deck(tmp_path):
+    with pytest.raises(MeasureError):
+        macro.run_ngspice(tmp_path, "none.sp", tmp_path / "none.log")

@@ -228,6 +228,16 @@ static void run_case(Bench &bench, const char *name, int sel, int th,
   }
 }
 
+// Step one enabled case through its readings: valid from valid_edge on, and never an alarm
+static void expect_quiet_baseline(Bench &bench, const char *name, int sel, int th,
+                                  const std::vector<int> &readings, int valid_edge, const char *why) {
+  for (int edge = 1; edge <= int(readings.size()); edge++) {
+    bench.step({true, sel, th, readings[edge - 1]}, name);
+    bench.expect(bench.dut.valid == (edge >= valid_edge), why);
+    bench.expect(!bench.dut.alarm, "no alarm before or after the baseline");
+  }
+}
+
 int main(int argc, char **argv) {
   Verilated::commandArgs(argc, argv);
   Bench bench;
@@ -397,14 +407,10 @@ int main(int argc, char **argv) {
       bench.open_case(name);
       bench.reset(1, 3);
       const int valid_edge = 5 + position + 1 + 8 + 3;
-      for (int edge = 1; edge <= valid_edge + 10; edge++) {
-        int reading = 48;
-        if (edge > 5 && edge <= 5 + position) reading = 60;
-        if (edge == 5 + position + 1) reading = bad;
-        bench.step({true, 1, 3, reading}, name);
-        bench.expect(bench.dut.valid == (edge >= valid_edge), "valid after eight in-range readings");
-        bench.expect(!bench.dut.alarm, "baseline from the readings after the restart");
-      }
+      std::vector<int> r(valid_edge + 10, 48);
+      for (int edge = 6; edge <= 5 + position; edge++) r[edge - 1] = 60;
+      r[5 + position] = bad;
+      expect_quiet_baseline(bench, name, 1, 3, r, valid_edge, "valid after eight in-range readings");
     }
   }
 
@@ -418,11 +424,8 @@ int main(int argc, char **argv) {
     for (int i = 0; i < 30; i++) r.push_back(0);
     const int valid_edge = int(r.size()) + 8 + 3;
     for (int i = 0; i < 20; i++) r.push_back(48);
-    for (int edge = 1; edge <= int(r.size()); edge++) {
-      bench.step({true, 2, 3, r[edge - 1]}, "baseline_repeated");
-      bench.expect(bench.dut.valid == (edge >= valid_edge), "valid after eight consecutive in-range readings");
-      bench.expect(!bench.dut.alarm, "no alarm before or after the baseline");
-    }
+    expect_quiet_baseline(bench, "baseline_repeated", 2, 3, r, valid_edge,
+                          "valid after eight consecutive in-range readings");
   }
 
   // A droop that stalls the line during wake-up must not blind the alarm
