@@ -303,7 +303,9 @@ A reltol of 2e-3 saves 30%, and each figure moves by at most one code, but the p
 
 The clean-clone run of commit 31fdbfb, with the model bench, the flow and the two new planted faults (`.ci/run` on 8 cores, nothing else heavy running), ran the spec check of signoff/nervetap.toml in 3,759 s (25 of 25 items passed). The model bench started late in that check and ran alone at its end. The whole `.ci/run` then took 4,711 s of wall time and 403.7 CPU-minutes of user time (`/usr/bin/time`), both configurations ended `SIGNOFF PASS`, and the three planted faults of signoff/nervetap.toml were caught in 639 s. That is over the 320 CPU-minutes of the first budget and well over the 30 minutes that CI aims at: the model bench (block runs at four supplies, then the whole macro across the supply) ran last and alone, and the step runs of the new trim-window fault ran after it.
 
-The earlier run below is kept for comparison.
+The clean-clone run of commit d02cad4, which changed no circuit, logic or layout (one ngspice runner for the benches and the model bench, and one helper for the baseline cases of the logic bench), printed the same figure on every row as the run of 31fdbfb. Its spec check of signoff/nervetap.toml passed 25 of 25 items in 3,403 s and its faults check 3 of 3 in 686 s; signoff/nt_core.toml passed too (its spec in 292 s). The whole `.ci/run` took 4,418 s of wall time and 374.8 CPU-minutes of user time (`/usr/bin/time -v`), again over the first budget's 320 CPU-minutes and the 30 minutes that CI aims at.
+
+The earlier runs below are kept for comparison.
 
 
 The clean-clone run of the design that balanced MID and OUT and widened the tap (`.ci/run` on 8 cores, with the extracted core, nothing else running) took 2,049 s of wall time and 224.6 CPU-minutes of user time, as `time` printed for the whole of `.ci/run`. It ran the spec check of signoff/nervetap.toml in 1,714 s and its planted fault in 118 s, then signoff/nt_core.toml (DRC, LVS, the core's row at three corners and its fault). The time of each run, from its folder's first to its last file, with up to eight runs sharing the eight cores:

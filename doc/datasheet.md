@@ -69,7 +69,7 @@ A 20 ns droop always covers a whole cycle. A 2 ns droop of 200 mV is missed in 3
 
 Every row of the specification at each corner. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Source: "extracted" means the extracted netlist of the drawn core with the schematics of the other blocks, "schematic" the schematics with estimated wire loads, "model" the numpy model.
 
-Every figure below was printed by the clean-clone sign-off of commit 31fdbfb (`.ci/run`, doc/blocks.md, Cost of the sign-off), except where a row names another run.
+Every figure below was printed by the clean-clone sign-off of commit 31fdbfb, and again, the same, by that of commit d02cad4 (`.ci/run`, doc/blocks.md, Cost of the sign-off), except where a row names another run.
 
 | row | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
@@ -112,7 +112,7 @@ The map (doc/detection_map.md, made by `make map`, run as described in doc/block
 
 ![Detect at typical](detect_typical.png)
 
-The plot, made by `scripts/plot_detect.py` from the detect run at typical of the clean-clone sign-off named below, shows the 200 mV, 20 ns droop at the grid node and on VLINE, the launch and sampler clock, three taps slowing down, and ALARM rising after the onset.
+The plot, made by `scripts/plot_detect.py` from the `run.txt` of `signoff sim signoff/nervetap.toml detect --corner typical --samples 0` on commit 6961ed7, whose circuits, logic and layout are those of the sign-off above, shows the 200 mV, 20 ns droop at the grid node and on VLINE, the launch and sampler clock, three taps slowing down, and ALARM rising after the onset.
 
 ## Layout
 
