@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from nervetap import measure
-from nervetap.macro import Corner, run_ngspice  # noqa: F401  (Corner: the model bench's corner settings)
+from nervetap.macro import run_ngspice
 from nervetap.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -565,7 +565,6 @@ def analyse_header(log_text):
 def run_deck(folder, name, text):
     """Run one deck in the run folder; any ngspice error fails the bench."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     print(f"model: running {deck.name}", flush=True)

@@ -779,8 +779,11 @@ def plan(table_path, kind, round_number, out):
 
 
 def run_ngspice(folder, deck_name, log_path, env=None):
-    """Run one deck in batch mode in its folder and return its log; a non-zero exit or an
-    error line in the log (a failed .meas, a time step too small) fails the run."""
+    """Run one deck in batch mode in its folder, on one thread, and return its log; a non-zero
+    exit or an error line in the log (a failed .meas, a time step too small) fails the run."""
+    # Select the kit's compatibility mode before the netlist is read; left to
+    # the netlist, subcircuit expansion of the whole macro takes over a minute.
+    (Path(folder) / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=env,
                                 stdout=log, stderr=subprocess.STDOUT, check=False)
@@ -799,10 +802,6 @@ def run_bench(kind):
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / f"{kind}.sp"
     deck_path.write_text(deck(kind, corner))
-
-    # Select the kit's compatibility mode before the netlist is read; left to
-    # the netlist, subcircuit expansion of the whole macro takes over a minute.
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     print(f"{kind}: corner {corner.name}, deck {deck_path}", flush=True)
 
     env = dict(os.environ)

@@ -79,7 +79,7 @@ def compare(die, code, macro_figures):
 
 def main():
     try:
-        corner = blocks.Corner()
+        corner = macro.Corner()
         parameters = characterise(corner)
         (corner.folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
         die = die_from(parameters)

@@ -337,6 +337,7 @@ def test_run_ngspice_returns_the_log(tmp_path):
     (tmp_path / "ok.sp").write_text(DIVIDER.format(meas=""))
     text = macro.run_ngspice(tmp_path, "ok.sp", tmp_path / "ok.log")
     assert "v(b)[0] = 1.350000e+00" in text
+    assert "set num_threads=1" in (tmp_path / ".spiceinit").read_text()
 
 
 def test_run_ngspice_fails_on_a_failed_measurement(tmp_path):
