@@ -139,9 +139,10 @@ doc/blocks.md with the commands that printed them.
        With the model bench, the flow and two more planted faults added,
        the clean-clone run of commit d02cad4 took 374.8 CPU-minutes and
        4,418 s, and its longest runs were the model bench at typical (23.9
-       minutes) and detect at typical and fast (22.6 and 21.7): both parts
-       of the budget are missed again, recorded as unmet there and in
-       doc/failures.md.
+       minutes) and detect at typical and fast (22.6 and 21.7); that of
+       commit 172f537 took 372.8 CPU-minutes and 4,224 s, its longest run
+       detect at fast (23.4 minutes). Both parts of the budget are missed
+       again, recorded as unmet there and in doc/failures.md.
    * - F2
      - The detect onset sat mid-flight, the best phase (1.33 cycles). An
        onset just after a sampling edge is seen only by the next launch.

@@ -58,7 +58,7 @@ If en goes low during the wait or the baseline, the logic is back in reset at th
 
 ## Results
 
-Every figure here was printed by the whole sign-off, `.ci/run` in a clean clone on an 8-core machine, on commit 31fdbfb, and printed again, the same on every row, on commit d02cad4: it ended `SIGNOFF PASS` for signoff/nervetap.toml and signoff/nt_core.toml (doc/blocks.md, Cost of the sign-off). step, range, yield, wake, detect, leak, power and the model's macro run ran on the extracted netlist of the drawn core with the schematics of the other blocks. The sign-off labels these rows "met on the schematic" because the other blocks have no layout; the `extracted` row shows that step read a net that only the extracted core has. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, passives high) and fast (ff, 1.98 V, 85 C, passives low). The datasheet (doc/datasheet.md) gives the same rows as a user guide.
+Every figure here was printed by the whole sign-off, `.ci/run` in a clean clone on an 8-core machine, on commit 31fdbfb, and printed again, the same on every row, on commits d02cad4 and 172f537: it ended `SIGNOFF PASS` for signoff/nervetap.toml and signoff/nt_core.toml (doc/blocks.md, Cost of the sign-off). step, range, yield, wake, detect, leak, power and the model's macro run ran on the extracted netlist of the drawn core with the schematics of the other blocks. The sign-off labels these rows "met on the schematic" because the other blocks have no layout; the `extracted` row shows that step read a net that only the extracted core has. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, passives high) and fast (ff, 1.98 V, 85 C, passives low). The datasheet (doc/datasheet.md) gives the same rows as a user guide.
 
 | row | figure | limit | typical | slow | fast |
 |---|---|---|---|---|---|

@@ -303,7 +303,7 @@ A reltol of 2e-3 saves 30%, and each figure moves by at most one code, but the p
 
 The clean-clone run of commit 31fdbfb, with the model bench, the flow and the two new planted faults (`.ci/run` on 8 cores, nothing else heavy running), ran the spec check of signoff/nervetap.toml in 3,759 s (25 of 25 items passed). The model bench started late in that check and ran alone at its end. The whole `.ci/run` then took 4,711 s of wall time and 403.7 CPU-minutes of user time (`/usr/bin/time`), both configurations ended `SIGNOFF PASS`, and the three planted faults of signoff/nervetap.toml were caught in 639 s. That is over the design plan's sign-off budget of 320 CPU-minutes and well over the 30 minutes that CI aims at: the model bench (block runs at four supplies, then the whole macro across the supply) ran last and alone, and the step runs of the new trim-window fault ran after it.
 
-The clean-clone run of commit d02cad4, which changed no circuit, logic or layout (one ngspice runner for the benches and the model bench, and one function that steps the baseline cases of the logic bench), printed the same figure on every row as the run of 31fdbfb. Its spec check of signoff/nervetap.toml passed 25 of 25 items in 3,403 s and its faults check 3 of 3 in 686 s; signoff/nt_core.toml passed too (its spec in 292 s). The whole `.ci/run` took 4,418 s of wall time and 374.8 CPU-minutes of user time (`/usr/bin/time -v`), again over the design plan's 320 CPU-minutes and the 30 minutes that CI aims at. The plan's other budget, no run over 20 minutes, is missed too: timed from each run folder's first to its last file, with up to eight runs sharing the eight cores, the model bench at typical took 23.9 minutes, detect at typical 22.6 and detect at fast 21.7, and the next longest, detect at slow, 19.2. This miss is a budget of the plan, not a row of the specification, so no sign-off check fails on it; it is recorded in doc/failures.md (Benches and scratch runs).
+The clean-clone run of commit d02cad4, which changed no circuit, logic or layout (one ngspice runner for the benches and the model bench, and one function that steps the baseline cases of the logic bench), printed the same figure on every row as the run of 31fdbfb. Its spec check of signoff/nervetap.toml passed 25 of 25 items in 3,403 s and its faults check 3 of 3 in 686 s; signoff/nt_core.toml passed too (its spec in 292 s). The whole `.ci/run` took 4,418 s of wall time and 374.8 CPU-minutes of user time (`/usr/bin/time -v`), again over the design plan's 320 CPU-minutes and the 30 minutes that CI aims at. The plan's other budget, no run over 20 minutes, is missed too: timed from each run folder's first to its last file, with up to eight runs sharing the eight cores, the model bench at typical took 23.9 minutes, detect at typical 22.6 and detect at fast 21.7, and the next longest, detect at slow, 19.2. This miss is a budget of the plan, not a row of the specification, so no sign-off check fails on it; it is recorded in doc/failures.md (Benches and scratch runs). The clean-clone run of commit 172f537 (the shared runner now also writes each run folder's one-thread .spiceinit; no circuit, logic or layout change) printed the same worst figure on every row again: spec 25 of 25 in 3,342 s, faults 3 of 3 in 612 s, signoff/nt_core.toml passed (spec in 229 s), and the whole `.ci/run` took 4,224 s of wall time and 372.8 CPU-minutes of user time. Its longest runs were detect at fast (23.4 minutes), detect at typical (23.3), the model bench at typical (22.7) and detect at slow (20.4).
 
 The earlier runs below are kept for comparison.
 

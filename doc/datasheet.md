@@ -69,7 +69,7 @@ A 20 ns droop always covers a whole cycle. A 2 ns droop of 200 mV is missed in 3
 
 Every row of the specification at each corner. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Source: "extracted" means the extracted netlist of the drawn core with the schematics of the other blocks, "schematic" the schematics with estimated wire loads, "model" the numpy model.
 
-Every figure below was printed by the clean-clone sign-off of commit 31fdbfb, and again, the same, by that of commit d02cad4 (`.ci/run`, doc/blocks.md, Cost of the sign-off), except where a row names another run.
+Every figure below was printed by the clean-clone sign-off of commit 31fdbfb, and again, the same, by those of commits d02cad4 and 172f537 (`.ci/run`, doc/blocks.md, Cost of the sign-off), except where a row names another run.
 
 | row | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|

@@ -88,7 +88,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 - **The scratch crossing configuration ran no deck.** Its corners had no `vclean` parameter, so every block bench stopped on an undefined parameter. Each scratch corner now sets `vclean` to its supply, as the locked corners do.
 - **The first clean-clone sign-off of this design was slowed by leftover runs.** Two launch benches of the crossings were still running at its start, and its detect run at fast took 21.2 minutes against 19.5 in the next run. Nothing runs beside a whole sign-off now.
-- **Runs of the sign-off over the plan's 20 minutes.** In the clean-clone sign-off of commit d02cad4 the model bench at typical took 23.9 minutes, detect at typical 22.6 and detect at fast 21.7 (run folder, first to last file). The model bench runs its block decks and then the whole macro at five supplies in one run, and the detect runs share the eight cores with up to seven other runs. Not fixed: splitting the model bench would still leave the detect runs over, and shortening detect would cut the quiet cycles that its false-alarm row counts. The miss is recorded in doc/blocks.md (Cost of the sign-off).
+- **Runs of the sign-off over the plan's 20 minutes.** In the clean-clone sign-off of commit d02cad4 the model bench at typical took 23.9 minutes, detect at typical 22.6 and detect at fast 21.7 (run folder, first to last file), and in that of commit 172f537 detect at fast took 23.4, detect at typical 23.3 and the model bench 22.7. The model bench runs its block decks and then the whole macro at five supplies in one run, and the detect runs share the eight cores with up to seven other runs. Not fixed: splitting the model bench would still leave the detect runs over, and shortening detect would cut the quiet cycles that its false-alarm row counts. The miss is recorded in doc/blocks.md (Cost of the sign-off).
 
 ## Model
 
