@@ -40,12 +40,17 @@ READ_DELAY = 8e-9
 CD_SETUP = 1e-9
 STOP_MARGIN = 0.2e-9
 
-# Trim: probe one code, then read the predicted code and its neighbours
+# Trim: probe one code, read the code that its reading predicts, then a
+# neighbour only while one could lie nearer the target
 TRIM_PROBE_CODE = 3
 TRIM_PROBE_LAUNCH = 6
 TRIM_TARGET = 47
 CODES_PER_STEP = 5.3
 TRIM_ROUNDS = 4
+# Adjacent codes read at least 4 apart at 1.8 V and 27 C (4 at fast, 5 at
+# typical, 5 to 7 at slow), so no other code can read nearer the target than
+# one that reads within this of it
+TRIM_CLOSE = 1
 
 # Clock edges of each measured transient (edge k at k periods)
 DETECT_ONSET_EDGE = 46
@@ -53,17 +58,22 @@ DETECT_STOP = 50.5
 STRETCH_ONSET_EDGE = 18
 ONSET_AFTER_SAMPLING = 0.4e-9
 STRETCH_STOP = 23.5
-STEP_NOMINAL_READS = (6, 7)
-STEP_DROP_AT = 7.35
-STEP_LOW_READS = (9, 10)
 WAKE_STOP = 18.6
 RIPPLE_CYCLES = 3
+
+# Step: two launches at the nominal rail, one that the drop overtakes, and two
+# on the lowered rail, counted from the first launch at the die's code. A
+# transient that starts at power-up launches that first edge at clock edge 5.
+STEP_FIRST_LAUNCH = 5
+STEP_NOMINAL_LAUNCHES = (0, 1)
+STEP_DROP_AFTER = 2.35
+STEP_LOW_LAUNCHES = (3, 4)
 
 # Supply sweep of the model's agreement: four cycles a level, the first two
 # discarded while the launch block settles after the step (its launch moved by
 # up to 75 ps in the first cycle), the last two read, one of each polarity
 SWEEP_SUPPLIES = (1.62, 1.71, 1.80, 1.89, 1.98)
-SWEEP_FIRST_READ = 6
+SWEEP_FIRST_LAUNCH_AT_POWER_UP = 5
 SWEEP_CYCLES = 4
 # The rails move 3 ns after the sampling edge of a level's last read; the
 # samplers hold that word until it is read
@@ -75,34 +85,99 @@ SWEEP_FIRST_LAUNCH = 17
 SWEEP_SPACING = 6
 SWEEP_PHASES = tuple(i / 10 for i in range(10))
 
+# Benches that co-simulate the logic read the isolated word of nt_top. The
+# others read the sampler outputs and PH of nt_sense, which has neither the
+# isolation gates nor the logic.
+LOGIC_KINDS = ("detect", "wake", "sweep")
+ISOLATED_WORD = ("v(phi)", "v(qi{})")
+SAMPLER_WORD = ("v(ph)", "v(q{})")
+
+# At the trim's own supply and temperature these benches measure in the trim's
+# transient, which saves the second power-up. Detect and wake always start
+# from power-up, since their figures include the wake.
+CONTINUED_KINDS = ("step", "supply")
+
+
+def word_names(kind):
+    return ISOLATED_WORD if kind in LOGIC_KINDS else SAMPLER_WORD
+
 
 def read_time(edge):
     return edge * PERIOD + READ_DELAY
 
 
-def supply_reads():
-    """Clock edges whose words are read at each level of the supply sweep."""
-    return [(SWEEP_FIRST_READ + SWEEP_CYCLES * level, SWEEP_FIRST_READ + SWEEP_CYCLES * level + 1)
+def supply_reads(first=SWEEP_FIRST_LAUNCH_AT_POWER_UP):
+    """Clock edges whose words are read at each level of the supply sweep.
+
+    Level 0 is read on the words launched at edges first and first + 1.
+    """
+    return [(first + 1 + SWEEP_CYCLES * level, first + 2 + SWEEP_CYCLES * level)
             for level in range(len(SWEEP_SUPPLIES))]
 
 
-def supply_steps():
-    """Grid and clean supply of the sweep: both rails step together between reads."""
-    points = [0, 0, SUPPLY_RAMP, SWEEP_SUPPLIES[0]]
-    reads = supply_reads()
+def supply_steps(first=SWEEP_FIRST_LAUNCH_AT_POWER_UP, start=None):
+    """Grid and clean supply of the sweep: both rails step together between reads.
+
+    With start, the rails sit at that supply from power-up and step to the
+    first level two launches before its first read word.
+    """
+    reads = supply_reads(first)
+    if start is None:
+        points = [0, 0, SUPPLY_RAMP, SWEEP_SUPPLIES[0]]
+    else:
+        at = (first - 2) * PERIOD + SWEEP_CHANGE_AFTER_EDGE
+        points = [0, 0, SUPPLY_RAMP, start, at, start, at + SWEEP_RAMP, SWEEP_SUPPLIES[0]]
     for level in range(1, len(SWEEP_SUPPLIES)):
         at = reads[level - 1][-1] * PERIOD + SWEEP_CHANGE_AFTER_EDGE
         points += [at, SWEEP_SUPPLIES[level - 1], at + SWEEP_RAMP, SWEEP_SUPPLIES[level]]
     return pwl(points)
 
 
-def step_stop():
-    return read_time(STEP_LOW_READS[-1]) + 0.3e-9
+def step_reads(first=STEP_FIRST_LAUNCH):
+    """Clock edges whose words the step bench reads, nominal and on the lowered rail."""
+    return ([first + 1 + n for n in STEP_NOMINAL_LAUNCHES], [first + 1 + n for n in STEP_LOW_LAUNCHES])
 
 
-def trim_stop():
-    """Longest trim: the probe round, the neighbour round and two extensions."""
-    return read_time(TRIM_PROBE_LAUNCH + 1 + 2 * TRIM_ROUNDS + 1) + 2 * STOP_MARGIN
+def step_drop_at(first=STEP_FIRST_LAUNCH):
+    return (first + STEP_DROP_AFTER) * PERIOD
+
+
+def measured_stop(kind, first):
+    """End of the step or supply measurement whose first launch is at edge first."""
+    if kind == "step":
+        return read_time(step_reads(first)[1][-1]) + 0.3e-9
+    if kind == "supply":
+        return read_time(supply_reads(first)[-1][-1]) + 0.3e-9
+    raise MeasureError(f"no measured schedule for {kind}")
+
+
+def continued_first_launch(kind, free_edge):
+    """First launch of a measurement that continues the trim from edge free_edge on.
+
+    The supply sweep first steps the rails, two launches before its first
+    read word, and its die's code is set from free_edge.
+    """
+    return free_edge + 2 if kind == "supply" else free_edge
+
+
+def trim_reads():
+    """Clock edges that the longest trim reads: the probe, then one code a round."""
+    return [TRIM_PROBE_LAUNCH + 1 + 2 * round_number for round_number in range(TRIM_ROUNDS)]
+
+
+def trim_stop(kind=None):
+    """End of the trim's transient: the longest trim, and a continued measurement after it."""
+    stop = read_time(trim_reads()[-1]) + 2 * STOP_MARGIN
+    if kind in CONTINUED_KINDS:
+        free = first_free_edge(read_time(trim_reads()[-1]) + STOP_MARGIN)
+        stop = max(stop, measured_stop(kind, continued_first_launch(kind, free)) + STOP_MARGIN)
+    return stop
+
+
+def continues(kind, corner):
+    """Whether the bench measures in the trim's own transient at this corner."""
+    return (kind in CONTINUED_KINDS and abs(corner.vdd - TRIM_SUPPLY) < 1e-9
+            and abs(corner.vclean - TRIM_SUPPLY) < 1e-9 and abs(corner.temp - TRIM_TEMP) < 1e-9)
 
 
 class Corner:
@@ -178,27 +253,42 @@ def logic_bridges(logic_v, delays):
 
 
 # Trim schedule
+def predicted_code(code, reading):
+    """Code that the probe's reading predicts nearest the target.
+
+    A probe that reads 64 has an edge that left the line, and one that reads 0
+    an edge that never entered it, so each bounds the true reading from one
+    side only and the prediction is rounded away from the probe.
+    """
+    steps = (reading - TRIM_TARGET) / CODES_PER_STEP
+    if reading >= TAPS:
+        shift = int(np.ceil(steps))
+    elif reading <= 0:
+        shift = int(np.floor(steps))
+    else:
+        shift = round(steps)
+    return min(max(code + shift, 0), TRIM_CODES - 1)
+
+
 def next_codes(readings):
     """Codes to read next from the readings so far; an empty list ends the trim.
 
-    Readings fall as the code rises. After the probe, the predicted code and its
-    neighbours are read. After that a code is read only if it could lie nearer
-    the target than the best one read, which is then its unread neighbour.
+    Readings fall as the code rises. After the probe, the code that it
+    predicts is read, or its neighbour toward the target where it predicts
+    itself. After that a code is read only if it could lie nearer the target
+    than the best one read, which is then its unread neighbour. A reading
+    within TRIM_CLOSE of the target ends the trim at once.
     """
     if not readings:
         return [TRIM_PROBE_CODE]
-    if len(readings) == 1:
-        (code, reading), = readings.items()
-        shift = round((reading - TRIM_TARGET) / CODES_PER_STEP)
-        centre = min(max(code + shift, 1), TRIM_CODES - 2)
-        return [c for c in (centre - 1, centre, centre + 1) if c not in readings]
     best, reading = measure.choose_trim(readings, target=TRIM_TARGET)
-    if reading > TRIM_TARGET:
-        neighbour = best + 1
-    elif reading < TRIM_TARGET:
-        neighbour = best - 1
-    else:
+    if abs(reading - TRIM_TARGET) <= TRIM_CLOSE:
         return []
+    neighbour = best + 1 if reading > TRIM_TARGET else best - 1
+    if len(readings) == 1:
+        predicted = predicted_code(best, reading)
+        if predicted != best:
+            neighbour = predicted
     if 0 <= neighbour < TRIM_CODES and neighbour not in readings:
         return [neighbour]
     return []
@@ -216,12 +306,13 @@ class TrimReplay:
     recomputes it from the table written at its stop.
     """
 
-    def __init__(self, table, supply):
+    def __init__(self, table, supply, word=ISOLATED_WORD):
         self.readings = {}
         self.launch_edge = {}
         self.settings = [(0, TRIM_PROBE_CODE)]
         self.pending = []
         self.until = None
+        self.free_edge = None
         self.rounds = 0
         end = table["time"][-1]
         edge = TRIM_PROBE_LAUNCH
@@ -238,21 +329,23 @@ class TrimReplay:
                 break
             for i, code in enumerate(batch):
                 self.settings.append((edge + i, code))
-                self.readings[code] = read_word(table, reads[i], supply / 2)
+                self.readings[code] = read_word(table, reads[i], supply / 2, word)
                 self.launch_edge[code] = edge + i
             self.rounds += 1
             edge = first_free_edge(reads[-1] + STOP_MARGIN)
             batch = next_codes(self.readings)
+        if not self.pending:
+            self.free_edge = edge
 
     @property
     def done(self):
         return not self.pending
 
-    def cd_pwl(self, bit, supply):
-        """CD pin waveform of every code setting so far, ramped with the supply."""
+    def cd_pwl(self, bit, supply, later=()):
+        """CD pin waveform of every code setting so far and of later ones, ramped with the supply."""
         level = (TRIM_PROBE_CODE >> bit) & 1
         points = [0.0, 0.0, SUPPLY_RAMP, level * supply]
-        for edge, code in self.settings[1:]:
+        for edge, code in self.settings[1:] + list(later):
             new = (code >> bit) & 1
             if new == level:
                 continue
@@ -267,11 +360,12 @@ class TrimReplay:
         return measure.choose_trim(self.readings, target=TRIM_TARGET)
 
 
-# Read one sampler word and its polarity from the isolated outputs
-def read_word(table, at, threshold):
+# Read one sampler word and its polarity, by default from the isolated outputs
+def read_word(table, at, threshold, word=ISOLATED_WORD):
+    polarity_name, sample_name = word
     time = table["time"]
-    samples = [measure.column(table, f"v(qi{i})") for i in range(TAPS)]
-    polarity = measure.levels_at(time, [measure.column(table, "v(phi)")], at, threshold)[0]
+    samples = [measure.column(table, sample_name.format(i)) for i in range(TAPS)]
+    polarity = measure.levels_at(time, [measure.column(table, polarity_name)], at, threshold)[0]
     return measure.tap_reading(measure.levels_at(time, samples, at, threshold), polarity)
 
 
@@ -294,15 +388,16 @@ class Stimulus:
     def onset_edge(self):
         return DETECT_ONSET_EDGE if self.binding else STRETCH_ONSET_EDGE
 
-    def stop(self):
+    def stop(self, first=None):
+        """End of the measured transient; first is the step or sweep's first launch edge."""
         if self.kind == "detect":
             return (DETECT_STOP if self.binding else STRETCH_STOP) * PERIOD
         if self.kind == "step":
-            return step_stop()
+            return measured_stop("step", STEP_FIRST_LAUNCH if first is None else first)
         if self.kind == "sweep":
             return self.sweep_onsets()[-1] + 4 * PERIOD
         if self.kind == "supply":
-            return read_time(supply_reads()[-1][-1]) + 0.3e-9
+            return measured_stop("supply", SWEEP_FIRST_LAUNCH_AT_POWER_UP if first is None else first)
         return WAKE_STOP * PERIOD
 
     def clock(self, supply):
@@ -311,18 +406,25 @@ class Stimulus:
     def enable(self, supply):
         return pwl([0, 0, EN_AT, 0, EN_AT + EDGE, supply])
 
-    def grid(self, vdd, measured=True):
+    def grid(self, vdd, measured=True, first=None):
+        """Grid source; a measurement that continues the trim gives its first launch edge."""
         if self.kind == "step" and measured:
-            at = STEP_DROP_AT * PERIOD
+            at = step_drop_at(STEP_FIRST_LAUNCH if first is None else first)
             return pwl([0, 0, SUPPLY_RAMP, vdd, at, vdd, at + 1e-9, vdd - 0.2])
         if self.kind == "supply" and measured:
-            return supply_steps()
+            return self.sweep_steps(vdd, first)
         return pwl([0, 0, SUPPLY_RAMP, vdd])
 
-    def supply(self, vclean, measured=True):
+    def supply(self, vclean, measured=True, first=None):
         if self.kind == "supply" and measured:
-            return supply_steps()
+            return self.sweep_steps(vclean, first)
         return pwl([0, 0, SUPPLY_RAMP, vclean])
+
+    @staticmethod
+    def sweep_steps(start, first):
+        if first is None:
+            return supply_steps()
+        return supply_steps(first, start=start)
 
     def laser(self, *onsets):
         alpha = laser_alpha(self.corner.vdd, self.corner.droop)
@@ -448,11 +550,16 @@ def joined(lines):
     return out
 
 
-def netlists(corner):
+def top_level(kind):
+    return "nt_top" if kind in LOGIC_KINDS else "nt_sense"
+
+
+def netlists(corner, kind):
     """The cells from signoff and the level above them, each subcircuit once."""
     out = corner.folder / "netlist.spice"
-    names = single_definitions([corner.netlist, ROOT / "spice" / "nt_top.sp"], out)
-    for needed in ("nt_core", "nt_top", "nt_launch", "nt_tap", "nt_saff"):
+    top = top_level(kind)
+    names = single_definitions([corner.netlist, ROOT / "spice" / f"{top}.sp"], out)
+    for needed in ("nt_core", top, "nt_launch", "nt_tap", "nt_saff"):
         if needed not in names:
             raise MeasureError(f"no netlist defines {needed}")
     return [out]
@@ -463,7 +570,7 @@ def extracted_probe(corner):
 
 
 def read_plan_lines():
-    return ["more", "pwl0", "pwl1", "pwl2", "until", "cd0", "cd1", "cd2", "laser"]
+    return ["more", "pwl0", "pwl1", "pwl2", "until", "cd0", "cd1", "cd2", "laser", "grid", "clean"]
 
 
 def trim_round(kind, saved, round_number):
@@ -479,56 +586,18 @@ def trim_round(kind, saved, round_number):
     return lines
 
 
-def deck(kind, corner):
-    """Netlist and control script of one whole-macro bench.
-
-    The measured transient follows the trim in the same circuit, with its
-    sources altered and no reset, so the die keeps its mismatch draw and the
-    kit's subcircuits are expanded once.
-    """
+def logic_lines(kind, logic_v):
+    """Pins of the logic, its co-simulation through d_cosim, and the output cell that drives SEN."""
     sel = 3 if kind == "wake" else 0
     th = THRESHOLD_HALF_CODES
     cosim = ROOT / "build" / "cosim" / "nt_cosim.so"
     if not cosim.is_file():
         raise MeasureError(f"{cosim} is missing; run make cosim")
-    stimulus = Stimulus(kind, corner)
-    trim_v = TRIM_SUPPLY
-    logic_v = 1.8
     samples = " ".join(f"qi{i}" for i in range(TAPS - 1, -1, -1))
     digital_samples = " ".join(f"d_qi{i}" for i in range(TAPS - 1, -1, -1))
     digital_code = " ".join(f"d_code{i}" for i in range(CODE_BITS - 1, -1, -1))
     observed_code = " ".join(f"code{i}" for i in range(CODE_BITS - 1, -1, -1))
-    start = TrimReplay({"time": np.array([0.0])}, trim_v)
-
     lines = [
-        f"nervetap {kind} bench",
-        f".include {corner.header}",
-        *[f".include {path}" for path in netlists(corner)],
-        ".option klu",
-        "",
-        "* monitored grid and laser photocurrent (pulse carries the scale alpha)",
-        f"vgrid gridsrc 0 PWL({stimulus.grid(trim_v, measured=False)})",
-        f"rgrid gridsrc vmon {GRID_OHMS}",
-        "cgrid vmon 0 10p",
-        "vpulse pulse 0 PWL(0 0 1e-6 0)",
-        f"blaser vmon 0 I = ({LASER_A}*v(vmon) + {LASER_B}) * v(pulse)",
-        "",
-        "* clean supply",
-        "* Every supply ramps up from 0 V, so the operating point is all-zero and",
-        "* no latch starts from a failed one.",
-        f"vvdd vddsrc 0 PWL({stimulus.supply(trim_v, measured=False)})",
-        "rvdd vddsrc vdd 1",
-        "",
-        "* clock and pins through their source impedance",
-        f"vclk clksrc 0 PULSE({stimulus.clock(trim_v)})",
-        "rclk clksrc clk 100",
-        f"ven ensrc 0 PWL({stimulus.enable(trim_v)})",
-        "ren ensrc en 1k",
-    ]
-    for bit in range(3):
-        lines.append(f"vcd{bit} cdsrc{bit} 0 PWL({start.cd_pwl(bit, trim_v)})")
-        lines.append(f"rcd{bit} cdsrc{bit} cd{bit} 1k")
-    lines += [
         f"vsel1 sel1 0 DC {((sel >> 1) & 1) * logic_v}",
         f"vsel0 sel0 0 DC {(sel & 1) * logic_v}",
     ]
@@ -563,28 +632,76 @@ def deck(kind, corner):
         "csen sen 0 20f",
         "",
     ]
+    return lines
 
-    code_vectors = " ".join(f"v(code{i})" for i in range(CODE_BITS))
-    word_vectors = "v(phi) " + " ".join(f"v(qi{i})" for i in range(TAPS))
-    saved = (f"v(clk) v(en) v(vmon) v(alarm) v(valid) {code_vectors} v(xtop.launch) v(xtop.sclk) "
+
+def sense_lines():
+    """The sensing path alone, its sampler outputs and PH read where they leave the core."""
+    return [
+        "",
+        "* sensing path without the isolation gates and the logic",
+        "xtop vdd vmon 0 clk en cd0 cd1 cd2 ph",
+        "+ " + " ".join(f"q{i}" for i in range(TAPS)) + " nt_sense",
+        "",
+    ]
+
+
+def deck(kind, corner):
+    """Netlist and control script of one whole-macro bench.
+
+    The measured transient follows the trim in the same circuit, with its
+    sources altered and no reset, so the die keeps its mismatch draw and the
+    kit's subcircuits are expanded once. At the trim's own supply and
+    temperature, step and the supply sweep go on in the trim's transient.
+    """
+    stimulus = Stimulus(kind, corner)
+    trim_v = TRIM_SUPPLY
+    logic_v = 1.8
+    start = TrimReplay({"time": np.array([0.0])}, trim_v)
+
+    lines = [
+        f"nervetap {kind} bench",
+        f".include {corner.header}",
+        *[f".include {path}" for path in netlists(corner, kind)],
+        ".option klu",
+        "* Every bench steps at trtol 1, which the XSPICE devices of the co-simulated",
+        "* logic force; a looser step moved readings by up to 5 codes.",
+        ".option trtol=1",
+        "",
+        "* monitored grid and laser photocurrent (pulse carries the scale alpha)",
+        f"vgrid gridsrc 0 PWL({stimulus.grid(trim_v, measured=False)})",
+        f"rgrid gridsrc vmon {GRID_OHMS}",
+        "cgrid vmon 0 10p",
+        "vpulse pulse 0 PWL(0 0 1e-6 0)",
+        f"blaser vmon 0 I = ({LASER_A}*v(vmon) + {LASER_B}) * v(pulse)",
+        "",
+        "* clean supply",
+        "* Every supply ramps up from 0 V, so the operating point is all-zero and",
+        "* no latch starts from a failed one.",
+        f"vvdd vddsrc 0 PWL({stimulus.supply(trim_v, measured=False)})",
+        "rvdd vddsrc vdd 1",
+        "",
+        "* clock and pins through their source impedance",
+        f"vclk clksrc 0 PULSE({stimulus.clock(trim_v)})",
+        "rclk clksrc clk 100",
+        f"ven ensrc 0 PWL({stimulus.enable(trim_v)})",
+        "ren ensrc en 1k",
+    ]
+    for bit in range(3):
+        lines.append(f"vcd{bit} cdsrc{bit} 0 PWL({start.cd_pwl(bit, trim_v)})")
+        lines.append(f"rcd{bit} cdsrc{bit} cd{bit} 1k")
+    logic = kind in LOGIC_KINDS
+    lines += logic_lines(kind, logic_v) if logic else sense_lines()
+
+    polarity_name, sample_name = word_names(kind)
+    word_vectors = f"{polarity_name} " + " ".join(sample_name.format(i) for i in range(TAPS))
+    logic_vectors = "v(alarm) v(valid) " + " ".join(f"v(code{i})" for i in range(CODE_BITS)) + " " if logic else ""
+    saved = (f"v(clk) v(en) v(vmon) {logic_vectors}v(xtop.launch) v(xtop.sclk) "
              f"v(xtop.vline) v(xtop.vcln) v(pulse) i(vvdd) i(vgrid) {word_vectors} "
              + " ".join(f"v(xtop.xcore.out{tap})" for tap in PLOTTED_TAPS))
     probe = extracted_probe(corner) if kind == "step" else None
     if probe:
         saved += f" v(xtop.xcore.{probe})"
-    vclean = corner.vclean
-    changes = [
-        f"alter @vvdd[pwl] = [ {stimulus.supply(vclean)} ]",
-        f"alter @vgrid[pwl] = [ {stimulus.grid(corner.vdd)} ]",
-        f"alter @vclk[pulse] = [ {stimulus.clock(vclean)} ]",
-        f"alter @ven[pwl] = [ {stimulus.enable(vclean)} ]",
-    ]
-    for bit in range(3):
-        changes.append(f"alter @vcd{bit}[pwl] = [ 0 0 {SUPPLY_RAMP:.4e} $cd{bit} ]")
-    if kind == "detect":
-        changes.append("alter @vpulse[pwl] = [ $laser ]")
-    if kind == "sweep":
-        changes.append(f"alter @vpulse[pwl] = [ {stimulus.laser(*stimulus.sweep_onsets())} ]")
 
     # Trim rounds nest, each one resuming the paused transient only if its plan asks
     control = trim_round(kind, saved, 1)
@@ -599,6 +716,36 @@ def deck(kind, corner):
         ]
     control += ["end"] * (TRIM_ROUNDS - 1)
 
+    if continues(kind, corner):
+        # Measure on in the trim's transient, from the die's code on
+        measure_lines = [
+            *[f"alter @vcd{bit}[pwl] = [ $pwl{bit} ]" for bit in range(3)],
+            "alter @vgrid[pwl] = [ $grid ]",
+            *(["alter @vvdd[pwl] = [ $clean ]"] if kind == "supply" else []),
+            "delete all",
+            "stop when time > $until",
+            "resume",
+        ]
+    else:
+        # Start again from power-up at the corner
+        vclean = corner.vclean
+        measure_lines = [
+            "delete all",
+            f"alter @vvdd[pwl] = [ {stimulus.supply(vclean)} ]",
+            f"alter @vgrid[pwl] = [ {stimulus.grid(corner.vdd)} ]",
+            f"alter @vclk[pulse] = [ {stimulus.clock(vclean)} ]",
+            f"alter @ven[pwl] = [ {stimulus.enable(vclean)} ]",
+            *[f"alter @vcd{bit}[pwl] = [ 0 0 {SUPPLY_RAMP:.4e} $cd{bit} ]" for bit in range(3)],
+        ]
+        if kind == "detect":
+            measure_lines.append("alter @vpulse[pwl] = [ $laser ]")
+        if kind == "sweep":
+            measure_lines.append(f"alter @vpulse[pwl] = [ {stimulus.laser(*stimulus.sweep_onsets())} ]")
+        measure_lines += [
+            f"option temp={corner.temp}",
+            f"tran {TRAN_STEP} {stimulus.stop():.4e}",
+        ]
+
     lines += [
         ".control",
         "set wr_singlescale",
@@ -606,12 +753,9 @@ def deck(kind, corner):
         f"option temp={TRIM_TEMP}",
         f"save {saved}",
         f"stop when time > {read_time(TRIM_PROBE_LAUNCH + 1) + STOP_MARGIN:.4e}",
-        f"tran {TRAN_STEP} {trim_stop():.4e}",
+        f"tran {TRAN_STEP} {trim_stop(kind if continues(kind, corner) else None):.4e}",
         *control,
-        "delete all",
-        *changes,
-        f"option temp={corner.temp}",
-        f"tran {TRAN_STEP} {stimulus.stop():.4e}",
+        *measure_lines,
         f"wrdata run.txt {saved}",
         "quit",
         ".endc",
@@ -680,9 +824,10 @@ def detect_figures(run, onset, quiet_cycles=True):
     return figures
 
 
-def step_figures(run, supply):
-    nominal = [read_word(run, read_time(edge), supply / 2) for edge in STEP_NOMINAL_READS]
-    low = [read_word(run, read_time(edge), supply / 2) for edge in STEP_LOW_READS]
+def step_figures(run, supply, first=STEP_FIRST_LAUNCH, word=ISOLATED_WORD):
+    nominal_edges, low_edges = step_reads(first)
+    nominal = [read_word(run, read_time(edge), supply / 2, word) for edge in nominal_edges]
+    low = [read_word(run, read_time(edge), supply / 2, word) for edge in low_edges]
     falls = [n - lo for n, lo in zip(nominal, low)]
     return {
         "code": nominal,
@@ -692,16 +837,16 @@ def step_figures(run, supply):
     }
 
 
-def supply_figures(run):
+def supply_figures(run, first=SWEEP_FIRST_LAUNCH_AT_POWER_UP, word=ISOLATED_WORD):
     """Rising and falling readings at each level of the supply sweep."""
     figures = {"reading_rise": [], "reading_fall": []}
-    for level, edges in enumerate(supply_reads()):
+    time = run["time"]
+    for level, edges in enumerate(supply_reads(first)):
         by_polarity = {}
         for edge in edges:
             at = read_time(edge)
-            time = run["time"]
-            polarity = measure.levels_at(time, [measure.column(run, "v(phi)")], at, TRIM_SUPPLY / 2)[0]
-            by_polarity["rise" if polarity else "fall"] = read_word(run, at, TRIM_SUPPLY / 2)
+            polarity = measure.levels_at(time, [measure.column(run, word[0])], at, TRIM_SUPPLY / 2)[0]
+            by_polarity["rise" if polarity else "fall"] = read_word(run, at, TRIM_SUPPLY / 2, word)
         if len(by_polarity) != 2:
             raise MeasureError(f"both reads at {SWEEP_SUPPLIES[level]} V had the same polarity")
         figures["reading_rise"].append(by_polarity["rise"])
@@ -757,10 +902,17 @@ def sweep_figures(run, onsets):
 
 
 # One trim round inside the ngspice run: write what the control script reads next
+def first_launch(kind, corner, replay):
+    """First launch edge of the step or sweep measurement, or None for the other benches."""
+    if continues(kind, corner):
+        return continued_first_launch(kind, replay.free_edge)
+    return {"step": STEP_FIRST_LAUNCH, "supply": SWEEP_FIRST_LAUNCH_AT_POWER_UP}.get(kind)
+
+
 def plan(table_path, kind, round_number, out):
     trim = measure.read_table(table_path)
-    replay = TrimReplay(trim, TRIM_SUPPLY)
-    words = ["0"] * 9
+    replay = TrimReplay(trim, TRIM_SUPPLY, word_names(kind))
+    words = ["0"] * len(read_plan_lines())
     if not replay.done:
         words[0] = "1"
         words[1:4] = [replay.cd_pwl(bit, TRIM_SUPPLY) for bit in range(3)]
@@ -774,7 +926,17 @@ def plan(table_path, kind, round_number, out):
         if kind == "detect":
             onset = detect_onset(trim, replay.launch_edge[code], stimulus.onset_edge())
             words[8] = stimulus.laser(onset)
-        print(f"trim round {round_number}: code {code} reads {reading}")
+        if continues(kind, corner):
+            first = first_launch(kind, corner, replay)
+            setting = [(replay.free_edge, code)]
+            words[1:4] = [replay.cd_pwl(bit, TRIM_SUPPLY, setting) for bit in range(3)]
+            words[4] = f"{stimulus.stop(first):.6e}"
+            words[9] = stimulus.grid(corner.vdd, first=first)
+            words[10] = stimulus.supply(corner.vclean, first=first)
+            print(f"trim round {round_number}: code {code} reads {reading}; "
+                  f"measuring on from launch edge {first}")
+        else:
+            print(f"trim round {round_number}: code {code} reads {reading}")
     Path(out).write_text("\n".join(words) + "\n")
 
 
@@ -809,7 +971,8 @@ def run_bench(kind):
     log_text = run_ngspice(folder, deck_path.name, folder / f"{kind}.log", env)
 
     trim = measure.read_table(folder / "trim.txt")
-    replay = TrimReplay(trim, TRIM_SUPPLY)
+    word = word_names(kind)
+    replay = TrimReplay(trim, TRIM_SUPPLY, word)
     if not replay.done:
         raise MeasureError(f"the trim stopped before reading codes {replay.pending}")
     code, reading = replay.choice()
@@ -817,6 +980,9 @@ def run_bench(kind):
     run = measure.read_table(folder / "run.txt")
 
     figures = {"coarse_code": code, "trim_reading": reading}
+    first = first_launch(kind, corner, replay)
+    if continues(kind, corner):
+        print(f"measured in the trim's transient from launch edge {first}")
     if kind == "detect":
         stimulus = Stimulus(kind, corner)
         onset = detect_onset(trim, replay.launch_edge[code], stimulus.onset_edge())
@@ -824,7 +990,7 @@ def run_bench(kind):
         if "latency_cycles" not in figures:
             print("no alarm followed the droop before the end of the run")
     elif kind == "step":
-        figures.update(step_figures(run, corner.vclean))
+        figures.update(step_figures(run, corner.vclean, first, word))
         probe = extracted_probe(corner)
         figures["extracted_core"] = int(probe is not None and f"v(xtop.xcore.{probe})" in run)
         if probe:
@@ -832,7 +998,7 @@ def run_bench(kind):
     elif kind == "wake":
         figures.update(wake_figures(run))
     elif kind == "supply":
-        figures.update(supply_figures(run))
+        figures.update(supply_figures(run, first, word))
     elif kind == "sweep":
         t_launch, t_sclk = launch_timing(trim, replay.launch_edge[code])
         print(f"launch {t_launch * 1e9:.3f} ns and sampler clock {t_sclk * 1e9:.3f} ns after the clock edge")

@@ -15,7 +15,9 @@ PORTS = {
     "ph": ["v(phi)"],
     "q": [f"v(qi{tap})" for tap in range(TAPS)],
 }
-BENCHES = ("detect", "step")
+# The step bench reads the sampler outputs before their isolation gates, so
+# the isolated word is timed in the two benches that co-simulate the logic
+BENCHES = ("detect", "wake")
 CORNERS = ("fast", "slow", "typical")
 
 
@@ -145,7 +147,7 @@ def ceil_ns(seconds):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("runs", help="folder holding BENCH/CORNER/run.txt of the detect and step benches")
+    parser.add_argument("runs", help="folder holding BENCH/CORNER/run.txt of the detect and wake benches")
     args = parser.parse_args(argv)
     try:
         # Measure each corner

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the netlists of the levels nt_core and nt_top."""
+"""Write the netlists of the levels nt_core, nt_top and nt_sense."""
 
 import argparse
 from pathlib import Path
@@ -46,18 +46,23 @@ def core():
     return "\n".join(lines)
 
 
-def top():
-    outputs = [f"QI{i}" for i in range(TAPS)]
-    ports = ["VDD", "VMON", "VSS", "CLK", "EN", "CD0", "CD1", "CD2", "SEN", "PHI"] + outputs
-    q = [f"Q{i}" for i in range(TAPS)]
-    lines = [HEADER.format(title="Nervetap analog top level"), ".subckt nt_top " + wrapped(ports), ""]
-
-    lines.append("* headers")
+def sense_body(q):
+    """Headers, launch and core, the part of nt_top that the isolation gates read."""
+    lines = ["* headers"]
     lines.append("xheaderline VMON VLINE EN VSS nt_header_line")
     lines.append("xheaderclean VDD VCLN EN VSS nt_header_clean")
     lines += ["", "* launch and core"]
     lines.append("xlaunch CLK CD0 CD1 CD2 LAUNCH SCLK PH VCLN VSS nt_launch")
     lines.append("xcore " + wrapped(["LAUNCH", "SCLK"] + q + ["VLINE", "VCLN", "VSS", "nt_core"]))
+    return lines
+
+
+def top():
+    outputs = [f"QI{i}" for i in range(TAPS)]
+    ports = ["VDD", "VMON", "VSS", "CLK", "EN", "CD0", "CD1", "CD2", "SEN", "PHI"] + outputs
+    q = [f"Q{i}" for i in range(TAPS)]
+    lines = [HEADER.format(title="Nervetap analog top level"), ".subckt nt_top " + wrapped(ports), ""]
+    lines += sense_body(q)
 
     lines += ["", "* isolation of the clean-rail outputs"]
     for i in range(TAPS):
@@ -73,12 +78,29 @@ def top():
     return "\n".join(lines)
 
 
+def sense():
+    """nt_top without its isolation gates, with the sampler outputs and PH as ports.
+
+    Its instances and nets carry nt_top's names, so a bench probes the same
+    inner nets in either level.
+    """
+    q = [f"Q{i}" for i in range(TAPS)]
+    ports = ["VDD", "VMON", "VSS", "CLK", "EN", "CD0", "CD1", "CD2", "PH"] + q
+    lines = [HEADER.format(title="Nervetap sensing path without the isolation gates"),
+             ".subckt nt_sense " + wrapped(ports), ""]
+    lines += sense_body(q)
+    lines += ["", "* estimated wire loads"]
+    lines.append(f"cph PH VSS {farads(WIRE['q'])}")
+    lines += ["", ".ends nt_sense", ""]
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="spice", help="folder for the netlists")
     args = parser.parse_args()
     out = Path(args.out)
-    for name, text in (("nt_core", core()), ("nt_top", top())):
+    for name, text in (("nt_core", core()), ("nt_top", top()), ("nt_sense", sense())):
         path = out / f"{name}.sp"
         path.write_text(text)
         print(f"wrote {path}")
