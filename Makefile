@@ -80,7 +80,7 @@ flow:
 	$(PYTHON) flow/run.py --work $(BUILD)/flow
 
 # Run the detection bench at the typical corner
-detect: cosim
+detect: cosim layout
 	$(SIGNOFF) sim signoff/nervetap.toml detect --corner typical
 
 # Rerun detect at fast with the routed logic's clock insertion and input paths

@@ -14,8 +14,11 @@ from nervetap.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 10e-9
-# EN rises after the first clock edge, so the logic latches SEL and TH once
+# EN rises after the first clock edge, so the logic latches SEL and TH once.
+# A bench without the logic raises EN as the supplies reach their level, and
+# its rails settle a cycle earlier.
 EN_AT = 1.5 * PERIOD
+SENSE_EN_AT = 2e-9
 SUPPLY_RAMP = 2e-9
 EDGE = 100e-12
 TAPS = 64
@@ -44,13 +47,15 @@ STOP_MARGIN = 0.2e-9
 # neighbour only while one could lie nearer the target
 TRIM_PROBE_CODE = 3
 TRIM_PROBE_LAUNCH = 6
+SENSE_PROBE_LAUNCH = 5
 TRIM_TARGET = 47
 CODES_PER_STEP = 5.3
 TRIM_ROUNDS = 4
-# Adjacent codes read at least 4 apart at 1.8 V and 27 C (4 at fast, 5 at
-# typical, 5 to 7 at slow), so no other code can read nearer the target than
-# one that reads within this of it
-TRIM_CLOSE = 1
+# A reading in this band ends the trim. Adjacent codes read at least 4 apart
+# at 1.8 V and 27 C (4 at fast, 5 at typical, 5 to 7 at slow), so no unread
+# code could read nearer the target, and a tie of 45 against 49 goes to the
+# lower code, which reads 49.
+TRIM_DONE_BAND = (46, 49)
 
 # Clock edges of each measured transient (edge k at k periods)
 DETECT_ONSET_EDGE = 46
@@ -63,8 +68,8 @@ RIPPLE_CYCLES = 3
 
 # Step: two launches at the nominal rail, one that the drop overtakes, and two
 # on the lowered rail, counted from the first launch at the die's code. A
-# transient that starts at power-up launches that first edge at clock edge 5.
-STEP_FIRST_LAUNCH = 5
+# transient that starts at power-up launches that first edge at clock edge 4.
+STEP_FIRST_LAUNCH = 4
 STEP_NOMINAL_LAUNCHES = (0, 1)
 STEP_DROP_AFTER = 2.35
 STEP_LOW_LAUNCHES = (3, 4)
@@ -73,7 +78,7 @@ STEP_LOW_LAUNCHES = (3, 4)
 # discarded while the launch block settles after the step (its launch moved by
 # up to 75 ps in the first cycle), the last two read, one of each polarity
 SWEEP_SUPPLIES = (1.62, 1.71, 1.80, 1.89, 1.98)
-SWEEP_FIRST_LAUNCH_AT_POWER_UP = 5
+SWEEP_FIRST_LAUNCH_AT_POWER_UP = 4
 SWEEP_CYCLES = 4
 # The rails move 3 ns after the sampling edge of a level's last read; the
 # samplers hold that word until it is read
@@ -100,6 +105,15 @@ CONTINUED_KINDS = ("step", "supply")
 
 def word_names(kind):
     return ISOLATED_WORD if kind in LOGIC_KINDS else SAMPLER_WORD
+
+
+def enable_at(kind):
+    return EN_AT if kind in LOGIC_KINDS else SENSE_EN_AT
+
+
+def probe_launch(kind):
+    """Clock edge that launches the trim's probe, once the rails have settled."""
+    return TRIM_PROBE_LAUNCH if kind in LOGIC_KINDS else SENSE_PROBE_LAUNCH
 
 
 def read_time(edge):
@@ -160,16 +174,17 @@ def continued_first_launch(kind, free_edge):
     return free_edge + 2 if kind == "supply" else free_edge
 
 
-def trim_reads():
+def trim_reads(kind):
     """Clock edges that the longest trim reads: the probe, then one code a round."""
-    return [TRIM_PROBE_LAUNCH + 1 + 2 * round_number for round_number in range(TRIM_ROUNDS)]
+    return [probe_launch(kind) + 1 + 2 * round_number for round_number in range(TRIM_ROUNDS)]
 
 
-def trim_stop(kind=None):
+def trim_stop(kind, continued=False):
     """End of the trim's transient: the longest trim, and a continued measurement after it."""
-    stop = read_time(trim_reads()[-1]) + 2 * STOP_MARGIN
-    if kind in CONTINUED_KINDS:
-        free = first_free_edge(read_time(trim_reads()[-1]) + STOP_MARGIN)
+    last = read_time(trim_reads(kind)[-1])
+    stop = last + 2 * STOP_MARGIN
+    if continued:
+        free = first_free_edge(last + STOP_MARGIN)
         stop = max(stop, measured_stop(kind, continued_first_launch(kind, free)) + STOP_MARGIN)
     return stop
 
@@ -276,13 +291,13 @@ def next_codes(readings):
     Readings fall as the code rises. After the probe, the code that it
     predicts is read, or its neighbour toward the target where it predicts
     itself. After that a code is read only if it could lie nearer the target
-    than the best one read, which is then its unread neighbour. A reading
-    within TRIM_CLOSE of the target ends the trim at once.
+    than the best one read, which is then its unread neighbour. A reading in
+    TRIM_DONE_BAND ends the trim at once.
     """
     if not readings:
         return [TRIM_PROBE_CODE]
     best, reading = measure.choose_trim(readings, target=TRIM_TARGET)
-    if abs(reading - TRIM_TARGET) <= TRIM_CLOSE:
+    if TRIM_DONE_BAND[0] <= reading <= TRIM_DONE_BAND[1]:
         return []
     neighbour = best + 1 if reading > TRIM_TARGET else best - 1
     if len(readings) == 1:
@@ -306,7 +321,7 @@ class TrimReplay:
     recomputes it from the table written at its stop.
     """
 
-    def __init__(self, table, supply, word=ISOLATED_WORD):
+    def __init__(self, table, supply, word=ISOLATED_WORD, probe=TRIM_PROBE_LAUNCH):
         self.readings = {}
         self.launch_edge = {}
         self.settings = [(0, TRIM_PROBE_CODE)]
@@ -315,7 +330,7 @@ class TrimReplay:
         self.free_edge = None
         self.rounds = 0
         end = table["time"][-1]
-        edge = TRIM_PROBE_LAUNCH
+        edge = probe
         batch = next_codes({})
         while batch:
             if self.rounds == TRIM_ROUNDS:
@@ -404,7 +419,8 @@ class Stimulus:
         return f"0 {supply:g} {PERIOD - EDGE / 2:.4e} {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e}"
 
     def enable(self, supply):
-        return pwl([0, 0, EN_AT, 0, EN_AT + EDGE, supply])
+        at = enable_at(self.kind)
+        return pwl([0, 0, at, 0, at + EDGE, supply])
 
     def grid(self, vdd, measured=True, first=None):
         """Grid source; a measurement that continues the trim gives its first launch edge."""
@@ -657,7 +673,7 @@ def deck(kind, corner):
     stimulus = Stimulus(kind, corner)
     trim_v = TRIM_SUPPLY
     logic_v = 1.8
-    start = TrimReplay({"time": np.array([0.0])}, trim_v)
+    start = TrimReplay({"time": np.array([0.0])}, trim_v, word_names(kind), probe_launch(kind))
 
     lines = [
         f"nervetap {kind} bench",
@@ -752,8 +768,8 @@ def deck(kind, corner):
         "set wr_vecnames",
         f"option temp={TRIM_TEMP}",
         f"save {saved}",
-        f"stop when time > {read_time(TRIM_PROBE_LAUNCH + 1) + STOP_MARGIN:.4e}",
-        f"tran {TRAN_STEP} {trim_stop(kind if continues(kind, corner) else None):.4e}",
+        f"stop when time > {read_time(probe_launch(kind) + 1) + STOP_MARGIN:.4e}",
+        f"tran {TRAN_STEP} {trim_stop(kind, continues(kind, corner)):.4e}",
         *control,
         *measure_lines,
         f"wrdata run.txt {saved}",
@@ -911,7 +927,7 @@ def first_launch(kind, corner, replay):
 
 def plan(table_path, kind, round_number, out):
     trim = measure.read_table(table_path)
-    replay = TrimReplay(trim, TRIM_SUPPLY, word_names(kind))
+    replay = TrimReplay(trim, TRIM_SUPPLY, word_names(kind), probe_launch(kind))
     words = ["0"] * len(read_plan_lines())
     if not replay.done:
         words[0] = "1"
@@ -972,7 +988,7 @@ def run_bench(kind):
 
     trim = measure.read_table(folder / "trim.txt")
     word = word_names(kind)
-    replay = TrimReplay(trim, TRIM_SUPPLY, word)
+    replay = TrimReplay(trim, TRIM_SUPPLY, word, probe_launch(kind))
     if not replay.done:
         raise MeasureError(f"the trim stopped before reading codes {replay.pending}")
     code, reading = replay.choice()

@@ -38,63 +38,160 @@ def test_read_word_both_polarities():
     assert readings == [47, 46, 0, 64]
 
 
-def test_next_codes_probe_then_neighbours():
+def test_next_codes_probe_then_its_prediction():
     assert macro.next_codes({}) == [macro.TRIM_PROBE_CODE]
-    # 58 at the probe lies two steps above the target
-    assert macro.next_codes({3: 58}) == [4, 5, 6]
-    assert macro.next_codes({3: 36}) == [0, 1, 2]
-    # the probe itself is not read again
-    assert macro.next_codes({3: 42}) == [1, 2]
-    # a prediction past the last code keeps a neighbour on each side
-    assert macro.next_codes({3: 80}) == [5, 6, 7]
+    # 58 at the probe lies two steps above the target, 36 two below
+    assert macro.next_codes({3: 58}) == [5]
+    assert macro.next_codes({3: 36}) == [1]
+    # a probe that predicts itself reads its neighbour toward the target
+    assert macro.next_codes({3: 50}) == [4]
+    assert macro.next_codes({3: 45}) == [2]
+    # a probe of 46 to 49 ends the trim
+    assert macro.next_codes({3: 49}) == []
+    assert macro.next_codes({3: 46}) == []
+
+
+def test_prediction_rounds_away_from_a_probe_off_the_line():
+    # 64 only bounds the reading from below: 17 codes over is 3.2 steps, so 4
+    assert macro.predicted_code(3, 64) == 7
+    assert macro.predicted_code(3, 63) == 6
+    # 0 only bounds it from above
+    assert macro.predicted_code(5, 0) == 0
+    assert macro.predicted_code(5, 1) == 0
+    assert macro.predicted_code(3, 80) == 7
 
 
 def test_next_codes_reads_an_unread_neighbour_only_when_it_could_be_nearer():
-    assert macro.next_codes({3: 58, 4: 53, 5: 48, 6: 42}) == []
-    assert macro.next_codes({3: 60, 4: 56, 5: 52}) == [6]
-    assert macro.next_codes({3: 41, 2: 43, 1: 45}) == [0]
-    assert macro.next_codes({3: 47, 2: 52, 4: 42}) == []
-    assert macro.next_codes({7: 50, 6: 55}) == []
+    # 48 lies within one code of the target, so no code can be nearer
+    assert macro.next_codes({3: 64, 7: 48}) == []
+    # 50 at code 3 and 44 at code 4 straddle the target
+    assert macro.next_codes({3: 50, 4: 44}) == []
+    # 52 at the last code has no neighbour above it
+    assert macro.next_codes({3: 64, 7: 52}) == []
+    # 53 at code 6 reads above the target, so code 7 is read
+    assert macro.next_codes({3: 64, 6: 53}) == [7]
+    # 43 at the prediction reads below it, so the code under it is read
+    assert macro.next_codes({3: 36, 1: 43}) == [0]
+    # the nearer of two unequal readings decides, in either order
+    assert macro.next_codes({2: 50, 3: 44}) == []
+    assert macro.next_codes({3: 44, 2: 50}) == []
 
 
 def test_trim_replay_follows_the_schedule():
-    # probe at launch 6 (read at 7), then codes 4, 5, 6 at launches 8, 9, 10
-    words = {7: (58, 1), 9: (53, 1), 10: (48, 0), 11: (42, 1)}
+    # probe at launch 6 (read at 7), then code 5 at launch 8, then code 6 at launch 10
+    words = {7: (58, 1), 9: (50, 1), 11: (45, 0)}
     table = word_table(words, 11 + macro.READ_DELAY / PERIOD + 0.05)
     replay = macro.TrimReplay(table, 1.8)
     assert replay.done
-    assert replay.readings == {3: 58, 4: 53, 5: 48, 6: 42}
-    assert replay.launch_edge == {3: 6, 4: 8, 5: 9, 6: 10}
-    assert replay.choice() == (5, 48)
+    assert replay.readings == {3: 58, 5: 50, 6: 45}
+    assert replay.launch_edge == {3: 6, 5: 8, 6: 10}
+    assert replay.choice() == (6, 45)
+    assert replay.free_edge == 12
 
 
-def test_trim_replay_pauses_with_the_next_reads():
+def test_trim_replay_pauses_with_the_next_read():
     table = word_table({7: (58, 1)}, 7 + macro.READ_DELAY / PERIOD + 0.05)
     replay = macro.TrimReplay(table, 1.8)
     assert not replay.done
-    assert replay.pending == [4, 5, 6]
-    assert replay.until == pytest.approx(macro.read_time(11) + macro.STOP_MARGIN)
-    # CD0 goes low for code 4 one setup time before launch edge 8
-    points = [float(word) for word in replay.cd_pwl(0, 1.8).split()]
+    assert replay.pending == [5]
+    assert replay.free_edge is None
+    assert replay.until == pytest.approx(macro.read_time(9) + macro.STOP_MARGIN)
+    # CD1 goes low and CD2 high for code 5 one setup time before launch edge 8
+    for bit, level in ((0, 1.8), (1, 0.0), (2, 1.8)):
+        points = [float(word) for word in replay.cd_pwl(bit, 1.8).split()]
+        times, levels = points[0::2], points[1::2]
+        assert levels[-1] == pytest.approx(level)
+        assert times == sorted(times)
+    points = [float(word) for word in replay.cd_pwl(2, 1.8).split()]
     times, levels = points[0::2], points[1::2]
-    assert levels[times.index(pytest.approx(8 * PERIOD - macro.CD_SETUP + macro.EDGE))] == 0.0
-    assert levels[times.index(pytest.approx(9 * PERIOD - macro.CD_SETUP + macro.EDGE))] == pytest.approx(1.8)
-    assert times == sorted(times)
+    assert times[-1] == pytest.approx(8 * PERIOD - macro.CD_SETUP + macro.EDGE)
+    assert levels[-2] == 0.0
+
+
+def test_trim_replay_reads_the_sampler_word_of_the_sensing_path():
+    table = word_table({7: (48, 1)}, 7 + macro.READ_DELAY / PERIOD + 0.05)
+    renamed = {("v(ph)" if k == "v(phi)" else k.replace("v(qi", "v(q")): v for k, v in table.items()}
+    replay = macro.TrimReplay(renamed, 1.8, macro.SAMPLER_WORD)
+    assert replay.readings == {3: 48}
+    with pytest.raises(MeasureError):
+        macro.TrimReplay(renamed, 1.8)
+
+
+def test_cd_pins_take_a_later_setting():
+    table = word_table({7: (58, 1), 9: (48, 0)}, 9 + macro.READ_DELAY / PERIOD + 0.05)
+    replay = macro.TrimReplay(table, 1.8)
+    assert replay.choice() == (5, 48) and replay.free_edge == 10
+    points = [float(word) for word in replay.cd_pwl(1, 1.8, [(replay.free_edge, 7)]).split()]
+    times, levels = points[0::2], points[1::2]
+    # CD1 is low for code 5 and high again for code 7 from launch edge 10
+    assert levels[-1] == pytest.approx(1.8) and levels[-3] == 0.0
+    assert times[-1] == pytest.approx(10 * PERIOD - macro.CD_SETUP + macro.EDGE)
 
 
 def test_step_figures_both_polarities():
-    words = {6: (50, 1), 7: (49, 0), 9: (45, 1), 10: (46, 0)}
-    figures = macro.step_figures(word_table(words, 11), 1.8)
+    words = {5: (50, 1), 6: (49, 0), 8: (45, 1), 9: (46, 0)}
+    figures = macro.step_figures(word_table(words, 10), 1.8)
     assert figures["code"] == [50, 49]
     assert figures["fall"] == [5, 3]
     assert figures["fall_ok"] == 1
     assert figures["parity_codes"] == 1
     # a rise in place of a fall is not a pass
-    words = {6: (45, 1), 7: (46, 0), 9: (50, 1), 10: (49, 0)}
-    figures = macro.step_figures(word_table(words, 11), 1.8)
+    words = {5: (45, 1), 6: (46, 0), 8: (50, 1), 9: (49, 0)}
+    figures = macro.step_figures(word_table(words, 10), 1.8)
     assert figures["fall"] == [-5, -3]
     assert figures["fall_ok"] == 0
     assert figures["parity_codes"] == 1
+
+
+def test_step_figures_follow_a_later_first_launch():
+    # launched from edge 10 on: nominal words read at 11 and 12, lowered at 14 and 15
+    assert macro.step_reads(10) == ([11, 12], [14, 15])
+    assert macro.step_drop_at(10) == pytest.approx(123.5e-9)
+    words = {11: (49, 1), 12: (48, 0), 13: (47, 1), 14: (38, 1), 15: (37, 0)}
+    figures = macro.step_figures(word_table(words, 16), 1.8, first=10)
+    assert figures["code"] == [49, 48]
+    assert figures["fall"] == [11, 11]
+    assert macro.measured_stop("step", 10) == pytest.approx(macro.read_time(15) + 0.3e-9)
+    with pytest.raises(MeasureError):
+        macro.measured_stop("wake", 10)
+
+
+def test_only_the_trim_corner_continues_step_and_the_sweep():
+    typical = FakeCorner()
+    typical.vdd, typical.vclean, typical.temp = 1.8, 1.8, 27.0
+    hot = FakeCorner()
+    hot.vdd, hot.vclean, hot.temp = 1.8, 1.8, 85.0
+    assert macro.continues("step", typical) and macro.continues("supply", typical)
+    assert not macro.continues("detect", typical) and not macro.continues("wake", typical)
+    assert not macro.continues("step", hot)
+    replay = type("Replay", (), {"free_edge": 10})()
+    assert macro.first_launch("step", typical, replay) == 10
+    assert macro.first_launch("supply", typical, replay) == 12
+    assert macro.first_launch("step", hot, replay) == macro.STEP_FIRST_LAUNCH
+    assert macro.first_launch("detect", hot, replay) is None
+
+
+def test_continued_trim_runs_long_enough_for_its_measurement():
+    for kind in macro.CONTINUED_KINDS:
+        last_read = macro.trim_reads(kind)[-1]
+        free = macro.first_free_edge(macro.read_time(last_read) + macro.STOP_MARGIN)
+        first = macro.continued_first_launch(kind, free)
+        assert macro.trim_stop(kind, continued=True) > macro.measured_stop(kind, first)
+        assert macro.trim_stop(kind) < macro.trim_stop(kind, continued=True)
+    assert macro.trim_reads("step") == [6, 8, 10, 12]
+    assert macro.trim_reads("detect") == [7, 9, 11, 13]
+
+
+def test_only_the_benches_without_logic_raise_enable_early():
+    assert macro.enable_at("step") < macro.PERIOD < macro.enable_at("detect") < 2 * macro.PERIOD
+    assert macro.probe_launch("step") == macro.probe_launch("wake") - 1
+    levels = [float(w) for w in macro.Stimulus("supply", FakeCorner()).enable(1.8).split()]
+    assert levels[2] == pytest.approx(macro.SENSE_EN_AT) and levels[-1] == pytest.approx(1.8)
+
+
+def test_word_names_follow_the_top_level():
+    assert macro.word_names("detect") == macro.ISOLATED_WORD and macro.top_level("detect") == "nt_top"
+    assert macro.word_names("step") == macro.SAMPLER_WORD and macro.top_level("step") == "nt_sense"
 
 
 def test_single_definitions_drop_repeats_and_refuse_a_different_one(tmp_path):
@@ -265,7 +362,7 @@ def test_supply_sweep_steps_between_reads():
     assert levels[1] == pytest.approx(1.62)
     assert levels[-1] == pytest.approx(1.98)
     reads = macro.supply_reads()
-    assert reads[0] == (6, 7) and reads[-1] == (22, 23)
+    assert reads[0] == (5, 6) and reads[-1] == (21, 22)
     # every step starts after the sampling edge of its level's last read and
     # ends at least one cycle before the edge that launches the flight of the
     # next level's first read
@@ -273,6 +370,20 @@ def test_supply_sweep_steps_between_reads():
         start = times[2 * level]
         assert start > reads[level - 1][-1] * PERIOD + 2e-9
         assert start + macro.SWEEP_RAMP < (reads[level][0] - 2) * PERIOD
+
+
+def test_continued_supply_sweep_steps_down_from_the_trim_supply():
+    points = [float(word) for word in macro.supply_steps(12, start=1.8).split()]
+    times, levels = points[0::2], points[1::2]
+    reads = macro.supply_reads(12)
+    assert reads[0] == (13, 14) and reads[-1] == (29, 30)
+    assert levels[:4] == [0, pytest.approx(1.8), pytest.approx(1.8), pytest.approx(1.62)]
+    # the first step follows the sampling edge of launch edge 10 and ends a
+    # cycle before the launch of the first read word
+    assert times[2] == pytest.approx(10 * PERIOD + macro.SWEEP_CHANGE_AFTER_EDGE)
+    assert times[3] + 0 < (reads[0][0] - 2) * PERIOD
+    assert levels[-1] == pytest.approx(1.98)
+    assert times == sorted(times)
 
 
 def test_supply_figures_split_the_polarities():
