@@ -47,7 +47,7 @@ STOP_MARGIN = 0.2e-9
 # neighbour only while one could lie nearer the target
 TRIM_PROBE_CODE = 3
 TRIM_PROBE_LAUNCH = 6
-SENSE_PROBE_LAUNCH = 4
+SENSE_PROBE_LAUNCH = 5
 TRIM_TARGET = 47
 CODES_PER_STEP = 5.3
 TRIM_ROUNDS = 4

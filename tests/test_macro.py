@@ -178,13 +178,13 @@ def test_continued_trim_runs_long_enough_for_its_measurement():
         first = macro.continued_first_launch(kind, free)
         assert macro.trim_stop(kind, continued=True) > macro.measured_stop(kind, first)
         assert macro.trim_stop(kind) < macro.trim_stop(kind, continued=True)
-    assert macro.trim_reads("step") == [5, 7, 9, 11]
+    assert macro.trim_reads("step") == [6, 8, 10, 12]
     assert macro.trim_reads("detect") == [7, 9, 11, 13]
 
 
 def test_only_the_benches_without_logic_raise_enable_early():
     assert macro.enable_at("step") < macro.PERIOD < macro.enable_at("detect") < 2 * macro.PERIOD
-    assert macro.probe_launch("step") == macro.probe_launch("wake") - 2
+    assert macro.probe_launch("step") == macro.probe_launch("wake") - 1
     levels = [float(w) for w in macro.Stimulus("supply", FakeCorner()).enable(1.8).split()]
     assert levels[2] == pytest.approx(macro.SENSE_EN_AT) and levels[-1] == pytest.approx(1.8)
 
