@@ -223,6 +223,13 @@ if ok > 0
   echo "gap7_ns = $&gap7_ns"
   let step_ns = (gap[7] - gap[0])/7*1e9
   echo "step_ns = $&step_ns"
+  * print every code-to-code step, not only their mean
+  let c = 0
+  while c < 7
+    let code_step_ns = (gap[c+1] - gap[c])*1e9
+    echo "code_step_ns = $&code_step_ns"
+    let c = c + 1
+  end
   let launch_skew_ps = skew*1e12
   echo "launch_skew_ps = $&launch_skew_ps"
   let sclk_slew_ps = (far90 - far10)*1e12
