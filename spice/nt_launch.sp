@@ -94,14 +94,14 @@ XGbn g gi VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58
 XPc px g VCLN VCLN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ 8 um, Ron about 1% of XRt, so its supply and temperature slope hardly shows
 XRt px X VSS sky130_fd_pr__res_high_po w=0.69 l=52.5 $ about 26 kohm, sets the step with the unit capacitor
 XNd X g VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ empties X before the next edge after a code-7 launch at slow
-XC0 X VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ small, the pair and switch parasitics carry most of the code-0 load
-XCu0 X b0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ about 40 fF unit, one for bit 0
-XCu1 X b1 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ about 40 fF unit, two for bit 1
-XCu2 X b1 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ about 40 fF unit, two for bit 1
-XCu3 X b2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ about 40 fF unit, four for bit 2
-XCu4 X b2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ about 40 fF unit, four for bit 2
-XCu5 X b2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ about 40 fF unit, four for bit 2
-XCu6 X b2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ about 40 fF unit, four for bit 2
+XC0 X VSS sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24 $ about 11 fF, sets the code-0 gap and softens the code-0 slope of X
+XCu0 X b0 sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 41 fF unit, one for bit 0
+XCu1 X b1 sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 41 fF unit, two for bit 1
+XCu2 X b1 sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 41 fF unit, two for bit 1
+XCu3 X b2 sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 41 fF unit, four for bit 2
+XCu4 X b2 sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 41 fF unit, four for bit 2
+XCu5 X b2 sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 41 fF unit, four for bit 2
+XCu6 X b2 sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 41 fF unit, four for bit 2
 XW0 b0 cd0p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit, Ron*Cu near 15 ps and little junction load when off
 XW1 b1 cd1p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ 1 um a unit, Ron*Cu near 15 ps and little junction load when off
 XW2 b2 cd2p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ 1 um a unit, Ron*Cu near 15 ps and little junction load when off
@@ -112,15 +112,21 @@ XW2 b2 cd2p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * upper arm is diffusion. Its larger TC lowers the share as XRt's TC raises the
 * RC time, and the two cancel over temperature. The pair draws current only while
 * X charges.
+* The slope of X at the threshold falls by an order of magnitude from code 0 to
+* code 7. A slow pair trips later on a slower slope, but by less than in
+* proportion, which stretched the first code steps, so the pair is short and its
+* tail current large. The mirror output is wider than its diode, so the pair
+* trips a set overdrive above the share, which gives back the span that the
+* slower pair's lag added.
 XRda VCLN vr VSS sky130_fd_pr__res_generic_nd w=0.42 l=345 $ about 95 kohm, diffusion for its TC of 1.4e-3
 XRdb vr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kohm, 9 uA through the divider
 XCra vr VCLN sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ 30 fF against the pair's kickback, small so the reference settles within 5 cycles of power-up at slow
 XCrb vr VSS sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ equals XCra, so the reference follows fast VCLN steps
-XKa xb X tn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold leaves the tail headroom at 1.62 V, 1 um2 holds the offset near 5 mV
-XKb km vr tn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold leaves the tail headroom at 1.62 V, 1 um2 holds the offset near 5 mV
-XMa xb km VCLN VCLN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, long enough to match
-XMb km km VCLN VCLN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, long enough to match
-XRk tn te VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ about 10 kohm, 35 to 60 uA of tail current
+XKa xb X tn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold leaves the tail headroom at 1.62 V, short for speed
+XKb km vr tn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold leaves the tail headroom at 1.62 V, short for speed
+XMa xb km VCLN VCLN sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ mirror output 1.75 times XMb, sets the trip overdrive
+XMb km km VCLN VCLN sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode
+XRk tn te VSS sky130_fd_pr__res_high_po w=0.69 l=2.5 $ about 1.7 kohm, 60 to 150 uA of tail current
 XKe te gi VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switches the tail on while X charges
 XKu xb gi VCLN VCLN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds the output high while the pair is off
 XYp xc xb VCLN VCLN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, light load on the pair
