@@ -299,6 +299,35 @@ The simulator settings were compared side by side on one step run at typical. Th
 
 A reltol of 2e-3 saves 30%, and each figure moves by at most one code, but the parity figure moved from 0 to 1, which is the whole of the parity row's budget, so it is not used.
 
+### Levers of the 240-minute budget
+
+Each lever below was compared side by side with the bench before it on the step bench at the three corners. The runs are `signoff sim build/scratch/one.toml step --corner C --samples 0`, where build/scratch/one.toml is a scratch copy of signoff/nervetap.toml without the project rows (one run a corner), run in a checkout of each commit compared, and copies of those run folders whose deck was edited and rerun by hand with ngspice for the options. CPU seconds are user time from `/usr/bin/time` for one run. Runs that shared the machine with different loads give user times that differ by up to 30% for the same deck, so a saving is quoted only from two runs made at the same time.
+
+| lever | typical | slow | fast | kept |
+|---|---|---|---|---|
+| none (commit 33073e7) | trim 2:54, 3:49, 4:44, code 3 (49); 49, 49; fall 11, 11; parity 0 | trim 0:54, 1:48, 2:41, 3:36, code 1 (48); 37, 37; fall 13, 13; parity 0 | trim 3:64, 5:56, 6:52, 7:48, code 7 (48); 56, 56; fall 8, 8; parity 0 | |
+| the sensing path nt_sense without the isolation gates and the logic, sampler outputs read where they leave the core, trtol set to 1 | the same (342 s against 378 s, run together) | the same | the same | yes |
+| `.option bypass=1` | the same (344 s against 378 s, run together) | the same | the same | no: the power bench read 1.986 mW against 1.816 mW, and the core bench's operating point failed (doc/failures.md) |
+| trim that reads the probe's prediction, then one neighbour a round while it could read nearer 47 | trim 3:49, 4:44, the same code and figures | trim 1:48, 3:36, the same | trim 3:64, 7:48, the same | yes |
+| measurement in the trim's transient at typical | the same | | | yes |
+| a trim reading of 46 to 49 ends the trim; EN rises with the supplies in the benches without the logic, and every launch comes one cycle earlier | trim 3:49, the same | the same | the same | yes |
+| the trim's probe one more cycle earlier | the same | trim 1:47, 3:36 | | no: the slow trim reading moved from 48 to 47 |
+| all kept levers, without bypass | trim 3:49, code 3 (49); 49, 49; fall 11, 11; parity 0 | trim 1:48, 3:36, code 1 (48); 37, 37; fall 13, 13; parity 0 | trim 3:64, 7:48, code 7 (48); 56, 56; fall 8, 8; parity 0 | |
+
+A probe of 64 at code 3 only bounds its reading from below, so its prediction rounds up and a fast die goes straight to code 7. Run side by side at fast, the step bench of commit 33073e7 took 431 s and the bench with every kept lever 366 s (15% less), with the same figures. A step run now simulates 18.6 cycles at slow and fast (22.6 before) and 12.8 at typical. Detect and wake keep the logic, its isolated word and their EN after the first clock edge, and gain only the shorter trim: 2 to 4 cycles of their 60 and 27.
+
+### Time step
+
+Every whole-macro deck runs at trtol 1: the decks that co-simulate the logic have it forced by their XSPICE devices, and the step and supply-sweep decks set it. The final step bench was run at slow and fast with the sign-off's settings and with each tightened setting, the run folders copied and their decks edited (`.option trtol=0.5`, or `.option reltol=1e-4` beside trtol 1), the two tightened runs of a corner at the same time.
+
+| setting | slow: trim, code (rising, falling), fall, parity | fast: trim, code, fall, parity | CPU s, slow and fast |
+|---|---|---|---|
+| sign-off (trtol 1, reltol 1e-3) | 1 (48); 37, 37; 13, 13; 0 | 7 (48); 56, 56; 8, 8; 0 | |
+| trtol 0.5 | 1 (48); 38, 37; 14, 13; 1 | 7 (48); 56, 56; 8, 8; 0 | 359, 465 |
+| reltol 1e-4 | 1 (48); 38, 37; 14, 13; 1 | 7 (49); 56, 56; 8, 8; 0 | 643, 849 |
+
+At slow both tighter settings read the rising launch one code higher than the sign-off, and agree with each other. At fast a tighter reltol moved the trim reading by one code. No figure moved by more than one code and no row's verdict changed, so the sign-off keeps its settings. Its figures are settled to about one code, as at typical (finding G6), which is the whole budget of the parity row: the slow die's parity is 0 in the sign-off and 1 with either tighter setting.
+
 ### Cost of the sign-off
 
 The clean-clone run of commit 31fdbfb, with the model bench, the flow and the two new planted faults (`.ci/run` on 8 cores, nothing else heavy running), ran the spec check of signoff/nervetap.toml in 3,759 s (25 of 25 items passed). The model bench started late in that check and ran alone at its end. The whole `.ci/run` then took 4,711 s of wall time and 403.7 CPU-minutes of user time (`/usr/bin/time`), both configurations ended `SIGNOFF PASS`, and the three planted faults of signoff/nervetap.toml were caught in 639 s. That is over the design plan's sign-off budget of 320 CPU-minutes and well over the 30 minutes that CI aims at: the model bench (block runs at four supplies, then the whole macro across the supply) ran last and alone, and the step runs of the new trim-window fault ran after it.

@@ -90,6 +90,11 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **The first clean-clone sign-off of this design was slowed by leftover runs.** Two launch benches of the crossings were still running at its start, and its detect run at fast took 21.2 minutes against 19.5 in the next run. Nothing runs beside a whole sign-off now.
 - **Runs of the sign-off over the plan's 20 minutes.** In the clean-clone sign-off of commit d02cad4 the model bench at typical took 23.9 minutes, detect at typical 22.6 and detect at fast 21.7 (run folder, first to last file), and in that of commit 172f537 detect at fast took 23.4, detect at typical 23.3 and the model bench 22.7. The model bench runs its block decks and then the whole macro at five supplies in one run, and the detect runs share the eight cores with up to seven other runs. Not fixed: splitting the model bench would still leave the detect runs over, and shortening detect would cut the quiet cycles that its false-alarm row counts. The miss is recorded in doc/blocks.md (Cost of the sign-off).
 
+## Sign-off cost
+
+- **bypass moved the enabled power by 9% and broke the core bench.** With `.option bypass=1` set for every deck in the configurations, the power bench read 1.986 mW at typical against 1.816 mW without it, on the same circuit. The core bench of signoff/nt_core.toml, whose supplies start at full voltage, printed no figure at typical and slow: its operating point came out with 275 mA in VCLN and a sampler output at mid-rail, so the check that the line rail dropped failed. Bypass skips a device's evaluation while its terminal voltages move less than the tolerances, and the small currents of idle devices are what the power figure integrates. The step bench's readings did not move at any corner with bypass, but a reading that survives an option which moves another figure by 9% is weak evidence for the 20 mismatch samples, so bypass was dropped from every deck.
+- **A probe launched one cycle earlier read one code low at slow.** With EN raised at the end of the supply ramp in the step bench, the trim's probe was first launched at clock edge 4. At slow the die's code 1 was then read 58 ns after EN and gave 47, against 48 when read 65 ns or more after EN. The rails and the launch's reference are still settling by about a code at that time at slow. The probe is launched at edge 5, and every reading is taken at least as long after EN as before.
+
 ## Model
 
 - **The tap's crossing times picked up the previous edge.** At 1.6 V a tap takes about 195 ps, so an edge needs 12.5 ns to leave the 64 taps and is still in the far end when the next one is launched. Taking each tap's first crossing after the launch mixed the two edges, and the aperture brackets of the falling launches disagreed by a whole tap. Each tap's crossing is now the first after the previous tap's, so one edge is followed along the line.
