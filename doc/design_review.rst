@@ -281,3 +281,92 @@ read by a reviewer who had no part in it, working by reading and calculation.
 The reviewer found sound: readings of 36 to 57 after the trim at every die
 type and crossing, the reset of the timing node between cycles, the overlap
 of the set-reset latch, and the noise of the poly resistor against a tap.
+
+Review of the finished specification and of the plan beyond it
+---------------------------------------------------------------
+
+The signed-off macro was read as at a design review (the netlists of every
+block, the whole-macro decks, the clean-clone sign-off and its run folders,
+the detect waveform), and one reviewer who had no part in the plan read the
+specification and the plan's later work. A second reviewer read the built
+netlists, benches and results for faults that no bench would catch (G8 to
+G10, which belong to the drawn launch and to the tracking mode and are not
+covered yet).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - In a tracking mode with a symmetric rate, a weak laser walks the
+       baseline down to its floor without an alarm, and after it stops the
+       baseline needs thousands of cycles to climb back, so a 200 mV strike
+       in that time is missed.
+     - High
+     - Only downward moves are rate-limited and follow the mean of a whole
+       interval; upward, the baseline follows the mean of the last eight
+       readings by a half code a cycle.
+     - Not built: the tracking mode is later work. Its logic bench case
+       (ramp to floor 15, release, an 8-code strike ten cycles later) and
+       the same case in the map are part of it.
+   * - G2
+     - The sign-off cost 373 CPU-minutes against 200, and the listed
+       levers leave about 290.
+     - Medium
+     - Budget of 240 CPU-minutes, no run over 18 minutes. The step bench
+       reads nt_sense without the logic and the isolation gates, the trim
+       reads fewer codes, step measures on in the trim's transient at
+       typical, and coarse_bit_slip is caught by the launch bench.
+       ``bypass`` was tried and dropped because it moved the power figure.
+     - doc/blocks.md (Simulation cost), with the clean-clone run's
+       CPU-minutes and the run table by bench. The budget is missed and the
+       attempts are recorded there.
+   * - G3
+     - Continuing the trim's transient would make detect a 62-cycle
+       transient and start wake with its rails charged.
+     - Medium
+     - Only step and the model's supply sweep continue the trim's
+       transient, at typical only. Detect and wake start from power-up with
+       EN low.
+     - ``detect.run_cycles`` (49.0); the unit test that only those two
+       benches continue, and only at the trim's supply and temperature.
+   * - G4
+     - A mean-step row passes a swapped capacitor unit: coarse_bit_slip
+       leaves code 0, code 7 and the mean step unchanged.
+     - High
+     - The launch bench prints each of the seven code steps, and project
+       row ``code_steps`` holds each to 0.45 to 1.15 ns at every corner.
+       The first code step measured 1.161 ns at slow, so the comparator
+       was made faster (doc/failures.md).
+     - Row ``code_steps``; fault ``coarse_bit_slip`` now fails it (a step of
+       about -0.01 ns and one of 2.3 to 3.3 ns at every corner).
+   * - G5
+     - Straight straps from 65 isolation gates on the 6.9 um pitch cannot
+       reach a square logic block with freely placed pins.
+     - Medium
+     - The flow gets a die as long as the core with q and ph on the slice
+       pitch when the macro is assembled.
+     - Not built: the assembled top level is later work.
+   * - G6
+     - Readings depend on the time step: trtol above 1, chgtol and reltol
+       moved them by 1 to 5 codes.
+     - Medium
+     - Every whole-macro deck runs at trtol 1 and the default reltol. The
+       step bench was run at slow and fast with trtol 0.5 and with reltol
+       1e-4: no figure moved by more than one code and no verdict changed.
+     - doc/blocks.md (Time step).
+   * - G7
+     - The model was trusted only at typical: it read up to 2 and 3 codes
+       low at slow and fast, showed false alarms at slow that no transistor
+       run shows, and took temperature only through the corners.
+     - Medium
+     - See doc/detection_map.md for the agreement at each corner and the
+       cause of the slow false alarms.
+     - ``make map``, which prints the agreement at each corner; row
+       ``agreement`` at typical in CI.
+

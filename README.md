@@ -2,7 +2,7 @@
 
 Nervetap is a hard macro for a SKY130 fingerprint-sensor chip that raises an alarm when a laser fault injection droops the supply grid of the crypto core beside it. Once per 100 MHz clock cycle it measures how far a clock edge travels along a 64-tap buffer line that is powered from the guarded grid. A droop slows the line, the reading falls, and the logic raises ALARM when the reading drops below a held baseline by the threshold. The line is the only part on the guarded grid. The launch path and the samplers run on a separate clean rail, so the reading moves with the grid alone.
 
-The circuits are hand-written SPICE on the SKY130 1.8 V devices (sky130A). The logic is synthesisable SystemVerilog, and it runs inside ngspice through d_cosim and Verilator in every whole-macro testbench.
+The circuits are hand-written SPICE on the SKY130 1.8 V devices (sky130A). The logic is synthesisable SystemVerilog, and it runs inside ngspice through d_cosim and Verilator in the whole-macro testbenches whose figures come from it (detect and wake).
 
 ```
  VMON (grid) --[nt_header_line]-- VLINE ---------------------------+
@@ -23,15 +23,16 @@ The circuits are hand-written SPICE on the SKY130 1.8 V devices (sky130A). The l
 |---|---|---|---|
 | nt_header_line | VMON | weak low-Vt precharge PMOS, then a 500 um high-Vt PMOS switch with a ramped gate; drivers on VMON; no capacitor on VLINE | spice/nt_header_line.sp |
 | nt_header_clean | VDD | precharge PMOS, 3,200 um high-Vt PMOS switch, drivers, 101 pF of PMOS decoupling on VCLN | spice/nt_header_clean.sp |
-| nt_launch | VCLN | clock receiver, sampler clock driver, toggle flip-flop with PH out, coarse delay timed by a poly resistor and a 3-bit bank of MIM capacitors, launch flip-flop and driver | spice/nt_launch.sp |
+| nt_launch | VCLN | clock receiver, sampler clock driver, toggle flip-flop with PH out, coarse delay timed by a poly resistor and a 3-bit bank of MIM capacitors with a fast comparator that keeps each code step within 0.45 to 1.15 ns, launch flip-flop and driver | spice/nt_launch.sp |
 | nt_tap | VLINE | two equal inverters (W = 1.26 um, L = 0.17 um, equal drawn loads on MID and OUT), 149.2 ps at tt in the extracted core (doc/blocks.md) | spice/nt_tap.sp |
 | nt_saff | VCLN | StrongARM latch with NMOS input pair and four reset devices, NAND set-reset latch | spice/nt_saff.sp |
 | nt_isogate | VDD | NAND2 that holds a sampler output (or PH) off the logic until SEN rises | spice/nt_isogate.sp |
 | nt_core | | 64 taps and samplers between two dummy slices, drawn by `layout/nt_core.py` | spice/nt_core.sp (generated), layout/nt_core.py |
 | nt_top | | both headers, nt_launch, nt_core, 65 isolation gates | spice/nt_top.sp (generated) |
+| nt_sense | | nt_top without the isolation gates, its sampler outputs and PH as ports; the step bench and the model's supply sweep read it | spice/nt_sense.sp (generated) |
 | nt_logic | VDD | decoder, running sum, baseline, alarm | rtl/nt_logic.sv |
 
-The levels nt_core and nt_top are written by `scripts/make_levels.py`. Each sampler output and PH pass an isolation NAND2 on the always-on supply, so a sampler output left at mid-rail by the powered-down clean rail draws no current in the logic.
+The levels nt_core, nt_top and nt_sense are written by `scripts/make_levels.py`. Each sampler output and PH pass an isolation NAND2 on the always-on supply, so a sampler output left at mid-rail by the powered-down clean rail draws no current in the logic.
 
 ## Logic
 
@@ -132,17 +133,17 @@ The sign-off command `signoff` is a tool that this project needs and does not co
 
 | bench | kind | what it runs |
 |---|---|---|
-| tap, saff, launch, headers | deck | one block with its real next stage as the load |
+| tap, saff, launch, headers | deck | one block with its real next stage as the load; the launch bench prints each of the seven code-to-code steps |
 | detect | command, d_cosim | trim, then enable, baseline, 30 quiet cycles and a 200 mV, 20 ns laser droop with its onset 0.4 ns after a sampling edge, the worst phase (K = 1, 1.5-code threshold); the 100 mV stretch run leaves out the quiet cycles |
-| step | command, d_cosim | trim, then the reading at the corner supply and with the monitored rail 200 mV lower, both polarities, read from the isolated sampler outputs; it also reads one net that only the extracted core has |
+| step | command | trim, then the reading at the corner supply and with the monitored rail 200 mV lower, both polarities, read from the sampler outputs of nt_sense, with neither the logic nor the isolation gates; at typical it measures on in the trim's transient; it also reads one net that only the extracted core has |
 | wake | command, d_cosim | trim, then enable with K = 8; cycles to the first valid decision, grid dip, VDD inrush |
 | leak | deck | both headers off, gated rails started at mid-supply, current from a transient |
-| power | deck | enabled, supply power over four steady cycles, logic excluded |
+| power | deck | enabled, supply power over four steady cycles, logic excluded, and the power of each part (line, samplers, sampler clock, launch, headers, isolation gates) from its own supply pin |
 | model | command | block runs at the corner (nt_launch driving the extracted core at 1.4 to 2.0 V, a mismatch draw of the core, .noise of one stage, the line header), the fitted numpy model, then the whole macro stepped through 1.62 to 1.98 V after its trim; prints the largest error in codes |
 | logic | command | Verilator testbench against a cycle reference, every pin sequence included, and the Icarus reset test |
 | flow | command | rtl/nt_logic.sv through the kit's stock OpenROAD flow for sky130hd at its slow and fast corners with a 5% derate; prints slack, violations and derate |
 
-Every whole-macro bench first trims its own die in the same ngspice run, at 1.8 V and 27 C: it reads code 3, then the code that the reading predicts and its neighbours, and takes the code whose reading is nearest 47 (the window is 44 to 52). The trim transient pauses after each read, `nervetap/macro.py plan` picks the next codes, and the run resumes. The bench then alters its sources to the corner and runs the measured transient without a reset, so the mismatch draw is kept. The whole-macro benches simulate the extracted netlist of the drawn core, which the sign-off gives them, and include only nt_top above it; the deck writer fails if a subcircuit is defined twice with different contents. The grid is a source through 50 ohm with 10 pF at the monitored node, and the laser is a photocurrent I = (aV + b) alpha pulse S drawn from that node, with a = 0.25/V, b = 0.55 and S = 1 (Matsuda et al., Japanese Journal of Applied Physics 59, Section 3, Equation (1)). The droop depth is measured at the node.
+Every whole-macro bench first trims its own die in the same ngspice run, at 1.8 V and 27 C, and takes the code whose reading is nearest 47 among those inside the window of 44 to 52. It reads code 3, then the code that this reading predicts (a probe of 64 only bounds its reading from below, so the prediction rounds up), then a neighbour toward 47 while one could read nearer. A reading of 46 to 49 ends the search at once: adjacent codes read at least 4 apart, so no unread code can read nearer 47. The trim transient pauses after each read, `nervetap/macro.py plan` picks the next code, and the run resumes. The bench then alters its sources to the corner and runs the measured transient without a reset, so the mismatch draw is kept. At typical, whose supply and temperature are the trim's, step and the model's supply sweep measure on in the trim's transient instead. Detect and wake always start their measured transient from power-up with EN low, because their figures include the wake. The whole-macro benches simulate the extracted netlist of the drawn core, which the sign-off gives them, and include only nt_top or nt_sense above it; the deck writer fails if a subcircuit is defined twice with different contents. The grid is a source through 50 ohm with 10 pF at the monitored node, and the laser is a photocurrent I = (aV + b) alpha pulse S drawn from that node, with a = 0.25/V, b = 0.55 and S = 1 (Matsuda et al., Japanese Journal of Applied Physics 59, Section 3, Equation (1)). The droop depth is measured at the node.
 
 ## Documents
 

@@ -65,6 +65,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **The comparator's tail kicked the reference.** With 50 fF on the divider's output it moved about 70 mV, for 104 ps of launch skew at code 7 (ff, 1.62 V, 85 C). The reference was given 2 x 150 fF of MIM.
 - **The reference then settled for several cycles after power-up.** Behind 50 kohm, 300 fF settles with a time constant of 15 to 24 ns, so the launch moved by 50 to 70 ps a cycle through the step bench's readings, and the rising and falling readings differed by 3 codes at ss, 1.62 V and 85 C. The reference now has 2 x 30 fF, which settles within five cycles at slow (0.2 mV short at the sixth), and the skew stayed 7.4 ps at that ff crossing.
 - **X was not empty after a code-7 launch at slow.** The next launch moved, for 42 ps of code-7 skew. The discharge NMOS was widened from 2 to 4 um.
+- **The first code step was the longest, 1.161 ns at slow.** Once the launch bench printed each code step, the step from code 0 to code 1 at slow exceeded the 1.15 ns that project row `code_steps` allows (finding G4), and every step shrank toward code 7 (1.161 to 1.051 ns at slow, 0.833 to 0.743 ns at typical). Timed apart, the crossings of X by the threshold step almost evenly (1.02 to 1.03 ns apart at slow), while the comparator's lag after the crossing grew from 0.50 ns at code 0 to 0.89 ns at code 7. The slope of X at the threshold falls about twelvefold from code 0 to code 7, and the slow pair (L = 0.25 um on about 15 uA at slow) lagged more on the slower slope, by less than in proportion. The pair is now L = 0.15 um on a 1.7 kohm tail (60 to 150 uA while X charges), and the mirror's output device is 1.75 times its diode, so the pair trips a set overdrive above the share, which gives back the span that the old lag added. The code-0 capacitor grew from 1.2 to 2.24 um square and the units from 4.3 to 4.35 um square, so codes 0 and 7 keep their gaps within 8 ps and 0.4%. The steps now lie within 0.760 to 0.782 ns at typical, 1.076 to 1.112 ns at slow and 0.519 to 0.526 ns at fast, and within 0.510 to 1.121 ns at every crossing. The cost is the supply slope of the gap: the slow comparator's lag had cancelled part of the sampler clock's, and the code-3 gap now moves 1.1% (ss) and 7.2% (ff) along the diagonal crossings, against 0.4% and 3.6%. The crossing readings moved by one code at most.
 - **`res_generic_pd` is unusable in ngspice.** It gave quantized values with no temperature coefficient. The divider uses `res_generic_nd`.
 - **`signoff sim` started every sample and every `at` row at once.** Ten whole-macro runs started together, and one was killed by the kernel when memory ran out (exit -9). Runs by hand now use `-j 2`, or a scratch configuration with no rows.
 - **A sampler sat at mid-rail at the read time.** At ss with low passives, 1.62 V and -20 C, the edge met a sampler at the sampling instant, and its output was still at 0.93 V 3 ns after the clock edge, so the bench refused the word. The benches now read the isolated outputs 8 ns after the clock edge, as the logic does at the next edge, which gives a sampler most of a cycle to resolve.
