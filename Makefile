@@ -93,8 +93,12 @@ detect-routed: cosim layout
 	NERVETAP_Q_PATH_NS=$$(sed -n 's/^q_path_fast_ns = //p' $(ROUTED)/flow.txt) \
 	$(SIGNOFF) sim signoff/nervetap.toml detect --corner fast --samples 0 --out $(ROUTED)/sim
 
-# Map detection over the attack from the model, fitted by the model bench at each corner
+# Map detection over the attack from the model, fitted by the model bench at
+# each corner and, at typical, at the coldest and hottest temperature; at most
+# three benches run at once
 MAP_CORNERS := typical slow fast
+MAP_TEMPS := -20 85
+MAP_RUN = $(BUILD)/map/$(1)/spec/model/$(2)/model_parameters.json
 map: cosim layout
 	mkdir -p $(BUILD)/map
 	pids=""; for corner in $(MAP_CORNERS); do \
@@ -102,9 +106,16 @@ map: cosim layout
 		$(SIGNOFF) sim signoff/nervetap.toml model --corner $$corner --samples 0 --out $(BUILD)/map/$$corner \
 			> $(BUILD)/map/$$corner.log 2>&1 & pids="$$pids $$!"; \
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
-	$(PYTHON) -m model.map $(foreach corner,$(MAP_CORNERS),$(BUILD)/map/$(corner)/spec/model/$(corner)/model_parameters.json) \
+	pids=""; for temp in $(MAP_TEMPS); do \
+		echo "map: model bench at typical and $$temp C"; \
+		$(SIGNOFF) sim signoff/nervetap.toml model --corner typical --at temp=$$temp --samples 0 \
+			--out $(BUILD)/map/typical_$$temp > $(BUILD)/map/typical_$$temp.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+	$(PYTHON) -m model.map $(foreach corner,$(MAP_CORNERS),$(call MAP_RUN,$(corner),$(corner))) \
+		--temperatures $(foreach temp,$(MAP_TEMPS),$(call MAP_RUN,typical_$(temp),typical_temp_$(temp).0)) \
 		--out doc --json $(BUILD)/map/detection_map.json
-	$(PYTHON) scripts/plot_supply.py $(BUILD)/map/typical/spec/model/typical/model_parameters.json \
+	$(PYTHON) scripts/plot_supply.py $(call MAP_RUN,typical,typical) \
+		$(foreach temp,$(MAP_TEMPS),$(call MAP_RUN,typical_$(temp),typical_temp_$(temp).0)) \
 		--out doc/reading_supply.png --label "(make map)"
 
 check: unit logic budgets signoff

@@ -72,7 +72,7 @@ def alarms(readings, baseline2, sel, threshold_half_codes):
     return margin >= (threshold_half_codes << sel)
 
 
-def readings_under(die, code, v_line, first_edge, last_edge, v_clean, deviations=None, jitter=None):
+def readings_under(die, v_line, first_edge, last_edge, v_clean, deviations=None, jitter=None):
     """Reading sampled at each clock edge from first_edge to last_edge under a line rail.
 
     v_line(t_ns) gives the line rail in absolute time, one row per scenario.
@@ -85,7 +85,7 @@ def readings_under(die, code, v_line, first_edge, last_edge, v_clean, deviations
         polarity = "rise" if launched % 2 == 0 else "fall"
         origin = launched * PERIOD_NS
         deviation = None if deviations is None else deviations[polarity]
-        crossings = die.crossings_ns(code, polarity, lambda t: v_line(t + origin), v_clean, deviation)
+        crossings = die.crossings_ns(polarity, lambda t: v_line(t + origin), v_clean, deviation)
         sample = PERIOD_NS + die.sampling_ns(polarity, v_clean)
         if jitter is not None:
             reach = np.minimum(np.sum(crossings < sample, axis=-1), TAPS)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from model import attack
-from model.line import Die, ModelError, PERIOD_NS
+from model.line import ModelError, PERIOD_NS, agreement, at_temperature, die_from
 
 DEPTHS_MV = (50, 100, 150, 200, 250, 300)
 WIDTHS_NS = (2, 5, 10, 20, 40)
@@ -45,9 +45,7 @@ class Corner:
         self.stage_jitter_ps = float(parameters["stage_jitter_ps"])
 
     def die(self, grid_ohms):
-        p = self.parameters
-        return Die(p["blocks"], p["header_ohms"], grid_ohms, p["tap_sigma"], p["correlation"],
-                   p["stage_jitter_ps"])
+        return die_from(self.parameters, grid_ohms)
 
 
 def scenario(corner, depth_mv, width_ns, grid_ohms, grid_pf, sel, rng):
@@ -75,7 +73,7 @@ def scenario(corner, depth_mv, width_ns, grid_ohms, grid_pf, sel, rng):
         return 1e-3 * corner.stage_jitter_ps * np.sqrt(reach + 1) * rng.standard_normal(reach.shape)
 
     first = ONSET_EDGE - 8 - (1 << sel)
-    readings = attack.readings_under(die, corner.code, rail, first, ONSET_EDGE + WATCH, corner.clean,
+    readings = attack.readings_under(die, rail, first, ONSET_EDGE + WATCH, corner.clean,
                                      deviations, jitter)
     baseline2 = attack.baseline_half_codes(readings[:, :8])
     decided = attack.alarms(readings[:, 8 - (1 << sel) + 1:], baseline2, sel, THRESHOLD_HALF_CODES)
@@ -139,6 +137,34 @@ def table(results, corner, rows, columns, row_key, column_key, fixed):
     return lines
 
 
+def agreement_lines(corner):
+    """Table of the model against the macro across the supply sweep, and the largest error."""
+    rows = agreement(corner.parameters)
+    by_supply = {}
+    for supply, polarity, modelled, measured in rows:
+        by_supply.setdefault(supply, {})[polarity] = (modelled, measured)
+    lines = ["| supply (V) | model, rising / falling | macro, rising / falling |", "|---|---|---|"]
+    for supply, readings in by_supply.items():
+        lines.append(f"| {supply:.2f} | {readings['rise'][0]} / {readings['fall'][0]} | "
+                     f"{readings['rise'][1]} / {readings['fall'][1]} |")
+    worst = max(abs(modelled - measured) for _, _, modelled, measured in rows)
+    return lines, worst, min(m - n for _, _, m, n in rows), max(m - n for _, _, m, n in rows)
+
+
+def positions(die, supply, clean):
+    """Continuous reading of the nominal die, rising and falling: taps crossed plus the fraction of the next."""
+    result = {}
+    for polarity in ("rise", "fall"):
+        crossings = die.crossings_ns(polarity, die.line_supply(supply, polarity), clean)[0]
+        sample = PERIOD_NS + die.sampling_ns(polarity, clean)
+        passed = int(np.searchsorted(crossings, sample))
+        if 0 < passed < len(crossings):
+            result[polarity] = passed + (sample - crossings[passed - 1]) / (crossings[passed] - crossings[passed - 1])
+        else:
+            result[polarity] = float(passed)
+    return result
+
+
 def write_report(corners, results, out):
     lines = [
         "# Detection map",
@@ -157,7 +183,7 @@ def write_report(corners, results, out):
         lines += [
             f"## {corner.name}",
             "",
-            f"Coarse code {corner.code}, supply {corner.supply:g} V, blind gap {die.gap_ns(corner.code, corner.clean):.2f} ns "
+            f"Coarse code {corner.code}, supply {corner.supply:g} V, blind gap {die.gap_ns(corner.clean):.2f} ns "
             "(from the sampling edge until the next edge enters the line).",
             "",
             "Depth (mV) against width (ns), grid 50 ohm and 10 pF, SEL 0:",

@@ -1,49 +1,94 @@
 """Block runs that the numpy model takes its parameters from."""
 
 import re
+from time import monotonic
 from pathlib import Path
 
 import numpy as np
 
 from nervetap import measure
-from nervetap.macro import run_ngspice
+from nervetap.macro import GRID_OHMS, READ_DELAY, TRAN_STEP, TRIM_SUPPLY, read_word, run_ngspice
 from nervetap.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 TAPS = 64
-CODES = 8
 PERIOD = 10e-9
 EDGE = 100e-12
 
-# Supplies of the launch and core run; the line and clean rails move together.
-# 1.4 V lies below the supply range so that the tap fit reaches the rail of a
-# 200 mV droop at low supply.
-SUPPLIES = (1.4, 1.6, 1.8, 2.0)
+# Solver settings of the whole-macro decks, whose XSPICE devices force trtol
+# to 1. At ngspice's default of 7 the taps of the block runs ran 4% slow at
+# fast against the macro, and the launch 15 to 25 ps late. The macro run also
+# takes the macro's print step, which caps the time step.
+ACCURACY = ".option trtol=1"
 
-# Below this supply the samplers resolve too late for every word to be read,
-# and that run gives the line's figures alone (tap delay, first tap, charge)
-CLEAN_FROM = 1.6
 
-# Each code holds two cycles (a rising and a falling launch), from clock edge 2
-FIRST_EDGE = 2
-CYCLES_PER_CODE = 2
-CD_SETUP = 1e-9
+class Level:
+    """One level of the macro run: the monitored grid (line rail), the clean
+    supply and the period stretch of each of its cycles."""
+
+    def __init__(self, line, clean, stretches):
+        self.line = line
+        self.clean = clean
+        self.stretches = stretches
+
+    @property
+    def cycles(self):
+        return len(self.stretches)
+
+
+# Levels of the macro run, in order. The first holds the line rail below the
+# supply range, so that the tap fit reaches the rail of a deep droop, and lets
+# the launch's reference settle after power-up; the others step both rails
+# together through the range of the supply sweep. A cycle whose period is
+# stretched moves its sampling instant against the flight, so that words of
+# one polarity bound the aperture from about half a tap apart.
+LEVELS = (
+    Level(1.4, 1.62, (0, 0)),
+    Level(1.62, 1.62, (0, 0, 100e-12, 100e-12)),
+    Level(1.80, 1.80, (0, 0, 75e-12, 75e-12)),
+    Level(1.98, 1.98, (0, 0, 65e-12, 65e-12)),
+)
+
+# The rails move this long after the sampling edge of a level's last cycle,
+# as in the macro's supply sweep, and ramp over RAIL_RAMP; a tap that crosses
+# before RAIL_SETTLE after the ramp is left out of the level's figures
+RAIL_STEP_AFTER_EDGE = 3e-9
+RAIL_RAMP = 1e-9
+RAIL_SETTLE = 0.5e-9
+POWER_UP_RAMP = 2e-9
+
+# Both headers wake from power-up with EN high, and the clean rail takes about
+# 35 ns at slow to come up, so the clock starts only then
+CLOCK_START = 40e-9
+
+# The launch settles with about 8 ns after a step of the clean rail (10 ps
+# are left 19 ns after a step of 180 mV at slow), so a launch counts only from
+# this long after its clean rail last moved, or after power-up
+LAUNCH_SETTLE = 15e-9
+POWER_UP_SETTLE = 60e-9
 
 # Taps left out of the tap-delay averages: the first two see the launch
 # driver's edge, the last two the dummy slice
 SKIP_FRONT = 2
 SKIP_BACK = 2
-
-# Sampler words are read this long after the sampler clock
-WORD_SETTLE = 3.5e-9
+MIN_DELAYS = 5
 
 # Tap whose crossing slope gives the jitter estimate, mid-line
 SLOPE_TAP = 30
 
-# Mismatch run: launches on a held sampler clock, one mismatch draw
+# Isolated words are read as the macro's supply sweep reads them: late in the
+# cycle, at its fixed threshold
+WORD_THRESHOLD = TRIM_SUPPLY / 2
+
+# Mismatch run: one rising and one falling launch on a held sampler clock, one
+# mismatch draw. A second launch of each polarity repeats the first to 0.01 ps,
+# but a second edge in the line moves the first edge's tap delays by 1 ps rms,
+# so the falling launch waits until the rising edge has left the line (about
+# 15 ns at slow).
 MISMATCH_SEED = 7
-MISMATCH_LAUNCHES = 4
-MISMATCH_SPACING = 20e-9
+MISMATCH_START = 2e-9
+MISMATCH_SPACING = 18e-9
+MISMATCH_FLIGHT = 18e-9
 
 # Noise run: integration band of the stage's output noise; below half the
 # clock rate the noise moves the reading of many cycles together, which the
@@ -59,115 +104,141 @@ def pwl(points):
     return " ".join(f"{value:.6e}" for value in points)
 
 
-def ramp(level):
-    return pwl([0, 0, 2e-9, level])
+class Cycle:
+    """One cycle of the macro run: the edge that launches it, the edge that samples it, its level."""
+
+    def __init__(self, launch_edge, sample_edge, level):
+        self.launch_edge = launch_edge
+        self.sample_edge = sample_edge
+        self.level = level
 
 
-# Coarse-code pins: code k from clock edge FIRST_EDGE + 2k
-def code_pwl(bit, supply):
-    points = [0, 0]
-    level = 0
-    for code in range(CODES):
-        new = (code >> bit) & 1
-        if new != level:
-            at = (FIRST_EDGE + CYCLES_PER_CODE * code) * PERIOD - CD_SETUP
-            points += [at, level * supply, at + EDGE, new * supply]
-            level = new
+def schedule():
+    """Clock edges, cycles and rail steps of the macro run.
+
+    The first cycle is launched at the first clock edge, CLOCK_START. The rails
+    step RAIL_STEP_AFTER_EDGE after the sampling edge of each level's last
+    cycle, so the first cycle of a level flies across the step.
+    """
+    edges = [CLOCK_START]
+    cycles = []
+    steps = []
+    for index, level in enumerate(LEVELS):
+        for stretch in level.stretches:
+            edges.append(edges[-1] + PERIOD + stretch)
+            cycles.append(Cycle(edges[-2], edges[-1], index))
+        if index + 1 < len(LEVELS):
+            steps.append(edges[-1] + RAIL_STEP_AFTER_EDGE)
+    return edges, cycles, steps
+
+
+def rail(attribute):
+    """PWL of one rail through the levels, from power-up."""
+    _, _, steps = schedule()
+    values = [getattr(level, attribute) for level in LEVELS]
+    points = [0.0, 0.0, POWER_UP_RAMP, values[0]]
+    for at, before, after in zip(steps, values[:-1], values[1:]):
+        points += [at, before, at + RAIL_RAMP, after]
     return pwl(points)
 
 
-# Clock edges of the launch and core run: ten codes' worth at the nominal
-# period, then cycles stretched by APERTURE_STRETCH each, so that the sampling
-# edge moves across a tap against the flight and the read words bound the
-# sampling instant more tightly than the code steps (about five taps each) can
-APERTURE_STRETCH = (25e-12, 50e-12, 75e-12, 100e-12, 125e-12, 150e-12)
-LINE_ONLY_CYCLES = 4
+def clean_moved(at):
+    """Instant at which the clean rail last moved before a time, and whether that was power-up."""
+    _, _, steps = schedule()
+    last, power_up = 0.0, True
+    for at_step, before, after in zip(steps, LEVELS[:-1], LEVELS[1:]):
+        if at_step <= at and before.clean != after.clean:
+            last, power_up = at_step + RAIL_RAMP, False
+    return last, power_up
 
 
-def clock_edges(supply):
-    """Nominal rising edges of the clock; below CLEAN_FROM the run is short."""
-    if supply < CLEAN_FROM:
-        return [n * PERIOD for n in range(FIRST_EDGE + LINE_ONLY_CYCLES + 1)]
-    edges = [n * PERIOD for n in range(FIRST_EDGE + CYCLES_PER_CODE * CODES + 1)]
-    for stretch in APERTURE_STRETCH:
-        edges.append(edges[-1] + PERIOD + stretch)
-    return edges
+def rails_settled(at):
+    """Earliest instant after which both rails hold the level in force at a time."""
+    _, _, steps = schedule()
+    settled = CLOCK_START
+    for at_step in steps:
+        if at_step <= at:
+            settled = at_step + RAIL_RAMP + RAIL_SETTLE
+    return settled
 
 
-def clock(supply):
-    """Clock waveform, high for half the nominal period after each rising edge."""
+def level_at(at):
+    """Level whose rails are in force at an instant, the ramp counted to the later level from its middle."""
+    _, _, steps = schedule()
+    return LEVELS[sum(1 for step in steps if step + RAIL_RAMP / 2 <= at)]
+
+
+def clock():
+    """Clock waveform at the clean rail, high for half the nominal period after each rising edge."""
+    edges, _, _ = schedule()
     points = [0, 0]
-    for edge in clock_edges(supply)[1:]:
-        points += [edge - EDGE / 2, 0, edge + EDGE / 2, supply,
-                   edge + PERIOD / 2 - EDGE / 2, supply, edge + PERIOD / 2 + EDGE / 2, 0]
+    for edge in edges:
+        high = level_at(edge).clean
+        points += [edge - EDGE / 2, 0, edge + EDGE / 2, high,
+                   edge + PERIOD / 2 - EDGE / 2, high, edge + PERIOD / 2 + EDGE / 2, 0]
     return pwl(points)
 
 
-def cycles(supply):
-    """(launching edge, sampling edge, code) of every measured cycle."""
-    edges = clock_edges(supply)
-    result = []
-    for number in range(FIRST_EDGE, len(edges) - 1):
-        code = min((number - FIRST_EDGE) // CYCLES_PER_CODE, CODES - 1)
-        result.append((edges[number], edges[number + 1], code))
-    return result
-
-
-def launch_core_stop(supply):
-    """Last sampling edge, and time for its word to settle."""
-    return clock_edges(supply)[-1] + 5e-9
+def stop_time():
+    """Last sampling edge, and time for its word to be read."""
+    edges, _, _ = schedule()
+    return edges[-1] + READ_DELAY + 0.5e-9
 
 
 def difference_names():
     return [f"d{tap}" for tap in range(TAPS)]
 
 
-def launch_core_deck(corner, netlist):
-    """nt_launch driving the extracted core, codes 0 to 7, at each supply."""
-    samples = " ".join(f"q{tap}" for tap in range(TAPS))
+def macro_deck(corner, netlist, code):
+    """The macro's analog part (headers, launch, drawn core, isolation gates)
+    at the die's code, without its logic, stepped through the levels."""
+    qi = " ".join(f"qi{tap}" for tap in range(TAPS))
     lines = [
-        "nervetap model: launch and extracted core",
+        "nervetap model: macro without its logic",
         f".include {corner.header}",
         f".include {netlist}",
         ".option klu",
+        ACCURACY,
         "",
-        "* rails, clock and code pins, each through its source resistance",
-        f"vcln vclnsrc 0 PWL({ramp(SUPPLIES[0])})",
-        "rcln vclnsrc vcln 1",
-        f"vline vlinesrc 0 PWL({ramp(SUPPLIES[0])})",
-        "rline vlinesrc vline 1",
-        f"vclk clksrc 0 PWL({clock(SUPPLIES[0])})",
+        "* the macro's grid, and the clean supply through 1 ohm; EN and SEN held high",
+        f"vgrid gridsrc 0 PWL({rail('line')})",
+        f"rgrid gridsrc vmon {GRID_OHMS}",
+        "cgrid vmon 0 10p",
+        f"vvdd vddsrc 0 PWL({rail('clean')})",
+        "rvdd vddsrc vdd 1",
+        "ren vdd en 1k",
+        "rsen vdd sen 1k",
+        "",
+        "* clock and coarse code through their source impedance",
+        f"vclk clksrc 0 PWL({clock()})",
         "rclk clksrc clk 100",
     ]
     for bit in range(3):
-        lines += [f"vcd{bit} cdsrc{bit} 0 PWL({code_pwl(bit, SUPPLIES[0])})", f"rcd{bit} cdsrc{bit} cd{bit} 1k"]
+        high = (code >> bit) & 1
+        lines += [f"bcd{bit} cd{bit} 0 V = {high} * v(vdd)" if high else f"rcd{bit} cd{bit} 0 1k"]
     lines += [
         "",
-        "* launch block with the drawn core as its load",
-        "xlaunch clk cd0 cd1 cd2 launch sclk ph vcln 0 nt_launch",
-        "cph ph 0 10f",
-        f"xcore launch sclk {samples} vline vcln 0 nt_core",
-        *[f"cq{tap} q{tap} 0 8f" for tap in range(TAPS)],
+        "xtop vdd vmon 0 clk en cd0 cd1 cd2 sen phi " + qi + " nt_top",
         "",
     ]
-    saved = ("v(clk) v(launch) v(sclk) i(vline) "
-             + " ".join(f"v(xcore.mid{tap}) v(xcore.out{tap})" for tap in range(TAPS)) + " "
-             + " ".join(f"v(q{tap})" for tap in range(TAPS)))
-    written = ("v(clk) v(launch) v(sclk) i(vline) " + " ".join(difference_names()) + " "
-               + " ".join(f"v(q{tap})" for tap in range(TAPS)))
-    control = [".control", "set wr_singlescale", "set wr_vecnames", f"save {saved}"]
-    for index, supply in enumerate(SUPPLIES):
-        if index:
-            control += [
-                f"alter @vcln[pwl] = [ {ramp(supply)} ]",
-                f"alter @vline[pwl] = [ {ramp(supply)} ]",
-                f"alter @vclk[pwl] = [ {clock(supply)} ]",
-                *[f"alter @vcd{bit}[pwl] = [ {code_pwl(bit, supply)} ]" for bit in range(3)],
-            ]
-        control.append(f"tran 50p {launch_core_stop(supply):.4e}")
-        control += [f"let d{tap} = v(xcore.out{tap}) - v(xcore.mid{tap})" for tap in range(TAPS)]
-        control.append(f"wrdata launch_core_{index}.txt {written}")
-    control += ["quit", ".endc", ".end", ""]
+    saved = ("v(clk) v(xtop.launch) v(xtop.sclk) v(xtop.vline) i(vgrid) v(phi) "
+             + " ".join(f"v(xtop.xcore.mid{tap}) v(xtop.xcore.out{tap})" for tap in range(TAPS)) + " "
+             + " ".join(f"v(qi{tap})" for tap in range(TAPS)))
+    written = ("v(clk) v(xtop.launch) v(xtop.sclk) v(xtop.vline) i(vgrid) v(phi) "
+               + " ".join(difference_names()) + " " + " ".join(f"v(qi{tap})" for tap in range(TAPS)))
+    control = [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {saved}",
+        f"tran {TRAN_STEP} {stop_time():.4e}",
+        *[f"let d{tap} = v(xtop.xcore.out{tap}) - v(xtop.xcore.mid{tap})" for tap in range(TAPS)],
+        f"wrdata macro_blocks.txt {written}",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
     return "\n".join(lines + control)
 
 
@@ -209,8 +280,23 @@ def sclk_high(at, rises, falls):
     return not len(last_fall) or last_rise[-1] > last_fall[-1]
 
 
-def analyse_launch_core(table, supply):
-    """Launch and sampler-clock delays, tap delays, aperture and line charge at one supply.
+class LevelFigures:
+    """What the cycles of one level give, gathered before they are averaged."""
+
+    def __init__(self):
+        self.launch = {"rise": [], "fall": []}
+        self.first_tap = {"rise": [], "fall": []}
+        self.delays = {(p, s): [] for p in ("rise", "fall") for s in (True, False)}
+        self.brackets = {"rise": [], "fall": []}
+        self.sclk_rise = []
+        self.sclk_fall = []
+        self.slopes = []
+        self.line = []
+        self.unread = []
+
+
+def analyse_macro_blocks(table):
+    """Figures of every level of the macro run.
 
     Times are taken at mid-supply on the pins of nt_core (LAUNCH, SCLK) and at
     the zero crossing of OUT less MID for a tap, which is what its sampler
@@ -219,102 +305,115 @@ def analyse_launch_core(table, supply):
     last passed tap and that of its first unpassed one.
     """
     time = table["time"]
-    half = supply / 2
-    clk_edges = measure.crossings(time, measure.column(table, "v(clk)"), half, "rise")
-    launch = measure.column(table, "v(launch)")
-    launch_rises = measure.crossings(time, launch, half, "rise")
-    launch_falls = measure.crossings(time, launch, half, "fall")
-    sclk = measure.column(table, "v(sclk)")
-    sclk_rises = measure.crossings(time, sclk, half, "rise")
-    sclk_falls = measure.crossings(time, sclk, half, "fall")
+    _, cycles, steps = schedule()
+    clk = measure.column(table, "v(clk)")
+    launch = measure.column(table, "v(xtop.launch)")
+    sclk = measure.column(table, "v(xtop.sclk)")
+    vline = measure.column(table, "v(xtop.vline)")
     crossings = tap_crossings(table)
-    samples = [measure.column(table, f"v(q{tap})") for tap in range(TAPS)]
+    found = [LevelFigures() for _ in LEVELS]
 
-    launch_ns = {"rise": [[] for _ in range(CODES)], "fall": [[] for _ in range(CODES)]}
-    first_tap = {"rise": [], "fall": []}
-    delays = {(p, s): [] for p in ("rise", "fall") for s in (True, False)}
-    brackets = {"rise": [], "fall": []}
-    sclk_rise = []
-    sclk_fall = []
-    slopes = []
-    unread = []
-    readings = {"rise": [None] * CODES, "fall": [None] * CODES}
-    for index, (nominal, nominal_next, code) in enumerate(cycles(supply)):
-        edge = nearest(clk_edges, nominal)
-        next_edge = nearest(clk_edges, nominal_next)
-        rise = first_after(launch_rises, edge, PERIOD)
-        fall = first_after(launch_falls, edge, PERIOD)
+    for cycle in cycles:
+        level = LEVELS[cycle.level]
+        figures = found[cycle.level]
+        half = level.clean / 2
+        clk_edges = measure.crossings(time, clk, half, "rise")
+        edge = nearest(clk_edges, cycle.launch_edge)
+        next_edge = nearest(clk_edges, cycle.sample_edge)
+        rise = first_after(measure.crossings(time, launch, half, "rise"), edge, PERIOD)
+        fall = first_after(measure.crossings(time, launch, half, "fall"), edge, PERIOD)
         if rise is None and fall is None:
-            raise MeasureError(f"no launch after the clock edge at {nominal * 1e9:.2f} ns at {supply} V")
+            raise MeasureError(f"no launch after the clock edge at {edge * 1e9:.2f} ns")
         polarity = "rise" if fall is None or (rise is not None and rise < fall) else "fall"
         start = rise if polarity == "rise" else fall
-        stretched = index >= CYCLES_PER_CODE * CODES
-        if not stretched:
-            launch_ns[polarity][code].append((start - edge) * 1e9)
+        # the launch counts once the clean rail of the cycle's own level has settled
+        moved, power_up = clean_moved(next_edge)
+        if edge - moved >= (POWER_UP_SETTLE if power_up else LAUNCH_SETTLE):
+            figures.launch[polarity].append((start - edge) * 1e9)
 
+        sclk_rises = measure.crossings(time, sclk, half, "rise")
+        sclk_falls = measure.crossings(time, sclk, half, "fall")
         sample = first_after(sclk_rises, next_edge, PERIOD)
         sclk_down = first_after(sclk_falls, edge, PERIOD)
         if sample is None or sclk_down is None:
-            raise MeasureError(f"no sampler clock after the clock edge at {nominal_next * 1e9:.2f} ns at {supply} V")
-        sclk_rise.append(sample - next_edge)
-        sclk_fall.append(sclk_down - edge)
+            raise MeasureError(f"no sampler clock after the clock edge at {next_edge * 1e9:.2f} ns")
+        figures.sclk_rise.append(sample - next_edge)
+        if rails_settled(sclk_down) <= edge:
+            figures.sclk_fall.append(sclk_down - edge)
 
+        # taps that crossed after the rails settled at this level
+        settled = rails_settled(next_edge)
         times = follow_edge(crossings, start)
-        if not np.isnan(times[SLOPE_TAP]):
-            slopes.append(crossing_slope(time, table, SLOPE_TAP, times[SLOPE_TAP]))
         if np.isnan(times[0]):
-            raise MeasureError(f"tap 0 never switched after the clock edge at {nominal * 1e9:.2f} ns at {supply} V")
-        first_tap[polarity].append((times[0] - start) * 1e12)
+            raise MeasureError(f"tap 0 never switched after the clock edge at {edge * 1e9:.2f} ns")
+        if start >= settled:
+            figures.first_tap[polarity].append((times[0] - start) * 1e12)
+        if not np.isnan(times[SLOPE_TAP]) and times[SLOPE_TAP] >= settled:
+            figures.slopes.append(crossing_slope(time, table, SLOPE_TAP, times[SLOPE_TAP]))
+        # The edge keeps flying after the sampling edge, with the sampler clock
+        # high, until the rails next move
+        until = min([step for step in steps if step > start], default=np.inf)
         for tap in range(SKIP_FRONT, TAPS - SKIP_BACK):
-            if np.isnan(times[tap]) or times[tap] > sample:
+            if np.isnan(times[tap]) or times[tap] > until:
                 break
-            state = sclk_high(0.5 * (times[tap] + times[tap - 1]), sclk_rises, sclk_falls)
-            delays[(polarity, state)].append((times[tap] - times[tap - 1]) * 1e12)
+            if times[tap - 1] < settled:
+                continue
+            middle = 0.5 * (times[tap] + times[tap - 1])
+            state = sclk_high(middle, sclk_rises, sclk_falls)
+            figures.delays[(polarity, state)].append((times[tap] - times[tap - 1]) * 1e12)
+            figures.line.append(measure.value_at(time, vline, middle))
 
-        # A short gap lets the next edge reach tap 0 while its sampler decides,
-        # so a word that has not settled, or that reads 0 or 64, bounds nothing
-        try:
-            word = measure.levels_at(time, samples, sample + WORD_SETTLE, half)
-        except MeasureError as error:
-            unread.append(f"edge at {nominal_next * 1e9:.2f} ns ({error})")
+        # A sampler that met the crossing can take nanoseconds to resolve, so
+        # the word is read when the macro reads it. A word still unresolved
+        # then, or that reads 0 or 64, bounds nothing.
+        if level.line != level.clean:
             continue
-        reading = measure.tap_reading(word, 1 if polarity == "rise" else 0)
-        if not stretched:
-            readings[polarity][code] = reading
-        if 0 < reading < TAPS and not np.isnan(times[reading]):
-            brackets[polarity].append(((times[reading - 1] - sample) * 1e12,
-                                       (times[reading] - sample) * 1e12))
+        try:
+            reading = read_word(table, next_edge + READ_DELAY, WORD_THRESHOLD)
+        except MeasureError as error:
+            figures.unread.append(f"edge at {next_edge * 1e9:.2f} ns ({error})")
+            continue
+        if 0 < reading < TAPS and not np.isnan(times[reading]) and times[reading - 1] >= settled:
+            figures.brackets[polarity].append(((times[reading - 1] - sample) * 1e12,
+                                               (times[reading] - sample) * 1e12))
 
-    clean = supply >= CLEAN_FROM
-    if unread and clean:
-        print(f"model: {len(unread)} words at {supply} V not read: " + "; ".join(unread))
-    elif unread:
-        print(f"model: {len(unread)} of {len(cycles(supply))} words at {supply} V not read, "
-              "as expected below the clean rail's range")
+    results = []
+    for index, (level, figures) in enumerate(zip(LEVELS, found)):
+        results.append(level_result(table, index, level, figures))
+    return results
+
+
+def level_result(table, index, level, figures):
+    """Averages of one level; a level whose line rail differs from its clean
+    rail gives the line's figures alone."""
+    _, cycles, _ = schedule()
+    clean = level.line == level.clean
+    if figures.unread:
+        print(f"model: {len(figures.unread)} words at {level.clean} V not read: " + "; ".join(figures.unread))
+    own = [cycle for cycle in cycles if cycle.level == index]
     result = {
-        "supply_v": supply,
-        "sclk_rise_ns": float(np.mean(sclk_rise) * 1e9) if clean else float("nan"),
-        "sclk_fall_ns": float(np.mean(sclk_fall) * 1e9) if clean else float("nan"),
-        "tap_charge_fc": line_charge(table, nearest(clk_edges, FIRST_EDGE * PERIOD),
-                                     nearest(clk_edges, measured_end(supply))) / TAPS * 1e15,
-        "crossing_slope_v_per_ps": mean_of(slopes, "crossing slopes"),
+        "supply_v": level.clean if clean else float("nan"),
+        "line_v": mean_of(figures.line, f"line rails at {level.line} V"),
+        "sclk_rise_ns": 1e9 * mean_of(figures.sclk_rise, "sampler clocks") if clean else float("nan"),
+        "sclk_fall_ns": 1e9 * mean_of(figures.sclk_fall, "sampler clocks") if clean else float("nan"),
+        "tap_charge_fc": line_charge(table, own[1].launch_edge, own[-1].sample_edge) / TAPS * 1e15,
+        "crossing_slope_v_per_ps": mean_of(figures.slopes, f"crossing slopes at {level.line} V"),
     }
     for polarity in ("rise", "fall"):
-        result[f"first_tap_{polarity}_ps"] = mean_of(first_tap[polarity], f"{polarity} launches")
+        result[f"first_tap_{polarity}_ps"] = mean_of(figures.first_tap[polarity],
+                                                     f"{polarity} launches at {level.line} V")
         if clean:
-            missing = [c for c, v in enumerate(launch_ns[polarity]) if not v]
-            if missing:
-                raise MeasureError(f"no {polarity} launch at codes {missing} at {supply} V")
-            result[f"launch_{polarity}_ns"] = [float(np.mean(v)) for v in launch_ns[polarity]]
-            result[f"aperture_{polarity}_ps"] = aperture(brackets[polarity])
+            result[f"launch_{polarity}_ns"] = mean_of(figures.launch[polarity],
+                                                      f"settled {polarity} launches at {level.clean} V")
+            result[f"aperture_{polarity}_ps"] = aperture(figures.brackets[polarity])
+            result[f"brackets_{polarity}_ps"] = figures.brackets[polarity]
         else:
+            result[f"launch_{polarity}_ns"] = float("nan")
             result[f"aperture_{polarity}_ps"] = float("nan")
-            result[f"launch_{polarity}_ns"] = [float("nan")] * CODES
-        result[f"readings_{polarity}"] = readings[polarity]
         for state, label in ((True, "high"), (False, "low")):
-            values = delays[(polarity, state)]
-            if len(values) < 5:
-                raise MeasureError(f"only {len(values)} {polarity} tap delays with SCLK {label} at {supply} V")
+            values = figures.delays[(polarity, state)]
+            if len(values) < MIN_DELAYS:
+                raise MeasureError(f"only {len(values)} {polarity} tap delays with SCLK {label} at {level.line} V")
             result[f"tap_{polarity}_{label}_ps"] = float(np.mean(values))
     return result
 
@@ -327,13 +426,6 @@ def crossing_slope(time, table, tap, at, half_width=5e-12):
     before = measure.value_at(time, wave, at - half_width)
     after = measure.value_at(time, wave, at + half_width)
     return abs(after - before) / (2 * half_width * 1e12)
-
-
-def measured_end(supply):
-    """Last clock edge at the nominal period."""
-    if supply < CLEAN_FROM:
-        return (FIRST_EDGE + LINE_ONLY_CYCLES) * PERIOD
-    return (FIRST_EDGE + CYCLES_PER_CODE * CODES) * PERIOD
 
 
 def mean_of(values, what):
@@ -364,8 +456,8 @@ def aperture(brackets):
     to the sampler clock edge is moved by the samplers' kickback, so the
     instant held by the most words is taken.
     """
-    if len(brackets) < CODES // 2:
-        raise MeasureError(f"only {len(brackets)} read words bound the aperture")
+    if not brackets:
+        raise MeasureError("no read word bounds the aperture")
     for low, high in brackets:
         if not low < high:
             raise MeasureError(f"bracket ({low}, {high}) is empty")
@@ -382,7 +474,7 @@ def aperture(brackets):
 def line_charge(table, start, stop):
     """Mean charge that the line rail delivers in one cycle, between two clock edges."""
     time = table["time"]
-    current = -measure.column(table, "i(vline)")
+    current = -measure.column(table, "i(vgrid)")
     window = (time >= start) & (time <= stop)
     cycles = round((stop - start) / PERIOD)
     if cycles < 1 or window.sum() < 2:
@@ -401,19 +493,16 @@ def mismatch_header(header_text, seed):
 
 def mismatch_deck(corner, header, netlist):
     samples = " ".join(f"q{tap}" for tap in range(TAPS))
-    points = [0, 0]
-    level = 0
-    for index in range(MISMATCH_LAUNCHES):
-        at = 2e-9 + index * MISMATCH_SPACING
-        new = 1 - level
-        points += [at, level * corner.vdd, at + EDGE, new * corner.vdd]
-        level = new
+    rise = MISMATCH_START
+    fall = MISMATCH_START + MISMATCH_SPACING
+    points = [0, 0, rise, 0, rise + EDGE, corner.vdd, fall, corner.vdd, fall + EDGE, 0]
     written = "v(launch) " + " ".join(difference_names())
     lines = [
         "nervetap model: tap mismatch in the extracted core",
         f".include {header}",
         f".include {netlist}",
         ".option klu",
+        ACCURACY,
         f"vcln vcln 0 {corner.vclean}",
         f"vline vlinesrc 0 {corner.vdd}",
         "rline vlinesrc vline 1",
@@ -426,7 +515,7 @@ def mismatch_deck(corner, header, netlist):
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(launch) " + " ".join(f"v(xcore.mid{tap}) v(xcore.out{tap})" for tap in range(TAPS)),
-        f"tran 20p {2e-9 + MISMATCH_LAUNCHES * MISMATCH_SPACING:.4e}",
+        f"tran 20p {fall + MISMATCH_FLIGHT:.4e}",
         *[f"let d{tap} = v(xcore.out{tap}) - v(xcore.mid{tap})" for tap in range(TAPS)],
         f"wrdata mismatch.txt {written}",
         "quit",
@@ -443,18 +532,16 @@ def analyse_mismatch(table, supply):
     launch = measure.column(table, "v(launch)")
     starts = np.sort(np.concatenate([measure.crossings(time, launch, supply / 2, "rise"),
                                      measure.crossings(time, launch, supply / 2, "fall")]))
-    if len(starts) != MISMATCH_LAUNCHES:
-        raise MeasureError(f"{len(starts)} launches in the mismatch run, not {MISMATCH_LAUNCHES}")
+    if len(starts) != 2:
+        raise MeasureError(f"{len(starts)} launches in the mismatch run, not a rising and a falling one")
     crossings = tap_crossings(table)
-    by_polarity = {"rise": [], "fall": []}
+    delays = []
     for index, start in enumerate(starts):
         times = follow_edge(crossings, start)
-        delays = np.diff(times)[SKIP_FRONT - 1:TAPS - 1 - SKIP_BACK]
-        if np.isnan(delays).any():
+        delays.append(np.diff(times)[SKIP_FRONT - 1:TAPS - 1 - SKIP_BACK])
+        if np.isnan(delays[-1]).any():
             raise MeasureError(f"launch {index} did not cross every tap in the mismatch run")
-        by_polarity["rise" if index % 2 == 0 else "fall"].append(delays)
-    rise = np.mean(by_polarity["rise"], axis=0)
-    fall = np.mean(by_polarity["fall"], axis=0)
+    rise, fall = delays
     return {
         "tap_sigma_rise": float(np.std(rise, ddof=1) / np.mean(rise)),
         "tap_sigma_fall": float(np.std(fall, ddof=1) / np.mean(fall)),
@@ -568,4 +655,7 @@ def run_deck(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     print(f"model: running {deck.name}", flush=True)
-    return run_ngspice(folder, deck.name, folder / f"{name}.log")
+    start = monotonic()
+    log_text = run_ngspice(folder, deck.name, folder / f"{name}.log")
+    print(f"model: {deck.name} took {monotonic() - start:.0f} s", flush=True)
+    return log_text

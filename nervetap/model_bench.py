@@ -1,34 +1,35 @@
-"""Model bench: block runs, the fitted model, and the whole macro across the supply."""
+"""Model bench: the whole macro across the supply, block runs at its code, and the fitted model."""
 
 import json
 import sys
 
 import numpy as np
 
-from model.line import Die, POLARITIES
+from model.line import POLARITIES, agreement, die_from
 from nervetap import blocks, macro, measure
 from nervetap.measure import MeasureError
 
 GRID_OHMS = macro.GRID_OHMS
 
 
-def characterise(corner):
-    """Run the block simulations at the corner and return the model's inputs."""
+def characterise(corner, code):
+    """Run the block simulations at the corner and the die's code, and return the model's inputs."""
     folder = corner.folder
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "blocks_netlist.spice"
-    macro.single_definitions([corner.netlist], netlist)
+    netlist = macro.netlists(corner)[0]
 
-    # launch block driving the drawn core, at each supply
-    blocks.run_deck(folder, "launch_core", blocks.launch_core_deck(corner, netlist))
-    runs = []
-    for index, supply in enumerate(blocks.SUPPLIES):
-        result = blocks.analyse_launch_core(measure.read_table(folder / f"launch_core_{index}.txt"), supply)
-        runs.append(result)
-        print(f"model: {supply} V, tap {result['tap_rise_low_ps']:.1f}/{result['tap_fall_low_ps']:.1f} ps "
-              f"(rise/fall, SCLK low), launch code 0 {result['launch_rise_ns'][0]:.3f} ns, "
-              f"SCLK {result['sclk_rise_ns']:.3f} ns, aperture {result['aperture_rise_ps']:.0f}/"
-              f"{result['aperture_fall_ps']:.0f} ps", flush=True)
+    # macro without its logic, stepped through the levels
+    blocks.run_deck(folder, "macro_blocks", blocks.macro_deck(corner, netlist, code))
+    runs = blocks.analyse_macro_blocks(measure.read_table(folder / "macro_blocks.txt"))
+    for result in runs:
+        line = (f"model: line {result['line_v']:.3f} V, tap {result['tap_rise_low_ps']:.1f}/"
+                f"{result['tap_fall_low_ps']:.1f} ps (rise/fall, SCLK low)")
+        if np.isfinite(result["supply_v"]):
+            line += (f"; clean {result['supply_v']:.2f} V, launch {result['launch_rise_ns']:.3f}/"
+                     f"{result['launch_fall_ns']:.3f} ns, SCLK {result['sclk_rise_ns']:.3f} ns, aperture "
+                     f"{result['aperture_rise_ps']:.0f}/{result['aperture_fall_ps']:.0f} ps from "
+                     f"{len(result['brackets_rise_ps'])}/{len(result['brackets_fall_ps'])} words")
+        print(line, flush=True)
 
     # one mismatch draw of the drawn core
     header = folder / "mismatch_header.spice"
@@ -40,7 +41,8 @@ def characterise(corner):
     drawn_ff = 1e15 * blocks.drawn_capacitance(netlist, f"mid{blocks.SLOPE_TAP}")
     noise_v = blocks.analyse_noise(blocks.run_deck(folder, "noise",
                                                    blocks.noise_deck(corner, corner.header, netlist, drawn_ff)))
-    nominal = runs[int(np.argmin([abs(r["supply_v"] - corner.vdd) for r in runs]))]
+    clean = [r for r in runs if np.isfinite(r["supply_v"])]
+    nominal = clean[int(np.argmin([abs(r["supply_v"] - corner.vdd) for r in clean]))]
     # MID alone moves half as fast as OUT less MID
     stage_jitter_ps = noise_v / (0.5 * nominal["crossing_slope_v_per_ps"])
 
@@ -50,6 +52,7 @@ def characterise(corner):
     return {
         "corner": corner.name,
         "temp": corner.temp,
+        "coarse_code": code,
         "blocks": runs,
         "header_ohms": header_ohms,
         "grid_ohms": GRID_OHMS,
@@ -61,55 +64,65 @@ def characterise(corner):
     }
 
 
-def die_from(parameters):
-    return Die(parameters["blocks"], parameters["header_ohms"], parameters["grid_ohms"],
-               parameters["tap_sigma"], parameters["correlation"], parameters["stage_jitter_ps"])
+def macro_readings(corner):
+    """Readings of the macro's supply sweep, each word taken by the direction of the launch it holds.
 
-
-def compare(die, code, macro_figures):
-    """Model readings at the die's code against the macro's, and the errors in codes."""
-    rows = []
-    for index, supply in enumerate(macro.SWEEP_SUPPLIES):
+    The sweep's own figures are named by PHI at the read, which is high for a
+    word that a falling launch left, so the launch itself names them here.
+    """
+    run = measure.read_table(corner.folder / "run.txt")
+    time = run["time"]
+    edges = macro.clock_edges(run)
+    launch = measure.column(run, "v(xtop.launch)")
+    readings = {p: [] for p in POLARITIES}
+    for level, reads in enumerate(macro.supply_reads()):
+        half = macro.SWEEP_SUPPLIES[level] / 2
+        found = {}
+        for edge in reads:
+            launched = blocks.nearest(edges, (edge - 1) * macro.PERIOD)
+            rise = blocks.first_after(measure.crossings(time, launch, half, "rise"), launched, macro.PERIOD)
+            fall = blocks.first_after(measure.crossings(time, launch, half, "fall"), launched, macro.PERIOD)
+            if rise is None and fall is None:
+                raise MeasureError(f"no launch after clock edge {edge - 1} of the supply sweep")
+            polarity = "rise" if fall is None or (rise is not None and rise < fall) else "fall"
+            found[polarity] = macro.read_word(run, macro.read_time(edge), macro.TRIM_SUPPLY / 2)
+        if len(found) != 2:
+            raise MeasureError(f"both words at {macro.SWEEP_SUPPLIES[level]} V were left by one launch direction")
         for polarity in POLARITIES:
-            modelled = int(np.squeeze(die.reading(code, polarity, supply, supply)))
-            measured = macro_figures[f"reading_{polarity}"][index]
-            rows.append((supply, polarity, modelled, measured, modelled - measured))
-    return rows
+            readings[polarity].append(found[polarity])
+    return readings
 
 
 def main():
     try:
         corner = macro.Corner()
-        parameters = characterise(corner)
-        (corner.folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
-        die = die_from(parameters)
-        model_code, model_trim = die.trim()
-        print("model: trim readings by code " + ", ".join(f"{c}:{r}" for c, r in model_trim.items()))
-
         print("model: whole macro across the supply", flush=True)
         figures = macro.run_bench("supply")
         code = figures["coarse_code"]
-        rows = compare(die, code, figures)
-        parameters.update(coarse_code=code, supply_v=corner.vdd, clean_v=corner.vclean,
-                          macro_readings={p: figures[f"reading_{p}"] for p in POLARITIES})
+        readings = macro_readings(corner)
+
+        parameters = characterise(corner, code)
+        parameters.update(supply_v=corner.vdd, clean_v=corner.vclean, macro_supplies=list(macro.SWEEP_SUPPLIES),
+                          macro_readings=readings)
         (corner.folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
+        die = die_from(parameters)
+        rows = agreement(parameters)
     except (MeasureError, ValueError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1
 
     print(f"{'supply':>7} {'edge':>5} {'model':>6} {'macro':>6} {'error':>6}")
-    for supply, polarity, modelled, measured, error in rows:
-        print(f"{supply:7.2f} {polarity:>5} {modelled:6d} {measured:6d} {error:+6d}")
-    nominal = die.reading(code, "rise", corner.vdd, corner.vclean)
+    for supply, polarity, modelled, measured in rows:
+        print(f"{supply:7.2f} {polarity:>5} {modelled:6d} {measured:6d} {modelled - measured:+6d}")
+    nominal = die.reading("rise", corner.vdd, corner.vclean)
     jitter = parameters["stage_jitter_ps"] * np.sqrt(float(np.squeeze(nominal)) + 1)
     print(f"coarse_code = {code}")
-    print(f"model_code = {model_code}")
     print(f"tap_ps = {die.tap_ps('rise', False, die.line_supply(corner.vdd)):.4g}")
-    print(f"gap_ns = {die.gap_ns(code, corner.vclean):.4g}")
+    print(f"gap_ns = {die.gap_ns(corner.vclean):.4g}")
     print(f"tap_sigma_pct = {100 * max(parameters['tap_sigma'].values()):.4g}")
     print(f"jitter_estimate_ps = {jitter:.4g}")
     print(f"header_ohms = {parameters['header_ohms']:.4g}")
-    print(f"max_error_codes = {max(abs(row[4]) for row in rows)}")
+    print(f"max_error_codes = {max(abs(modelled - measured) for _, _, modelled, measured in rows)}")
     return 0
 
 
