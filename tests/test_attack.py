@@ -74,3 +74,44 @@ def test_map_refuses_parameters_without_a_trim_code():
 
     with pytest.raises(detection_map.ModelError):
         detection_map.Corner({"corner": "typical"})
+
+
+def flat_parameters(macro_rise, macro_fall):
+    from tests.test_model import SUPPLIES, block
+
+    return {"blocks": [block(v, tap_rise=lambda s: 150.0, tap_fall=lambda s: 300.0) for v in SUPPLIES],
+            "header_ohms": 0.0, "grid_ohms": 0.0, "tap_sigma": {"rise": 0.0, "fall": 0.0}, "correlation": 0.0,
+            "stage_jitter_ps": 0.0, "macro_supplies": [1.7, 1.8],
+            "macro_readings": {"rise": macro_rise, "fall": macro_fall}}
+
+
+def test_agreement_pairs_each_polarity_with_its_own():
+    from model.line import agreement
+
+    # the flat die reads 60 rising and 30 falling at every supply
+    rows = agreement(flat_parameters([61, 60], [30, 28]))
+    assert [(supply, polarity, model, macro) for supply, polarity, model, macro in rows] == [
+        (1.7, "rise", 60, 61), (1.7, "fall", 30, 30), (1.8, "rise", 60, 60), (1.8, "fall", 30, 28)]
+    swapped = agreement(flat_parameters([30, 28], [61, 60]))
+    assert max(abs(model - macro) for _, _, model, macro in swapped) == 32
+
+
+def test_agreement_needs_the_macro_part_of_the_run():
+    from model.line import ModelError, agreement
+
+    parameters = flat_parameters([60, 60], [30, 30])
+    del parameters["macro_readings"]
+    with pytest.raises(ModelError):
+        agreement(parameters)
+
+
+def test_positions_give_the_fraction_of_the_next_tap():
+    from model import map as detection_map
+    from model.line import die_from
+
+    # rising taps cross at 2.1 + 0.15 k ns and the sampling instant is 11.0 ns:
+    # 60 taps and a third; falling taps of 0.3 ns give 30 and two thirds
+    die = die_from(flat_parameters([60, 60], [30, 30]))
+    place = detection_map.positions(die, 1.8, 1.8)
+    assert place["rise"] == pytest.approx(60 + 1 / 3, abs=1e-6)
+    assert place["fall"] == pytest.approx(30 + 2 / 3, abs=1e-6)

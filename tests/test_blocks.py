@@ -211,3 +211,98 @@ def test_macro_readings_refuse_one_direction_or_a_missing_run(tmp_path):
         model_bench.macro_readings(FakeCorner(tmp_path))
     with pytest.raises(MeasureError):
         model_bench.macro_readings(FakeCorner(tmp_path / "none"))
+
+
+def tap_law(line):
+    return 150e-12 * 1.8 / line
+
+
+def synthetic_macro_run(apertures=None, launches=None):
+    """A macro run with ideal edges whose figures are known.
+
+    Every tap takes tap_law(line) whatever the sampler clock, the rising launch
+    comes 3.0 ns and the falling one 3.02 ns after the clock edge, tap 0 crosses
+    100 ps after the launch, SCLK rises 0.8 ns after each edge, and the samplers
+    decide at the given instant after SCLK.
+    """
+    apertures = apertures or {"rise": 203e-12, "fall": 307e-12}
+    launches = launches or {"rise": 3.0e-9, "fall": 3.02e-9}
+    edges, cycles, steps = blocks.schedule()
+    time = np.arange(0, blocks.stop_time(), 5e-12)
+
+    def ramp(points, level_of):
+        values = np.zeros_like(time)
+        for at, rising in points:
+            level = level_of(at)
+            values = np.where(time >= at, np.where(rising, level, 0.0), values)
+        return values
+
+    clean = lambda at: blocks.level_at(at).clean
+    table = {"time": time}
+    clock_points = [(edge, True) for edge in edges] + [(edge + 5e-9, False) for edge in edges]
+    table["v(clk)"] = ramp(sorted(clock_points), clean)
+    sclk_points = [(edge + 0.8e-9, True) for edge in edges] + [(edge + 5.5e-9, False) for edge in edges]
+    table["v(xtop.sclk)"] = ramp(sorted(sclk_points), clean)
+    table["v(xtop.vline)"] = np.array([blocks.level_at(t).line for t in time])
+    table["i(vgrid)"] = np.full_like(time, -0.2e-3)
+
+    # every launch and its flight down the line, rising at even cycles
+    launch_points, crossings = [], [[] for _ in range(blocks.TAPS)]
+    for index, cycle in enumerate(cycles):
+        polarity = "rise" if index % 2 == 0 else "fall"
+        start = cycle.launch_edge + launches[polarity]
+        launch_points.append((start, polarity == "rise"))
+        at = start + 100e-12
+        for tap in range(blocks.TAPS):
+            crossings[tap].append((at, polarity == "rise"))
+            at += tap_law(blocks.level_at(at).line)
+    table["v(xtop.launch)"] = ramp(launch_points, clean)
+    for tap in range(blocks.TAPS):
+        table[f"d{tap}"] = 2 * ramp(crossings[tap], lambda at: 1.0) - 1
+
+    # isolated words: a passed tap reads as PHI, which is low after a rising launch
+    table["v(phi)"] = np.zeros_like(time)
+    qi = np.zeros((blocks.TAPS, len(time)))
+    for index, cycle in enumerate(cycles):
+        polarity = "rise" if index % 2 == 0 else "fall"
+        decided = cycle.sample_edge + 0.8e-9 + apertures[polarity]
+        window = (time >= decided) & (time < decided + 10e-9)
+        phi = 0.0 if polarity == "rise" else blocks.level_at(decided).clean
+        table["v(phi)"][window] = phi
+        for tap in range(blocks.TAPS):
+            passed = crossings[tap][index][0] < decided
+            qi[tap, window] = phi if passed else blocks.level_at(decided).clean - phi
+    for tap in range(blocks.TAPS):
+        table[f"v(qi{tap})"] = qi[tap]
+    return table
+
+
+def test_macro_blocks_give_back_a_known_run():
+    table = synthetic_macro_run()
+    levels = blocks.analyse_macro_blocks(table)
+    assert [round(level["line_v"], 3) for level in levels] == [level.line for level in blocks.LEVELS]
+    assert np.isnan(levels[0]["supply_v"]) and np.isnan(levels[0]["launch_rise_ns"])
+    for level, found in zip(blocks.LEVELS, levels):
+        assert found["tap_rise_low_ps"] == pytest.approx(1e12 * tap_law(level.line), abs=0.2)
+        assert found["tap_fall_high_ps"] == pytest.approx(1e12 * tap_law(level.line), abs=0.2)
+        assert found["first_tap_rise_ps"] == pytest.approx(100.0, abs=1.0)
+        # 0.2 mA for every 10 ns cycle over 64 taps
+        assert found["tap_charge_fc"] == pytest.approx(2e-12 / 64 * 1e15, rel=0.02)
+    for found in levels[1:]:
+        assert found["launch_rise_ns"] == pytest.approx(3.0, abs=0.01)
+        assert found["launch_fall_ns"] == pytest.approx(3.02, abs=0.01)
+        assert found["sclk_rise_ns"] == pytest.approx(0.8, abs=0.01)
+        # each word bounds the aperture within a tap, on the right side of each polarity
+        for polarity, truth in (("rise", 203.0), ("fall", 307.0)):
+            assert all(low - 3 <= truth <= high + 3 for low, high in found[f"brackets_{polarity}_ps"])
+            assert abs(found[f"aperture_{polarity}_ps"] - truth) < 0.5 * 1e12 * tap_law(found["line_v"])
+
+
+def test_macro_blocks_refuse_a_run_without_launches():
+    table = synthetic_macro_run()
+    table["v(xtop.launch)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        blocks.analyse_macro_blocks(table)
+    del table["v(xtop.sclk)"]
+    with pytest.raises(MeasureError):
+        blocks.analyse_macro_blocks(table)
