@@ -78,7 +78,9 @@ STEP_LOW_LAUNCHES = (3, 4)
 # discarded while the launch block settles after the step (its launch moved by
 # up to 75 ps in the first cycle), the last two read, one of each polarity
 SWEEP_SUPPLIES = (1.62, 1.71, 1.80, 1.89, 1.98)
-SWEEP_FIRST_LAUNCH_AT_POWER_UP = 4
+# A sweep from power-up reads its first level 60 ns after the supply ramp,
+# when the launch has settled (it came up to 126 ps early 38 ns after EN)
+SWEEP_FIRST_LAUNCH_AT_POWER_UP = 6
 SWEEP_CYCLES = 4
 # The rails move 3 ns after the sampling edge of a level's last read; the
 # samplers hold that word until it is read
@@ -861,8 +863,9 @@ def supply_figures(run, first=SWEEP_FIRST_LAUNCH_AT_POWER_UP, word=ISOLATED_WORD
         by_polarity = {}
         for edge in edges:
             at = read_time(edge)
+            # PH is high in a word that a falling launch left
             polarity = measure.levels_at(time, [measure.column(run, word[0])], at, TRIM_SUPPLY / 2)[0]
-            by_polarity["rise" if polarity else "fall"] = read_word(run, at, TRIM_SUPPLY / 2, word)
+            by_polarity["fall" if polarity else "rise"] = read_word(run, at, TRIM_SUPPLY / 2, word)
         if len(by_polarity) != 2:
             raise MeasureError(f"both reads at {SWEEP_SUPPLIES[level]} V had the same polarity")
         figures["reading_rise"].append(by_polarity["rise"])
@@ -1015,6 +1018,7 @@ def run_bench(kind):
         figures.update(wake_figures(run))
     elif kind == "supply":
         figures.update(supply_figures(run, first, word))
+        figures["first_launch"] = first
     elif kind == "sweep":
         t_launch, t_sclk = launch_timing(trim, replay.launch_edge[code])
         print(f"launch {t_launch * 1e9:.3f} ns and sampler clock {t_sclk * 1e9:.3f} ns after the clock edge")

@@ -16,7 +16,7 @@ def characterise(corner, code):
     """Run the block simulations at the corner and the die's code, and return the model's inputs."""
     folder = corner.folder
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = macro.netlists(corner)[0]
+    netlist = macro.netlists(corner, "detect")[0]
 
     # macro without its logic, stepped through the levels
     blocks.run_deck(folder, "macro_blocks", blocks.macro_deck(corner, netlist, code))
@@ -64,18 +64,18 @@ def characterise(corner, code):
     }
 
 
-def macro_readings(corner):
+def macro_readings(corner, first):
     """Readings of the macro's supply sweep, each word taken by the direction of the launch it holds.
 
-    The sweep's own figures are named by PHI at the read, which is high for a
-    word that a falling launch left, so the launch itself names them here.
+    The launch itself names each word here, from the run whose first level
+    is launched at edge first.
     """
     run = measure.read_table(corner.folder / "run.txt")
     time = run["time"]
     edges = macro.clock_edges(run)
     launch = measure.column(run, "v(xtop.launch)")
     readings = {p: [] for p in POLARITIES}
-    for level, reads in enumerate(macro.supply_reads()):
+    for level, reads in enumerate(macro.supply_reads(first)):
         half = macro.SWEEP_SUPPLIES[level] / 2
         found = {}
         for edge in reads:
@@ -85,7 +85,8 @@ def macro_readings(corner):
             if rise is None and fall is None:
                 raise MeasureError(f"no launch after clock edge {edge - 1} of the supply sweep")
             polarity = "rise" if fall is None or (rise is not None and rise < fall) else "fall"
-            found[polarity] = macro.read_word(run, macro.read_time(edge), macro.TRIM_SUPPLY / 2)
+            found[polarity] = macro.read_word(run, macro.read_time(edge), macro.TRIM_SUPPLY / 2,
+                                              macro.word_names("supply"))
         if len(found) != 2:
             raise MeasureError(f"both words at {macro.SWEEP_SUPPLIES[level]} V were left by one launch direction")
         for polarity in POLARITIES:
@@ -99,7 +100,7 @@ def main():
         print("model: whole macro across the supply", flush=True)
         figures = macro.run_bench("supply")
         code = figures["coarse_code"]
-        readings = macro_readings(corner)
+        readings = macro_readings(corner, figures["first_launch"])
 
         parameters = characterise(corner, code)
         parameters.update(supply_v=corner.vdd, clean_v=corner.vclean, macro_supplies=list(macro.SWEEP_SUPPLIES),

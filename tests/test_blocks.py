@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nervetap import blocks
+from nervetap import blocks, macro
 from nervetap.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -159,15 +159,15 @@ def write_sweep(path, rising, falling, same_direction_level=None):
     The launch rises after odd clock edges and falls after even ones; PHI at a
     read is low for a word that a rising launch left, as in the macro.
     """
-    from nervetap import macro
 
-    time = np.arange(0, 240e-9, 0.05e-9)
+
+    time = np.arange(0, 260e-9, 0.05e-9)
     clk = np.where(np.mod(time, 10e-9) < 5e-9, 0.0, 1.8)
     clk[time < 5e-9] = 0.0
     columns = {"time": time, "v(clk)": np.roll(clk, 100), "v(xtop.launch)": np.zeros_like(time),
-               "v(phi)": np.zeros_like(time)}
-    columns.update({f"v(qi{tap})": np.zeros_like(time) for tap in range(64)})
-    for edge in range(1, 24):
+               "v(ph)": np.zeros_like(time)}
+    columns.update({f"v(q{tap})": np.zeros_like(time) for tap in range(64)})
+    for edge in range(1, 25):
         after = time >= edge * 10e-9 + 3e-9
         up = edge % 2 == 1
         if same_direction_level is not None and edge in [e - 1 for e in macro.supply_reads()[same_direction_level]]:
@@ -179,9 +179,9 @@ def write_sweep(path, rising, falling, same_direction_level=None):
             launched_rising = columns["v(xtop.launch)"][np.searchsorted(time, edge * 10e-9 - 1e-9)] > 0.9
             phi = 0.0 if launched_rising else 1.8
             reading = (rising if launched_rising else falling)[level]
-            columns["v(phi)"][window] = phi
+            columns["v(ph)"][window] = phi
             for tap in range(64):
-                columns[f"v(qi{tap})"][window] = phi if tap < reading else 1.8 - phi
+                columns[f"v(q{tap})"][window] = phi if tap < reading else 1.8 - phi
     names = list(columns)
     rows = np.column_stack([columns[name] for name in names])
     with open(path, "w") as out:
@@ -199,7 +199,7 @@ def test_macro_readings_follow_the_launch_not_the_label(tmp_path):
 
     rising, falling = [40, 44, 49, 53, 57], [41, 45, 48, 52, 58]
     write_sweep(tmp_path / "run.txt", rising, falling)
-    readings = model_bench.macro_readings(FakeCorner(tmp_path))
+    readings = model_bench.macro_readings(FakeCorner(tmp_path), macro.SWEEP_FIRST_LAUNCH_AT_POWER_UP)
     assert readings == {"rise": rising, "fall": falling}
 
 
@@ -208,9 +208,9 @@ def test_macro_readings_refuse_one_direction_or_a_missing_run(tmp_path):
 
     write_sweep(tmp_path / "run.txt", [40] * 5, [41] * 5, same_direction_level=2)
     with pytest.raises(MeasureError):
-        model_bench.macro_readings(FakeCorner(tmp_path))
+        model_bench.macro_readings(FakeCorner(tmp_path), macro.SWEEP_FIRST_LAUNCH_AT_POWER_UP)
     with pytest.raises(MeasureError):
-        model_bench.macro_readings(FakeCorner(tmp_path / "none"))
+        model_bench.macro_readings(FakeCorner(tmp_path / "none"), macro.SWEEP_FIRST_LAUNCH_AT_POWER_UP)
 
 
 def tap_law(line):

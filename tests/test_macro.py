@@ -362,7 +362,7 @@ def test_supply_sweep_steps_between_reads():
     assert levels[1] == pytest.approx(1.62)
     assert levels[-1] == pytest.approx(1.98)
     reads = macro.supply_reads()
-    assert reads[0] == (5, 6) and reads[-1] == (21, 22)
+    assert reads[0] == (7, 8) and reads[-1] == (23, 24)
     # every step starts after the sampling edge of its level's last read and
     # ends at least one cycle before the edge that launches the flight of the
     # next level's first read
@@ -393,8 +393,9 @@ def test_supply_figures_split_the_polarities():
         words[second] = (39 + 4 * level, 0)
     table = word_table(words, macro.supply_reads()[-1][-1] + 1)
     figures = macro.supply_figures(table)
-    assert figures["reading_rise"] == [40, 44, 48, 52, 56]
-    assert figures["reading_fall"] == [39, 43, 47, 51, 55]
+    # PH high marks a word that a falling launch left
+    assert figures["reading_fall"] == [40, 44, 48, 52, 56]
+    assert figures["reading_rise"] == [39, 43, 47, 51, 55]
 
 
 def test_supply_figures_refuse_one_polarity_twice():
