@@ -187,53 +187,44 @@ The wider tap that closed the parity row (four devices of 1.26 um by 0.17 um, 6.
 
 `model/line.py` computes a die's reading from its block figures. The edge launched at a clock edge enters tap 0 after the launch delay t_launch(code) and the first tap's delay, and then crosses one tap after another, each tap taking the delay of the line rail and of the sampler clock's state at its own instant. The samplers decide at the clock period plus t_sclk plus the aperture, and the reading is the number of taps that the edge has crossed by then. The line rail is the grid less the line's own current (one tap's charge per tap delay) through the grid's 50 ohm and the line header. Rising and falling launches keep their own figures. Mismatch draws each tap's delay from the relative sigma of one tap, and the sampling instant gets a jitter of the stage noise over the crossing slope, growing with the square root of the taps crossed. `model/attack.py` adds the grid node under the laser's photocurrent, C dv/dt = (V - v)/R - I, and the logic's rule, and `model/map.py` sweeps the attack.
 
-The model bench (`python3 -m nervetap.model_bench`, the command bench `model`) takes every figure from block runs at its corner, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`:
+The model bench (`python3 -m nervetap.model_bench`, the command bench `model`) first runs the whole macro's supply sweep after the die's own trim (trim at 1.8 V and 27 C, then the grid and clean supplies stepped together through 1.62, 1.71, 1.80, 1.89 and 1.98 V, four cycles a level, the last two read). At typical the sweep measures on in the trim's transient. It then takes every figure of the model from block runs at the corner and the die's code, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, with the macro's solver settings (trtol 1, 200 ps print step), and prints the largest difference between the model and the macro as `max_error_codes`:
 
 | run | what it gives |
 |---|---|
-| nt_launch driving the extracted nt_core, 1 ohm rails at 1.6, 1.8 and 2.0 V, codes 0 to 7 for a rising and a falling launch each, then six cycles stretched by 25 to 150 ps | launch delay by code and polarity, t_sclk (rise and fall), tap delay with SCLK high and low, first-tap delay, the samplers' aperture (the instant after SCLK that the most read words bound between their last passed and first unpassed tap), line charge per tap, crossing slope |
-| the same at 1.4 V, four cycles | the line's figures only, so that the tap fit reaches the rail of a deep droop (the samplers on a 1.4 V clean rail resolve too late to read) |
-| the extracted core with the kit's mismatch on (seed 7), four launches on a held sampler clock | relative sigma of one tap's delay, rising and falling, and their correlation |
+| nt_top without the logic (headers, launch, extracted core, isolation gates, the 50 ohm and 10 pF grid) at the die's code, one transient: the line at 1.4 V on a 1.62 V clean rail, then both rails at 1.62, 1.80 and 1.98 V, four cycles a level, each word read 8 ns after the clock edge as the macro reads it | launch delay and t_sclk by polarity, tap delay with SCLK high and low, first-tap delay, the samplers' aperture, line charge per tap, crossing slope; the 1.4 V level gives the line's figures only, so that the tap fit reaches the rail of a deep droop |
+| the extracted core with the kit's mismatch on (seed 7), one rising and one falling launch 18 ns apart on a held sampler clock | relative sigma of one tap's delay, rising and falling, and their correlation |
 | .noise of one tap at its trip point, with the drawn MID capacitance read from the extracted netlist and a sampler and a tap as its load, 50 MHz to 100 GHz | output noise of one stage, which over the crossing slope gives the jitter estimate |
 | .op of nt_header_line with 0.2 mA out of VLINE | the line header's resistance |
 
-The tap delay is fitted to the alpha-power law t = k V / (V - vt)^alpha, and every clean-rail figure to a parabola in the supply. The bench then runs the whole macro (trim at 1.8 V and 27 C, then the grid and clean supplies stepped together through 1.62, 1.71, 1.80, 1.89 and 1.98 V, four cycles a level, the last two read) and prints the largest difference between the model and the macro at the die's code as `max_error_codes`.
+The tap delay is fitted to the alpha-power law t = k V / (V - vt)^alpha, and every clean-rail figure to a parabola in the supply. `model.line.at_temperature` fits a parabola in temperature through the parameters of runs at -20, 27 and 85 C, so the model takes temperature as an input; `make map` makes those runs at typical process (`--at temp=-20` and `--at temp=85`).
 
-`signoff sim signoff/nervetap.toml model --corner typical --samples 0` at typical printed:
+Two faults of the earlier block runs made the model read up to 2 and 3 codes low at slow and fast. They ran at ngspice's default trtol of 7, where every whole-macro deck runs at 1, and at fast and 2.0 V that alone made the taps 4% fast and the launch 15 to 25 ps early. They also read the sampler words 3.5 ns after SCLK, when a sampler whose tap crossed near the sampling edge was often still between levels, which gave contradictory brackets of the aperture (579 ps for the falling aperture at slow). A third fault named the macro's words by PHI at the read, which is high for a word that a falling launch left, so the rising and falling readings were compared crosswise. The model bench now names each word by the launch that left it.
+
+`signoff sim build/scratch/one.toml model --corner typical --samples 0` on commit 0f14723 (build/scratch/one.toml is the scratch copy of signoff/nervetap.toml without the project rows) printed, in 13.9 minutes (836 s of CPU):
 
 | figure | value |
 |---|---|
-| tap delay at 1.6, 1.8, 2.0 V (rising, SCLK low) | 195.0, 150.7, 128.4 ps |
-| the same with SCLK high | 198.5, 153.6, 130.1 ps |
-| tap delay at 1.4 V | 273.2 ps |
-| t_sclk at 1.6, 1.8, 2.0 V | 1.102, 0.815, 0.654 ns |
-| launch delay at code 3, 1.8 V (rising) | 3.615 ns |
-| aperture at 1.8 V (rising, falling) | 229, 271 ps |
-| line charge per tap at 1.8 V | 24.6 fC |
+| tap delay at 1.61, 1.79, 1.97 V on the line (rising, SCLK low) | 188.6, 151.5, 128.3 ps |
+| tap delay at 1.39 V | 274.9 ps |
+| t_sclk at 1.62, 1.80, 1.98 V | 1.062, 0.809, 0.660 ns |
+| launch delay at code 3, 1.80 V (rising, falling) | 3.544, 3.527 ns |
+| aperture at 1.80 V (rising, falling) | 202, 232 ps |
 | line header | 7.6 ohm |
-| tap sigma (rising, falling) | 1.71%, 1.54% |
-| stage noise, jitter estimate at the reading | 3.3 mV, 2.1 ps (an estimate from .noise) |
-| model's own trim, readings of codes 0 to 7 | code 3; 63, 58, 53, 48, 43, 38, 34, 29 |
+| tap sigma (largest) | 1.60% |
+| jitter estimate at the reading (from .noise) | 1.97 ps |
+| blind gap at code 3 | 2.72 ns |
 
 | supply (V) | model, rising/falling | macro, rising/falling |
 |---|---|---|
-| 1.62 | 39 / 40 | 40 / 40 |
-| 1.71 | 44 / 44 | 44 / 44 |
-| 1.80 | 48 / 48 | 49 / 49 |
-| 1.89 | 52 / 52 | 53 / 53 |
-| 1.98 | 56 / 56 | 57 / 57 |
+| 1.62 | 40 / 40 | 40 / 40 |
+| 1.71 | 45 / 45 | 45 / 45 |
+| 1.80 | 49 / 49 | 49 / 49 |
+| 1.89 | 53 / 53 | 53 / 53 |
+| 1.98 | 58 / 57 | 57 / 57 |
 
-The largest error is 1 code. The model reads up to one code low. Part of it is the launch: in the previous model run at typical (before the sweep discarded two cycles a level) the macro launched 25 to 75 ps earlier than the block run at code 3, and that difference has not been traced to its cause. The rest is the aperture, which is known only to within the brackets of the words read.
+The largest error is 1 code. `make map` runs the model bench at the three corners and at typical at -20 and 85 C, and writes doc/detection_map.md (with the agreement at each corner and temperature and the cause of the slow false alarms that an earlier map showed), doc/detection_map.png and doc/reading_supply.png (the reading against supply at the three temperatures). The agreement row is held at typical only.
 
-`make map` runs the model bench at the three corners and writes doc/detection_map.md, doc/detection_map.png and doc/reading_supply.png. The recorded map was made from the model benches that `make map` ran at typical and fast, and at slow from a rerun (`signoff sim signoff/nervetap.toml model --corner slow --samples 0 --out build/map/slow`) after the first failed: its mismatch run spaced the launches 14 ns apart, and at slow an edge takes about 15 ns to leave the line, so the fourth launch did not reach the last tap before the run ended (the spacing is now 20 ns). `python3 -m model.map` then read the three parameter files. At slow and fast the model also read the whole macro across the supply, against which it erred by up to 2 codes (slow, code 1) and 3 codes (fast, code 7), always low. The agreement row is held at typical only.
-
-| corner | code | blind gap | tap sigma | line header | jitter estimate at the reading | model against macro, 1.62 to 1.98 V |
-|---|---|---|---|---|---|---|
-| typical | 3 | 2.80 ns | 1.71% | 7.6 ohm | 2.1 ps | -1 to 0 codes |
-| slow | 1 | 1.64 ns | 2.10% | 9.8 ohm | 1.4 ps | -2 to 0 codes |
-| fast | 7 | 3.94 ns | 1.34% | 6.8 ohm | 1.5 ps | -3 to -1 codes |
-
-In the map a 200 mV droop of 5 ns or more alarms within three cycles at typical and slow, and of 10 ns or more at fast, whose blind gap is the longest. A 2 ns droop of 200 mV is missed in 30%, 9% and 50% of the phases and draws at typical, slow and fast, when it falls inside the gap. A 50 mV droop of 20 ns is caught at typical and slow, but only in 61% of phases and draws at fast. Averaging (K = 8) delays the alarm past three cycles in part of the cases at fast. At slow the model raised 9 false alarms in its quiet cycles, all with a grid of 25 ohm or at 100 mV. The model's falling aperture at slow is poorly bounded (many words there resolve too late to read 3.5 ns after SCLK), which splits its rising and falling readings by a code, and mismatch then crosses the 1.5-code threshold. The transistor runs at slow show no split (project row `parity` and `detect.false_alarms`).
+Before these fixes, `signoff sim signoff/nervetap.toml model --corner C --samples 0` on commit 33073e7 gave a model less macro of -1 to 0 codes at typical, -2 to 0 at slow and -3 to -1 at fast, each bench taking 26 to 27 minutes on its own core. The cuts were compared side by side: the mismatch run of one launch each way (46 to 56 s against 132 to 150 s) kept the tap sigma to four digits at every corner, and the single block transient at the die's code (253 to 349 s against 1,608 to 1,696 s for the four transients of eight codes) left the largest error at 1 code at slow and fast and moved it from 0 to 1 at typical, inside the limit of 2.
 
 
 ## Planted faults
