@@ -98,6 +98,23 @@ The project's own rows, printed by the same run: the reading stays within 33 to 
 
 Three budgets of the design plan, which are not rows of the specification, are missed: the grid dip at wake is 24.0, 10.6 and 32.0 mV at typical, slow and fast against 20 mV (of which 12.9, 10.1 and 18.2 mV is the line's own dip at every clock edge), and the VDD inrush and the clean rail's settling miss theirs at some crossings (doc/blocks.md, Wake and Crossings).
 
+## Power by part
+
+The power bench measures each part from the current in its own supply pin over four steady cycles at typical, 1.8 V and 27 C, enabled, with the logic excluded. The parts add up to the enabled power. These figures were printed by `signoff sim build/scratch/one.toml power --corner typical --samples 0` on commit 0f14723, whose circuits are those of the sign-off above.
+
+| part | mW |
+|---|---|
+| delay line (VLINE) | 0.290 |
+| samplers (their VCLN pins) | 0.849 |
+| sampler clock (SCLK spine and the sampler clock inputs, from nt_launch) | 0.342 |
+| launch block less its sampler clock | 0.226 |
+| headers (drivers, switch drop, decoupling) | 0.082 |
+| isolation gates | 0.066 |
+| the bench's 10 pF grid node | 0.0002 |
+| enabled power | 1.856 |
+
+The samplers and their clock take 64% of the power. The launch block's comparator runs 60 to 150 uA only while its timing node charges.
+
 ## Model and jitter
 
 The numpy model in model/ reads a die from its block figures (doc/blocks.md, Model). Against the whole macro at typical it agreed within 1 code from 1.62 to 1.98 V in the model bench run of doc/blocks.md (Model), the figure above. Its sampler jitter is an estimate from .noise on one stage, the stage's output noise over the slope of its crossing: about 0.3 ps a stage and 2 ps at a reading of 49 at typical. ngspice has no periodic noise analysis and its devices are silent in transient, so no transient figure here contains noise.
