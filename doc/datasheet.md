@@ -59,11 +59,11 @@ The line measures nothing from a sampling edge until the next launched edge ente
 
 | corner | code | blind gap |
 |---|---|---|
-| typical | 3 | 2.80 ns |
-| slow | 1 | 1.64 ns |
-| fast | 7 | 3.94 ns |
+| typical | 3 | 2.72 ns |
+| slow | 1 | 1.60 ns |
+| fast | 7 | 3.92 ns |
 
-A 20 ns droop always covers a whole cycle. A 2 ns droop of 200 mV is missed in 30%, 9% and 50% of onset phases and mismatch draws at typical, slow and fast (detection map below).
+A 20 ns droop always covers a whole cycle. A 2 ns droop of 200 mV is missed in 30%, 4% and 30% of onset phases and mismatch draws at typical, slow and fast (detection map below).
 
 ## Characteristics
 
@@ -117,13 +117,13 @@ The samplers and their clock take 64% of the power. The launch block's comparato
 
 ## Model and jitter
 
-The numpy model in model/ reads a die from its block figures (doc/blocks.md, Model). Against the whole macro at typical it agreed within 1 code from 1.62 to 1.98 V in the model bench run of doc/blocks.md (Model), the figure above. Its sampler jitter is an estimate from .noise on one stage, the stage's output noise over the slope of its crossing: about 0.3 ps a stage and 2 ps at a reading of 49 at typical. ngspice has no periodic noise analysis and its devices are silent in transient, so no transient figure here contains noise.
+The numpy model in model/ reads a die from its block figures (doc/blocks.md, Model), with supply and temperature as inputs. Against the whole macro from 1.62 to 1.98 V it agrees within 1 code at typical, slow and fast, and at typical process at -20 and 85 C, in the runs of `make map` on commit 91ac903 (doc/detection_map.md). The plot at the top of this page gives the model's reading and the macro's against supply at the three temperatures. Its sampler jitter is an estimate from .noise on one stage, the stage's output noise over the slope of its crossing: about 0.3 ps a stage and 2 ps at a reading of 49 at typical. ngspice has no periodic noise analysis and its devices are silent in transient, so no transient figure here contains noise.
 
 ## Detection map
 
 ![Detection map](detection_map.png)
 
-The map (doc/detection_map.md, made by `make map`, run as described in doc/blocks.md, Model) gives the share of 10 onset phases times 20 mismatch draws that alarm within three cycles, over droop depth (50 to 300 mV) and width (2 to 40 ns), grid resistance (25 to 100 ohm) and capacitance (5 to 20 pF), and SEL, at each corner, from the model. A 200 mV droop of 5 ns or more alarms within three cycles at typical and slow, and of 10 ns or more at fast. A 50 mV, 20 ns droop is caught at typical and slow but in only 61% of the cases at fast. Against the whole macro the model reads up to 1, 2 and 3 codes low at typical, slow and fast, and at slow it raised 9 false alarms that the transistor runs do not show (doc/blocks.md, Model), so treat the map as a guide to the trade-offs, not as a guarantee.
+The map (doc/detection_map.md, made by `make map` on commit 91ac903) gives the share of 10 onset phases times 20 mismatch draws that alarm within three cycles, over droop depth (50 to 300 mV) and width (2 to 40 ns), grid resistance (25 to 100 ohm) and capacitance (5 to 20 pF), and SEL, at each corner, from the model. A 200 mV droop of 5 ns or more alarms within three cycles at typical and slow, and of 10 ns or more at fast, where 5 ns is caught in 99% of the cases. A 50 mV, 20 ns droop is caught at typical and slow and in 96% of the cases at fast. No scenario raised a false alarm. At slow and 1.62 V the model is trusted to a code between the polarities, because a sampler whose tap crosses just after the sampling edge keeps the state of the word before; an earlier fit raised 9 false alarms there, and doc/detection_map.md gives their cause. Treat the map as a guide to the trade-offs, not as a guarantee.
 
 ## Detection waveform
 

@@ -21,18 +21,18 @@ typical:
 | supply (V) | model, rising / falling | macro, rising / falling |
 |---|---|---|
 | 1.62 | 40 / 40 | 40 / 40 |
-| 1.71 | 44 / 44 | 44 / 44 |
+| 1.71 | 45 / 45 | 45 / 45 |
 | 1.80 | 49 / 49 | 49 / 49 |
 | 1.89 | 53 / 53 | 53 / 53 |
-| 1.98 | 58 / 58 | 57 / 57 |
+| 1.98 | 58 / 57 | 57 / 57 |
 
 slow:
 
 | supply (V) | model, rising / falling | macro, rising / falling |
 |---|---|---|
 | 1.62 | 37 / 38 | 37 / 37 |
-| 1.71 | 42 / 42 | 42 / 42 |
-| 1.80 | 48 / 47 | 47 / 47 |
+| 1.71 | 42 / 43 | 42 / 42 |
+| 1.80 | 48 / 48 | 47 / 47 |
 | 1.89 | 52 / 52 | 52 / 52 |
 | 1.98 | 57 / 57 | 57 / 57 |
 
@@ -40,11 +40,11 @@ fast:
 
 | supply (V) | model, rising / falling | macro, rising / falling |
 |---|---|---|
-| 1.62 | 41 / 41 | 42 / 41 |
-| 1.71 | 45 / 45 | 45 / 45 |
-| 1.80 | 48 / 49 | 49 / 49 |
+| 1.62 | 42 / 42 | 42 / 42 |
+| 1.71 | 46 / 46 | 46 / 46 |
+| 1.80 | 49 / 49 | 49 / 49 |
 | 1.89 | 52 / 52 | 52 / 52 |
-| 1.98 | 55 / 56 | 55 / 56 |
+| 1.98 | 55 / 56 | 56 / 56 |
 
 ## Temperature
 
@@ -52,42 +52,42 @@ At typical process the model takes the temperature as an input: every block figu
 
 | temperature (C) | rising | falling | model against the macro |
 |---|---|---|---|
-| -20 | 49.10 | 48.60 | 0 to +1 codes |
-| 0 | 49.04 | 48.76 | no run |
-| 27 | 49.05 | 49.05 | 0 to +1 codes |
-| 60 | 49.28 | 49.51 | no run |
-| 85 | 49.59 | 49.99 | -1 to 0 codes |
+| -20 | 49.00 | 49.06 | -1 to +1 codes |
+| 0 | 49.25 | 49.25 | no run |
+| 27 | 49.55 | 49.50 | 0 to +1 codes |
+| 60 | 49.88 | 49.77 | no run |
+| 85 | 50.10 | 49.93 | -1 to +1 codes |
 
 ## typical
 
-Coarse code 3, supply 1.8 V, blind gap 2.77 ns (from the sampling edge until the next edge enters the line). The nominal die reads 49.05 taps rising and 49.05 falling on the 50 ohm grid.
+Coarse code 3, supply 1.8 V, blind gap 2.72 ns (from the sampling edge until the next edge enters the line). The nominal die reads 49.55 taps rising and 49.50 falling on the 50 ohm grid.
 
 Depth (mV) against width (ns), grid 50 ohm and 10 pF, SEL 0:
 
 | depth \ width | 2 | 5 | 10 | 20 | 40 |
 |---|---|---|---|---|---|
-| 50 | 0.00 (never) | 0.56 (never) | 0.95 (never) | 1.00 (2.53) | 1.00 (2.53) |
-| 100 | 0.57 (never) | 0.89 (never) | 1.00 (2.13) | 1.00 (2.23) | 1.00 (2.23) |
-| 150 | 0.68 (never) | 0.97 (never) | 1.00 (2.03) | 1.00 (2.03) | 1.00 (2.13) |
-| 200 | 0.78 (never) | 1.00 (2.03) | 1.00 (2.03) | 1.00 (2.03) | 1.00 (2.03) |
-| 250 | 0.81 (never) | 1.00 (2.03) | 1.00 (2.03) | 1.00 (2.03) | 1.00 (2.03) |
-| 300 | 0.85 (never) | 1.00 (2.03) | 1.00 (2.03) | 1.00 (2.03) | 1.00 (2.03) |
+| 50 | 0.00 (never) | 0.32 (never) | 0.89 (never) | 1.00 (2.43) | 1.00 (2.43) |
+| 100 | 0.03 (never) | 0.81 (never) | 1.00 (2.23) | 1.00 (2.23) | 1.00 (2.23) |
+| 150 | 0.66 (never) | 0.94 (never) | 1.00 (2.13) | 1.00 (2.13) | 1.00 (2.13) |
+| 200 | 0.70 (never) | 1.00 (2.03) | 1.00 (2.03) | 1.00 (2.03) | 1.00 (2.03) |
+| 250 | 0.79 (never) | 1.00 (2.03) | 1.00 (2.03) | 1.00 (2.03) | 1.00 (2.03) |
+| 300 | 0.81 (never) | 1.00 (2.03) | 1.00 (2.03) | 1.00 (2.03) | 1.00 (2.03) |
 
 Grid resistance (ohm) against capacitance (pF), 200 mV and 20 ns, SEL 0:
 
 | ohms \ pf | 5.0 | 10.0 | 20.0 |
 |---|---|---|---|
 | 25.0 | 1.00 (2.03) | 1.00 (2.03) | 1.00 (2.03) |
-| 50.0 | 1.00 (2.03) | 1.00 (2.03) | 1.00 (2.03) |
+| 50.0 | 1.00 (2.03) | 1.00 (2.03) | 1.00 (2.13) |
 | 100.0 | 1.00 (2.03) | 1.00 (2.13) | 1.00 (2.13) |
 
 The same at 100 mV:
 
 | ohms \ pf | 5.0 | 10.0 | 20.0 |
 |---|---|---|---|
-| 25.0 | 1.00 (2.13) | 1.00 (2.13) | 1.00 (2.13) |
-| 50.0 | 1.00 (2.23) | 1.00 (2.23) | 1.00 (2.23) |
-| 100.0 | 1.00 (2.23) | 1.00 (2.23) | 1.00 (2.33) |
+| 25.0 | 1.00 (2.13) | 1.00 (2.23) | 1.00 (2.23) |
+| 50.0 | 1.00 (2.13) | 1.00 (2.23) | 1.00 (2.23) |
+| 100.0 | 1.00 (2.23) | 1.00 (2.13) | 1.00 (2.33) |
 
 SEL against depth (mV), 20 ns, grid 50 ohm and 10 pF:
 
@@ -95,50 +95,50 @@ SEL against depth (mV), 20 ns, grid 50 ohm and 10 pF:
 |---|---|---|
 | 0 | 1.00 (2.23) | 1.00 (2.03) |
 | 1 | 1.00 (2.33) | 1.00 (2.13) |
-| 2 | 0.99 (3.03) | 1.00 (2.33) |
-| 3 | 0.07 (never) | 0.94 (3.03) |
+| 2 | 0.92 (3.03) | 1.00 (2.33) |
+| 3 | 0.00 (never) | 0.94 (3.03) |
 
 False alarms before the onset, all scenarios: 0 of 11200 phases and draws.
 
 ## slow
 
-Coarse code 1, supply 1.62 V, blind gap 1.65 ns (from the sampling edge until the next edge enters the line). The nominal die reads 37.58 taps rising and 38.11 falling on the 50 ohm grid.
+Coarse code 1, supply 1.62 V, blind gap 1.60 ns (from the sampling edge until the next edge enters the line). The nominal die reads 37.63 taps rising and 38.18 falling on the 50 ohm grid.
 
 Depth (mV) against width (ns), grid 50 ohm and 10 pF, SEL 0:
 
 | depth \ width | 2 | 5 | 10 | 20 | 40 |
 |---|---|---|---|---|---|
-| 50 | 0.52 (never) | 0.92 (never) | 0.97 (never) | 1.00 (2.33) | 1.00 (2.33) |
-| 100 | 0.69 (never) | 0.99 (never) | 1.00 (2.13) | 1.00 (2.13) | 1.00 (2.13) |
-| 150 | 0.94 (never) | 1.00 (2.03) | 1.00 (2.03) | 1.00 (2.03) | 1.00 (2.03) |
-| 200 | 0.93 (never) | 1.00 (2.03) | 1.00 (2.03) | 1.00 (2.03) | 1.00 (2.03) |
-| 250 | 0.97 (never) | 1.00 (1.93) | 1.00 (1.93) | 1.00 (1.93) | 1.00 (1.93) |
-| 300 | 0.98 (never) | 1.00 (1.93) | 1.00 (1.93) | 1.00 (1.93) | 1.00 (1.93) |
+| 50 | 0.49 (never) | 0.95 (never) | 0.99 (never) | 1.00 (2.33) | 1.00 (2.33) |
+| 100 | 0.74 (never) | 0.99 (never) | 1.00 (2.13) | 1.00 (2.13) | 1.00 (2.13) |
+| 150 | 0.95 (never) | 1.00 (2.03) | 1.00 (2.03) | 1.00 (2.03) | 1.00 (2.03) |
+| 200 | 0.96 (never) | 1.00 (2.03) | 1.00 (2.03) | 1.00 (1.93) | 1.00 (2.03) |
+| 250 | 0.99 (never) | 1.00 (1.93) | 1.00 (1.93) | 1.00 (1.93) | 1.00 (1.93) |
+| 300 | 0.99 (never) | 1.00 (1.93) | 1.00 (1.93) | 1.00 (1.93) | 1.00 (1.93) |
 
 Grid resistance (ohm) against capacitance (pF), 200 mV and 20 ns, SEL 0:
 
 | ohms \ pf | 5.0 | 10.0 | 20.0 |
 |---|---|---|---|
 | 25.0 | 1.00 (1.93) | 1.00 (1.93) | 1.00 (1.93) |
-| 50.0 | 1.00 (1.93) | 1.00 (2.03) | 1.00 (2.03) |
+| 50.0 | 1.00 (1.93) | 1.00 (1.93) | 1.00 (2.03) |
 | 100.0 | 1.00 (2.03) | 1.00 (2.03) | 1.00 (2.13) |
 
 The same at 100 mV:
 
 | ohms \ pf | 5.0 | 10.0 | 20.0 |
 |---|---|---|---|
-| 25.0 | 1.00 (2.03) | 1.00 (2.03) | 1.00 (2.13) |
-| 50.0 | 1.00 (2.03) | 1.00 (2.13) | 1.00 (2.13) |
+| 25.0 | 1.00 (2.03) | 1.00 (2.03) | 1.00 (2.03) |
+| 50.0 | 1.00 (2.03) | 1.00 (2.13) | 1.00 (2.23) |
 | 100.0 | 1.00 (2.13) | 1.00 (2.13) | 1.00 (2.23) |
 
 SEL against depth (mV), 20 ns, grid 50 ohm and 10 pF:
 
 | sel \ depth | 100 | 200 |
 |---|---|---|
-| 0 | 1.00 (2.13) | 1.00 (2.03) |
+| 0 | 1.00 (2.13) | 1.00 (1.93) |
 | 1 | 1.00 (2.23) | 1.00 (2.03) |
-| 2 | 1.00 (2.63) | 1.00 (2.23) |
-| 3 | 0.39 (never) | 1.00 (2.63) |
+| 2 | 1.00 (2.73) | 1.00 (2.23) |
+| 3 | 0.39 (never) | 1.00 (2.73) |
 
 False alarms before the onset, all scenarios: 0 of 11200 phases and draws.
 
@@ -152,17 +152,17 @@ A die whose polarities read a code apart at slow and whose lower reading sits at
 
 ## fast
 
-Coarse code 7, supply 1.98 V, blind gap 3.93 ns (from the sampling edge until the next edge enters the line). The nominal die reads 55.99 taps rising and 56.14 falling on the 50 ohm grid.
+Coarse code 7, supply 1.98 V, blind gap 3.92 ns (from the sampling edge until the next edge enters the line). The nominal die reads 55.95 taps rising and 56.12 falling on the 50 ohm grid.
 
 Depth (mV) against width (ns), grid 50 ohm and 10 pF, SEL 0:
 
 | depth \ width | 2 | 5 | 10 | 20 | 40 |
 |---|---|---|---|---|---|
-| 50 | 0.00 (never) | 0.51 (never) | 0.94 (never) | 0.98 (never) | 1.00 (2.33) |
-| 100 | 0.47 (never) | 0.80 (never) | 1.00 (2.23) | 1.00 (2.13) | 1.00 (2.23) |
-| 150 | 0.62 (never) | 0.95 (never) | 1.00 (2.13) | 1.00 (2.13) | 1.00 (2.13) |
-| 200 | 0.70 (never) | 1.00 (2.03) | 1.00 (2.13) | 1.00 (2.13) | 1.00 (2.13) |
-| 250 | 0.70 (never) | 1.00 (2.03) | 1.00 (2.03) | 1.00 (2.03) | 1.00 (2.03) |
+| 50 | 0.00 (never) | 0.52 (never) | 0.94 (never) | 0.96 (never) | 0.97 (never) |
+| 100 | 0.47 (never) | 0.79 (never) | 1.00 (2.23) | 1.00 (2.13) | 1.00 (2.23) |
+| 150 | 0.60 (never) | 0.95 (never) | 1.00 (2.13) | 1.00 (2.03) | 1.00 (2.13) |
+| 200 | 0.70 (never) | 0.99 (never) | 1.00 (2.13) | 1.00 (2.13) | 1.00 (2.13) |
+| 250 | 0.69 (never) | 0.99 (never) | 1.00 (2.03) | 1.00 (2.03) | 1.00 (2.03) |
 | 300 | 0.69 (never) | 0.99 (never) | 1.00 (2.03) | 1.00 (2.03) | 1.00 (2.03) |
 
 Grid resistance (ohm) against capacitance (pF), 200 mV and 20 ns, SEL 0:
@@ -178,7 +178,7 @@ The same at 100 mV:
 | ohms \ pf | 5.0 | 10.0 | 20.0 |
 |---|---|---|---|
 | 25.0 | 1.00 (2.13) | 1.00 (2.13) | 1.00 (2.23) |
-| 50.0 | 1.00 (2.13) | 1.00 (2.13) | 1.00 (2.23) |
+| 50.0 | 1.00 (2.13) | 1.00 (2.13) | 1.00 (2.33) |
 | 100.0 | 1.00 (2.23) | 1.00 (2.23) | 1.00 (2.33) |
 
 SEL against depth (mV), 20 ns, grid 50 ohm and 10 pF:
@@ -186,8 +186,8 @@ SEL against depth (mV), 20 ns, grid 50 ohm and 10 pF:
 | sel \ depth | 100 | 200 |
 |---|---|---|
 | 0 | 1.00 (2.13) | 1.00 (2.13) |
-| 1 | 1.00 (2.43) | 1.00 (2.23) |
-| 2 | 0.77 (3.23) | 1.00 (2.53) |
-| 3 | 0.00 (never) | 0.72 (3.23) |
+| 1 | 1.00 (2.53) | 1.00 (2.23) |
+| 2 | 0.73 (3.23) | 1.00 (2.43) |
+| 3 | 0.00 (never) | 0.74 (3.23) |
 
 False alarms before the onset, all scenarios: 0 of 11200 phases and draws.
