@@ -119,7 +119,7 @@ Take the logic through the OpenROAD flow, and rerun detect at fast with the rout
     make flow
     make detect-routed
 
-Map detection over droop depth, width, grid R and C and SEL from the model at each corner (it runs the model bench at the three corners, about half an hour, and writes doc/detection_map.md, doc/detection_map.png and doc/reading_supply.png):
+Map detection over droop depth, width, grid R and C and SEL from the model at each corner (it runs the model bench at the three corners and at typical at -20 and 85 C, about 36 minutes, prints the model's agreement with the macro at each, and writes doc/detection_map.md, doc/detection_map.png and doc/reading_supply.png):
 
     make map
 

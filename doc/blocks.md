@@ -319,6 +319,22 @@ Every whole-macro deck runs at trtol 1: the decks that co-simulate the logic hav
 
 At slow both tighter settings read the rising launch one code higher than the sign-off, and agree with each other. At fast a tighter reltol moved the trim reading by one code. No figure moved by more than one code and no row's verdict changed, so the sign-off keeps its settings. Its figures are settled to about one code, as at typical (finding G6), which is the whole budget of the parity row: the slow die's parity is 0 in the sign-off and 1 with either tighter setting.
 
+### The README's commands in a fresh clone
+
+Each command of the README's "Using it" section was run once, in order, in a fresh clone of commit 91ac903 with an empty HOME and only the machine's tool paths set (`env -i HOME=... PATH=... PDK_ROOT=... FLOW_HOME=... PYTHON_EXE=...`), and timed with `/usr/bin/time`. The last three ran at the same time, after `make cosim` had built the logic.
+
+| command | exit | wall | what it printed |
+|---|---|---|---|
+| the set-up line (`python3 -m pip install numpy pytest matplotlib klayout`) | 0 | 1.7 s | every package already present |
+| `make layout` | 0 | 0.3 s | wrote build/layout/nt_core.gds: 66 slices of 6.9 um, 455.40 x 31.02 um |
+| `make layout-plot` | 0 | 1.6 s | wrote doc/nt_core_layout.png, the same as the committed one |
+| `make flow` | 0 | 255 s | setup slack 0.190 ns at slow and 4.220 ns at fast, hold slack 0.654 and 0.241 ns, 0 routing and antenna violations |
+| `make detect` | 0 | 1,229 s | typical: latency 1.91 cycles, 0 false alarms in 30 decisions, run 49.0 cycles; 1.91 cycles at 100 mV |
+| `make detect-routed` | 0 | 1,484 s | fast with the routed clock insertion (0.311 ns), PH path (0.581 ns) and word path (0.412 ns): latency 1.95 cycles, 0 false alarms, 1.95 cycles at 100 mV |
+| `make map` | 0 | 2,157 s | the model against the macro within 1 code at typical, slow and fast and at typical at -20 and 85 C; wrote doc/detection_map.md, doc/detection_map.png and doc/reading_supply.png |
+
+`make detect` no longer stops on the missing layout of nt_core, since the target now draws the core first. `make check` runs the unit tests, the logic benches, the budgets and every sign-off configuration; `.ci/run` runs it, and its clean-clone run is below.
+
 ### Cost of the sign-off
 
 The clean-clone run of commit 31fdbfb, with the model bench, the flow and the two new planted faults (`.ci/run` on 8 cores, nothing else heavy running), ran the spec check of signoff/nervetap.toml in 3,759 s (25 of 25 items passed). The model bench started late in that check and ran alone at its end. The whole `.ci/run` then took 4,711 s of wall time and 403.7 CPU-minutes of user time (`/usr/bin/time`), both configurations ended `SIGNOFF PASS`, and the three planted faults of signoff/nervetap.toml were caught in 639 s. That is over the design plan's sign-off budget of 320 CPU-minutes and well over the 30 minutes that CI aims at: the model bench (block runs at four supplies, then the whole macro across the supply) ran last and alone, and the step runs of the new trim-window fault ran after it.
