@@ -37,6 +37,16 @@ The coarse delay is timed by a poly resistor and MIM capacitors, so the gap betw
 
 The launch bench loads SCLK with 64 real samplers on a spine of 0.1 pF and 40 ohm from the centre to each end, LAUNCH with a real tap chain and 5 fF, and PH with 10 fF. It sets each code 1 ns before its clock edge, as the whole-macro benches do. The gap is t_launch - t_sclk, both from the CLK pin. The corners came from `signoff sim signoff/nervetap.toml launch --corner C --samples 0`, the crossings from the scratch configuration of the Crossings section.
 
+Since finding G4 the bench prints each of the seven code-to-code steps (`code_step_ns`), and project row `code_steps` holds each to 0.45 to 1.15 ns at every corner. On the first comparator the step from code 0 to code 1 was the longest, 1.161 ns at slow, and the comparator was made faster (doc/failures.md). With it, `signoff sim signoff/nervetap.toml launch --corner C --samples 0` printed:
+
+| corner | gap0 ns | gap7 ns | code steps ns | skew ps | block mW |
+|---|---|---|---|---|---|
+| typical | 0.458 | 5.825 | 0.782, 0.769, 0.766, 0.765, 0.760, 0.764, 0.761 | 8.6 | 0.331 |
+| slow | 0.558 | 8.174 | 1.112, 1.094, 1.088, 1.084, 1.081, 1.080, 1.076 | 14.8 | 0.260 |
+| fast | 0.325 | 3.972 | 0.526, 0.522, 0.520, 0.520, 0.519, 0.520, 0.520 | 7.4 | 0.417 |
+
+At the crossings (`signoff sim build/scratch/crossings.toml launch --corner X --samples 0`) every step lies within 0.510 to 1.121 ns, and the code-7 gap spans 3.81 ns (ff, 1.62 V, 85 C) to 8.32 ns (ss, 1.98 V, -20 C). t_sclk, the SCLK slew and the PH figures did not move. The table below is of the first comparator, kept for its crossings and passives corners.
+
 | corner | t_sclk ps | gap0 ns | gap3 ns | gap7 ns | step ns | skew ps | SCLK slew ps | PH delay ps | block mW |
 |---|---|---|---|---|---|---|---|---|---|
 | typical | 766.3 | 0.451 | 2.827 | 5.821 | 0.767 | 9.3 | 82.3 | 232.5 | 0.292 |
@@ -264,7 +274,7 @@ The late max of q comes from samplers near the line's crossing that resolve late
 
 The worst hold is on en, sel and th, whose min input delay is 0, and the flow put seven hold buffers there. PH reaches its registers 0.22 + 0.58 = 0.80 ns after the CLK pin, against a clock that arrives 0.31 ns after it, so it holds without repair.
 
-`make detect-routed` runs the flow and then detect at fast with the co-simulated logic's clock delayed by the routed clock insertion delay (the latest register) and PHI and the sampler word delayed by their shortest routed paths, each added to the 10 ps of its bridge. Run before the last two timing fixes of the logic, which left its function unchanged, it applied 308 ps to the clock, 513 ps to PHI and 403 ps to the word, and printed a latency of 1.95 cycles (1.92 without the routed delays in the clean-clone sign-off of commit 1e138e0), 30 quiet decisions with no false alarm, and 1.95 cycles at 100 mV. A PHI captured after its change would invert every decoded bit, read 0 and alarm in every quiet cycle.
+`make detect-routed` runs the flow and then detect at fast with the co-simulated logic's clock delayed by the routed clock insertion delay (the latest register) and PHI and the sampler word delayed by their shortest routed paths, each added to the 10 ps of its bridge. Run before the last two timing fixes of the logic, which left its function unchanged, it applied 308 ps to the clock, 513 ps to PHI and 403 ps to the word, and printed a latency of 1.95 cycles (1.92 without the routed delays in the clean-clone sign-off of commit 1e138e0), 30 quiet decisions with no false alarm, and 1.95 cycles at 100 mV. A PHI captured after its change would invert every decoded bit, read 0 and alarm in every quiet cycle. On the launch with the faster comparator, in the fresh-clone run of commit 91ac903 (The README's commands, below), it applied 311 ps to the clock, 581 ps to PHI and 412 ps to the word and printed 1.95 cycles, 30 quiet decisions with no false alarm, and 1.95 cycles at 100 mV.
 
 ## Simulation cost
 
