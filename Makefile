@@ -9,8 +9,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL     := rtl/nt_logic.sv
 COSIM   := $(BUILD)/cosim/nt_cosim.so
 CORE    := $(BUILD)/layout/nt_core.gds
+LAUNCH  := $(BUILD)/layout/nt_launch.gds
 
-.PHONY: all cosim layout layout-plot budgets logic logic-bench reset-test unit test signoff check detect detect-routed map clean
+.PHONY: all cosim layout layout-launch layout-plot budgets logic logic-bench reset-test unit test signoff check detect detect-routed map clean
 
 all: cosim
 
@@ -28,11 +29,16 @@ $(COSIM): rtl/nt_cosim.v $(RTL)
 		| grep -qx 'control samples_high samples_low ' \
 		|| { echo "vlnggen changed the input order"; cat $(BUILD)/cosim/nt_cosim_obj_dir/inputs.h; exit 1; }
 
-# Draw the core
-layout: $(CORE)
+# Draw the core and the launch block
+layout: $(CORE) $(LAUNCH)
 
 $(CORE): layout/nt_core.py
 	$(PYTHON) layout/nt_core.py --out $@
+
+layout-launch: $(LAUNCH)
+
+$(LAUNCH): layout/nt_launch.py layout/nt_core.py spice/nt_launch.sp
+	$(PYTHON) layout/nt_launch.py --out $@
 
 # Plot the drawn core for the documents
 layout-plot: $(CORE)

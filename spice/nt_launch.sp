@@ -122,10 +122,15 @@ XRda VCLN vr VSS sky130_fd_pr__res_generic_nd w=0.42 l=345 $ about 95 kohm, diff
 XRdb vr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kohm, 9 uA through the divider
 XCra vr VCLN sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ 30 fF against the pair's kickback, small so the reference settles within 5 cycles of power-up at slow
 XCrb vr VSS sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ equals XCra, so the reference follows fast VCLN steps
-XKa xb X tn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold leaves the tail headroom at 1.62 V, short for speed
-XKb km vr tn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold leaves the tail headroom at 1.62 V, short for speed
-XMa xb km VCLN VCLN sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ mirror output 1.75 times XMb, sets the trip overdrive
-XMb km km VCLN VCLN sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode
+* The pair and the mirror are split into two fingers each, placed A B B A.
+XKa1 xb X tn VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold leaves the tail headroom at 1.62 V, short for speed; 4 um in all
+XKa2 xb X tn VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second finger of XKa
+XKb1 km vr tn VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold leaves the tail headroom at 1.62 V, short for speed; 4 um in all
+XKb2 km vr tn VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second finger of XKb
+XMa1 xb km VCLN VCLN sky130_fd_pr__pfet_01v8 w=1.75 l=0.25 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ mirror output 1.75 times XMb, sets the trip overdrive; 3.5 um in all
+XMa2 xb km VCLN VCLN sky130_fd_pr__pfet_01v8 w=1.75 l=0.25 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ second finger of XMa
+XMb1 km km VCLN VCLN sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror diode, 2 um in all
+XMb2 km km VCLN VCLN sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second finger of XMb
 XRk tn te VSS sky130_fd_pr__res_high_po w=0.69 l=2.5 $ about 1.7 kohm, 60 to 150 uA of tail current
 XKe te gi VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switches the tail on while X charges
 XKu xb gi VCLN VCLN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds the output high while the pair is off

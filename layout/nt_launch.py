@@ -1,0 +1,649 @@
+#!/usr/bin/env python3
+"""Clock launch block layout"""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from nt_core import CUT, CUT_PITCH, GATE_CUT, LAYERS as CORE_LAYERS, SOURCE_DRAIN, TAP, cut_positions, snap  # noqa: E402
+
+
+def grid_cuts(left, right):
+    """Cut centres as cut_positions places them, the first on the grid so that every spacing stays exact."""
+    xs = cut_positions(left, right)
+    first = snap(xs[0])
+    return [round(first + k * CUT_PITCH, 3) for k in range(len(xs))]
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "spice" / "nt_launch.sp"
+
+LAYERS = CORE_LAYERS | {
+    "lvtn": (125, 44), "poly.res": (66, 13), "diff.res": (65, 13), "rpm": (86, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "met4.label": (71, 5), "met4.pin": (71, 16),
+}
+
+# Passive sizes (um), checked against the schematic: a size change is one edit
+# here and one in spice/nt_launch.sp. Resistors give (model, W, L, strips); a
+# resistor of several strips is drawn as equal strips in series.
+RESISTORS = {
+    "XRt": ("res_high_po", 0.69, 52.5, 1),
+    "XRda": ("res_generic_nd", 0.42, 345, 6),
+    "XRdb": ("res_high_po", 0.35, 100, 2),
+    "XRk": ("res_high_po", 0.69, 2.5, 1),
+}
+CAPACITORS = {
+    "XC0": (2.24, 2.24),
+    "XCu0": (4.35, 4.35), "XCu1": (4.35, 4.35), "XCu2": (4.35, 4.35), "XCu3": (4.35, 4.35),
+    "XCu4": (4.35, 4.35), "XCu5": (4.35, 4.35), "XCu6": (4.35, 4.35),
+    "XCra": (3.8, 3.8),
+    "XCrb": (3.8, 3.8),
+}
+
+# Unit row, left to right between its two dummies: bit 2 on the odd places,
+# bit 1 on the second and sixth and bit 0 in the middle, so every bit's
+# centroid is the row's centre
+UNIT_ROW = ["XCu3", "XCu1", "XCu4", "XCu0", "XCu5", "XCu2", "XCu6"]
+
+# Transistor stacks, left to right, each a list of groups bottom to top; a
+# group holds devices of one type between two rails of its own tap. The
+# sampler clock driver's stack puts SCLK at the top edge, which faces the
+# core's spine feed. The comparator pair and its mirror are placed A B B A.
+STACKS = [
+    [
+        ["XRxn", "XSdn", "XSen", "XSan", "XSbn", "XScn"],
+        ["XRxp", "XSdp", "XSep", "XSap", "XSbp"],
+        ["XScp"],
+    ],
+    [
+        ["XCan", "XCbn", "XTmn", "XImn", "XFmn", "XKmn", "XTsn", "XIsn", "XFsn", "XKsn", "XIdn", "XPan", "XPbn"],
+        ["XCap", "XCbp", "XTmp", "XImp", "XFmp", "XKmp", "XTsp", "XIsp", "XFsp", "XKsp", "XIdp", "XPap", "XPbp"],
+    ],
+    [
+        ["XQ0an", "XQ0bn", "XQ1an", "XQ1bn", "XQ2an", "XQ2bn", "XAan", "XAbn", "XAcn", "XAdn", "XAna", "XAnb",
+         "XLqna", "XLqnb", "XLbna", "XLbnb", "XGan", "XGbn"],
+        ["XQ0ap", "XQ0bp", "XQ1ap", "XQ1bp", "XQ2ap", "XQ2bp", "XAap", "XAbp", "XAcp", "XAdp", "XApa", "XApb",
+         "XLqpa", "XLqpb", "XLbpa", "XLbpb", "XGap", "XGbp"],
+    ],
+    [
+        ["XW0", "XW1", "XW2", "XNd", "XKe", "XYn", "XFbn", "XFan"],
+        ["XKa1", "XKb1", "XKb2", "XKa2"],
+        ["XMa1", "XMb1", "XMb2", "XMa2", "XPc", "XKu", "XYp", "XFbp", "XFap"],
+    ],
+    [
+        ["XUmn", "XUin", "XUfn", "XUkn", "XVsn", "XVin", "XVfn", "XVkn", "XLan"],
+        ["XUmp", "XUip", "XUfp", "XUkp", "XVsp", "XVip", "XVfp", "XVkp", "XLap"],
+    ],
+]
+
+PORTS = ["CLK", "CD0", "CD1", "CD2", "LAUNCH", "SCLK", "PH", "VCLN", "VSS"]
+
+# Transistor rows (um)
+FINGER = 4.0
+DIFF_X = 0.3
+PAD_GAP = 0.25
+LEVEL = 0.4
+STUB = 0.26
+RAIL = 0.6
+RAIL_GAP = 0.57
+GROUP_GAP = 1.4
+STACK_GAP = 1.6
+COLUMN_PITCH = 0.46
+COLUMN = 0.28
+VIA = 0.15
+VIA_END = 0.085
+VIA2 = 0.2
+VIA3 = 0.2
+
+# Third-metal tracks between stacks and fourth-metal drops from the passives (um)
+TRACK = 0.4
+TRACK_PITCH = 0.8
+DROP = 0.4
+FAN_PITCH = 0.9
+FEED = 1.0
+
+# Passive areas (um)
+CAP_SPACE = 1.2
+CAP_PLATE = 0.2
+CAP_TAB = 1.46
+CAP_VIA_INSET = 0.275
+POLY_HEAD = 2.08
+POLY_PITCH = 1.2
+DIFF_HEAD = 0.515
+DIFF_PITCH = 1.0
+RESISTOR_GAP = 1.5
+REGION_GAP = 2.5
+
+
+def read_schematic(path):
+    """{instance: (model, nets, values)} of the block's subcircuit."""
+    devices = {}
+    for line in path.read_text().splitlines():
+        line = line.split("$")[0].strip()
+        if not line or line[0] not in "Xx":
+            continue
+        words = line.split()
+        at = next(index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
+        values = dict(word.split("=") for word in words[at + 1:])
+        devices[words[0]] = (words[at].removeprefix("sky130_fd_pr__"), words[1:at], {k: float(v) for k, v in values.items()})
+    return devices
+
+
+def check_passives(devices):
+    """Stop when the passive table and the schematic disagree."""
+    errors = []
+    passives = {name: device for name, device in devices.items() if not device[0].startswith(("nfet", "pfet"))}
+    for name in sorted(set(passives) | set(RESISTORS) | set(CAPACITORS)):
+        model, _, values = passives.get(name, ("", [], {}))
+        if name in RESISTORS:
+            want = RESISTORS[name][:3]
+            got = (model, values.get("w"), values.get("l"))
+        elif name in CAPACITORS:
+            want = ("cap_mim_m3_1", *CAPACITORS[name])
+            got = (model, values.get("w"), values.get("l"))
+        else:
+            want, got = "no entry", (model, values.get("w"), values.get("l"))
+        if want != got:
+            errors.append(f"{name}: table {want}, schematic {got}")
+    if errors:
+        sys.exit("passive sizes differ from " + str(SCHEMATIC) + ":\n  " + "\n  ".join(errors))
+
+
+class Drawing:
+    def __init__(self, layout, cell):
+        self.cell = cell
+        self.index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+    def box(self, layer, left, bottom, right, top):
+        self.cell.shapes(self.index[layer]).insert(db.DBox(snap(left), snap(bottom), snap(right), snap(top)))
+
+    def square(self, layer, x, y, size):
+        x, y = snap(x), snap(y)
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, metal, text, x, y, size=0.2):
+        self.box(f"{metal}.pin", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        for purpose in ("label", "pin"):
+            self.cell.shapes(self.index[f"{metal}.{purpose}"]).insert(db.DText(text, snap(x), snap(y)))
+
+    def via_stack(self, x, y, low, high):
+        """Vias from metal `low` (1 to 3) up to metal `high` (2 to 4), with their landing pads."""
+        pads = {1: 0.32, 2: 0.37, 3: 0.5, 4: 0.5}
+        for metal in range(low, high + 1):
+            self.square("met1" if metal == 1 else f"met{metal}", x, y, pads[metal])
+        for metal in range(low, high):
+            self.square({1: "via", 2: "via2", 3: "via3"}[metal], x, y, {1: VIA, 2: VIA2, 3: VIA3}[metal])
+
+
+# transistor rows
+
+class Row:
+    def __init__(self, name, kind, lvt, width, length, top, gate, bottom):
+        self.name, self.kind, self.lvt = name, kind, lvt
+        self.width, self.length = width, length
+        self.top, self.gate, self.bottom = top, gate, bottom
+        self.y = 0.0
+
+    @property
+    def level(self):
+        return max(LEVEL, self.length / 2 + GATE_CUT + CUT / 2)
+
+    @property
+    def half(self):
+        return self.length / 2 + SOURCE_DRAIN
+
+
+def rows_of(name, device):
+    """One row a finger: W is split into equal fingers of FINGER or less, and m repeats them."""
+    model, nets, values = device
+    drain, gate, source, _ = nets
+    kind = "p" if model.startswith("pfet") else "n"
+    count = math.ceil(values["w"] / FINGER - 1e-9)
+    width = snap(values["w"] / count)
+    if abs(width * count - values["w"]) > 1e-6:
+        sys.exit(f"{name}: W={values['w']} does not split into {count} fingers on the grid")
+    total = count * round(values.get("m", 1))
+    return [Row(f"{name}.{k}" if total > 1 else name, kind, model.endswith("_lvt"), width, values["l"], drain, gate, source)
+            for k in range(total)]
+
+
+class Stack:
+    """Groups of device rows, a rail at each end of a group, and a second-metal column a net."""
+
+    def __init__(self, groups, devices):
+        self.groups = []
+        for names in groups:
+            rows = [row for name in names for row in rows_of(name, devices[name])]
+            kinds = {(row.kind, row.lvt) for row in rows}
+            if len(kinds) != 1:
+                sys.exit(f"group {names} mixes device types")
+            self.groups.append((rows, *kinds.pop()))
+        self.rows = [row for rows, _, _ in self.groups for row in rows]
+        self.widest = max(row.width for row in self.rows)
+        self.pad_x = snap(DIFF_X + self.widest + PAD_GAP + CUT / 2)
+        self.column_x0 = snap(self.pad_x + 0.46)
+
+        # rows and rails bottom to top
+        y = 0.0
+        self.rails = []
+        for index, (rows, kind, _) in enumerate(self.groups):
+            if index:
+                y += GROUP_GAP
+            net = "VCLN" if kind == "p" else "VSS"
+            self.rails.append((net, y))
+            y += max(RAIL_GAP + rows[0].level, rows[0].half + TAP / 2 + 0.3)
+            previous = None
+            for row in rows:
+                if previous:
+                    y += snap(max(previous.level + row.level + 0.4, previous.half + row.half + 0.27))
+                row.y = snap(y)
+                previous = row
+            y += max(previous.level + RAIL_GAP, previous.half + TAP / 2 + 0.3)
+            self.rails.append((net, snap(y)))
+        self.height = y
+        self.columns = {}
+        self.x = 0.0
+
+    def nets(self):
+        found = {}
+        for row in self.rows:
+            for net, y in ((row.top, row.y + row.level), (row.gate, row.y), (row.bottom, row.y - row.level)):
+                found.setdefault(net, []).append(y)
+        for net, y in self.rails:
+            found.setdefault(net, []).append(y)
+        return found
+
+    def assign_columns(self, spans):
+        """Pack each net's span into columns, nets whose spans never meet sharing one."""
+        ends = []
+        for net, (low, high) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+            for index, end in enumerate(ends):
+                if end + 0.6 < low:
+                    ends[index] = high
+                    self.columns[net] = index
+                    break
+            else:
+                self.columns[net] = len(ends)
+                ends.append(high)
+        self.spans = spans
+        self.width = snap(self.column_x0 + len(ends) * COLUMN_PITCH + 0.2)
+
+    def column_x(self, net):
+        return self.x + self.column_x0 + self.columns[net] * COLUMN_PITCH
+
+
+def draw_row(drawing, stack, row):
+    x0 = stack.x + DIFF_X
+    left, right = x0, x0 + row.width
+    y, half = row.y, row.length / 2
+    drawing.box("diff", left, y - row.half, right, y + row.half)
+
+    # gate with its contact pad beside the stack's widest diffusion
+    pad_x = stack.x + stack.pad_x
+    drawing.box("poly", left - 0.13, y - half, pad_x, y + half)
+    drawing.box("poly", pad_x - CUT / 2 - 0.08, y - CUT / 2 - 0.05, pad_x + CUT / 2 + 0.08, y + CUT / 2 + 0.05)
+    drawing.square("licon", pad_x, y, CUT)
+    drawing.box("npc", pad_x - CUT / 2 - 0.1, y - CUT / 2 - 0.1, pad_x + CUT / 2 + 0.1, y + CUT / 2 + 0.1)
+    drawing.box("li", pad_x - CUT / 2, y - CUT / 2 - 0.1, pad_x + CUT / 2, y + CUT / 2 + 0.1)
+    drawing.square("mcon", pad_x, y, CUT)
+    terminals = [(row.gate, pad_x, y)]
+
+    # source and drain contacts, strapped on li1 out to their own levels
+    xs = grid_cuts(left, right)
+    centre = (left + right) / 2
+    for sign, net in ((1, row.top), (-1, row.bottom)):
+        cut_y = y + sign * (half + GATE_CUT + CUT / 2)
+        for x in xs:
+            drawing.square("licon", x, cut_y, CUT)
+        level = y + sign * row.level
+        inner = cut_y - sign * CUT / 2
+        outer = level + sign * CUT / 2
+        drawing.box("li", xs[0] - CUT / 2 - 0.08, min(inner, outer), xs[-1] + CUT / 2 + 0.08, max(inner, outer))
+        drawing.square("mcon", centre, level, CUT)
+        terminals.append((net, centre, level))
+
+    # first-metal stubs out to the columns
+    for net, x, level in terminals:
+        column = stack.column_x(net)
+        drawing.box("met1", x - CUT / 2 - 0.06, level - STUB / 2, column + VIA / 2 + VIA_END, level + STUB / 2)
+        drawing.square("via", column, level, VIA)
+
+
+def draw_stack(drawing, stack):
+    for row in stack.rows:
+        draw_row(drawing, stack, row)
+    x0, x1 = stack.x, stack.x + stack.width
+
+    # rails with their well or substrate tap contacts
+    count = int((stack.width - 0.8) / CUT_PITCH) + 1
+    first = snap(x0 + (stack.width - (count - 1) * CUT_PITCH) / 2)
+    for net, y in stack.rails:
+        drawing.box("tap", x0 + 0.2, y - TAP / 2, x1 - 0.2, y + TAP / 2)
+        drawing.box("li", x0, y - CUT / 2 - 0.08, x1, y + CUT / 2 + 0.08)
+        drawing.box("met1", x0, y - RAIL / 2, x1, y + RAIL / 2)
+        for k in range(count):
+            drawing.square("licon", first + k * CUT_PITCH, y, CUT)
+            if k % 2 == 0:
+                drawing.square("mcon", first + k * CUT_PITCH, y, CUT)
+        drawing.square("via", stack.column_x(net), y, VIA)
+
+    # wells and implants, group by group
+    for index, (rows, kind, lvt) in enumerate(stack.groups):
+        bottom_rail, top_rail = stack.rails[2 * index][1], stack.rails[2 * index + 1][1]
+        low = snap((bottom_rail + TAP / 2 + rows[0].y - rows[0].half) / 2)
+        high = snap((top_rail - TAP / 2 + rows[-1].y + rows[-1].half) / 2)
+        edge_low, edge_high = bottom_rail - TAP / 2 - 0.13, top_rail + TAP / 2 + 0.13
+        tap_implant, row_implant = ("nsdm", "psdm") if kind == "p" else ("psdm", "nsdm")
+        drawing.box(tap_implant, x0, edge_low, x1, low)
+        drawing.box(row_implant, x0, low, x1, high)
+        drawing.box(tap_implant, x0, high, x1, edge_high)
+        if kind == "p":
+            # a well runs on through the gap to a p group just above
+            joined = index + 1 < len(stack.groups) and stack.groups[index + 1][1] == "p"
+            top = stack.rails[2 * index + 2][1] if joined else top_rail
+            drawing.box("nwell", x0, bottom_rail - TAP / 2 - 0.18, x1, top + TAP / 2 + 0.18)
+        if lvt:
+            drawing.box("lvtn", x0 + DIFF_X - 0.25, rows[0].y - rows[0].half - 0.2,
+                        x0 + stack.pad_x + 0.35, rows[-1].y + rows[-1].half + 0.2)
+
+    # columns
+    for net, (low, high) in stack.spans.items():
+        x = stack.column_x(net)
+        drawing.box("met2", x - COLUMN / 2, low - VIA2 / 2 - VIA_END, x + COLUMN / 2, high + VIA2 / 2 + VIA_END)
+
+
+# passives
+
+class Terminal:
+    """A passive's connection that rises on fourth metal to its net's track."""
+
+    def __init__(self, net, x, y):
+        self.net, self.x, self.y = net, x, y
+
+
+def draw_capacitor(drawing, x, y, width, length, top_net, bottom_net):
+    """MIM capacitor with its lower left capm corner at (x, y): top plate on fourth metal, bottom plate on third."""
+    drawing.box("capm", x, y, x + width, y + length)
+    drawing.box("met3", x - CAP_PLATE, y - CAP_PLATE, x + width + CAP_PLATE, y + length + CAP_PLATE)
+    drawing.box("met4", x + 0.195, y + 0.195, x + width - 0.195, y + length - 0.195)
+    columns = int((width - 2 * CAP_VIA_INSET - VIA3) / 0.4) + 1
+    lines = int((length - 2 * CAP_VIA_INSET - VIA3) / 0.4) + 1
+    left = x + (width - (columns - 1) * 0.4) / 2
+    bottom = y + (length - (lines - 1) * 0.4) / 2
+    for i in range(columns):
+        for j in range(lines):
+            drawing.square("via3", left + i * 0.4, bottom + j * 0.4, VIA3)
+
+    # bottom plate tab on the upper right, top plate lead on the upper left
+    tab_left = x + width / 2 + 0.2
+    tab_right = x + width + CAP_PLATE
+    plate_top = y + length + CAP_PLATE
+    drawing.box("met3", tab_left, plate_top - 0.1, tab_right, plate_top + CAP_TAB)
+    tab_x = snap((tab_left + tab_right) / 2)
+    via_y = plate_top + CAP_TAB - 0.36
+    drawing.square("via3", tab_x, via_y, VIA3)
+    lead_x = snap(x + 0.6)
+    return [Terminal(top_net, lead_x, y + length - 0.5), Terminal(bottom_net, tab_x, via_y)]
+
+
+def draw_poly_strips(drawing, x0, y0, strips):
+    """High-resistance poly strips along x, bodies from x0, each (W, L); returns each strip's (y, left end, right end)."""
+    ends = []
+    for k, (width, length) in enumerate(strips):
+        y = y0 + k * POLY_PITCH
+        half = width / 2
+        drawing.box("poly", x0 - POLY_HEAD, y - half, x0 + length + POLY_HEAD, y + half)
+        drawing.box("poly.res", x0, y - half, x0 + length, y + half)
+        drawing.box("npc", x0 - POLY_HEAD - 0.095, y - half - 0.095, x0 + length + POLY_HEAD + 0.095, y + half + 0.095)
+        for start in (x0 - 2.0, x0 + length):
+            drawing.box("licon", start, y - 0.095, start + 2.0, y + 0.095)
+            drawing.box("li", start - 0.08, y - half, start + 2.08, y + half)
+            for cut in range(6):
+                drawing.square("mcon", start + 0.095 + cut * 0.36, y, CUT)
+            metal = max(half - 0.05, 0.125)
+            drawing.box("met1", start - 0.055, y - metal, start + 2.05, y + metal)
+        ends.append((y, x0 - 1.0, x0 + length + 1.0))
+    top = y0 + (len(strips) - 1) * POLY_PITCH
+    longest = max(length for _, length in strips)
+    low, high = y0 - strips[0][0] / 2, top + strips[-1][0] / 2
+    drawing.box("psdm", x0 - POLY_HEAD - 0.11, low - 0.11, x0 + longest + POLY_HEAD + 0.11, high + 0.11)
+    drawing.box("rpm", x0 - POLY_HEAD - 0.2, low - 0.29, x0 + longest + POLY_HEAD + 0.2, high + 0.29)
+    return ends
+
+
+def draw_diff_strips(drawing, x0, y0, width, length, count):
+    """N-diffusion resistor strips along x, bodies from x0; returns each strip's (y, left end, right end)."""
+    ends = []
+    half = width / 2
+    for k in range(count):
+        y = y0 + k * DIFF_PITCH
+        drawing.box("diff", x0 - DIFF_HEAD, y - half, x0 + length + DIFF_HEAD, y + half)
+        drawing.box("diff.res", x0, y - half, x0 + length, y + half)
+        for end, sign in ((x0, -1), (x0 + length, 1)):
+            drawing.square("licon", end + sign * 0.37, y, CUT)
+            drawing.box("li", end + sign * 0.285, y - 0.23, end + sign * 0.455, y + 0.23)
+            drawing.box("li", end + sign * 0.085, y - 0.15, end + sign * 0.285, y + 0.15)
+            drawing.square("mcon", end + sign * 0.27, y, CUT)
+            drawing.box("met1", end + sign * 0.025, y - 0.18, end + sign * 0.515, y + 0.18)
+        ends.append((y, x0 - 0.27, x0 + length + 0.27))
+    top = y0 + (count - 1) * DIFF_PITCH
+    drawing.box("nsdm", x0 - DIFF_HEAD - 0.125, y0 - half - 0.125, x0 + length + DIFF_HEAD + 0.125, top + half + 0.125)
+    return ends
+
+
+def series(nets, strips):
+    """Nets at each strip's free ends [left, right], and the side of the link from strip k - 1 to strip k."""
+    ends = [[None, None] for _ in range(strips)]
+    ends[0][0] = nets[0]
+    ends[-1][1 if strips % 2 else 0] = nets[1]
+    return ends, [1 if k % 2 else 0 for k in range(strips)]
+
+
+def draw_passives(drawing, devices, x0, top):
+    """Capacitor row under the stacks and resistor strips under it; returns terminals, lowest y and the fan edges."""
+    terminals = []
+
+    # unit row with a dummy at each end, then the other capacitors
+    unit = CAPACITORS[UNIT_ROW[0]]
+    row_y = top - REGION_GAP - CAP_TAB - max(length for _, length in CAPACITORS.values()) - CAP_PLATE
+    x = x0 + CAP_PLATE
+    placed = [("dummy", *unit, "VSS", "VSS")]
+    placed += [(name, *CAPACITORS[name], *devices[name][1]) for name in UNIT_ROW]
+    placed += [("dummy", *unit, "VSS", "VSS")]
+    placed += [(name, *CAPACITORS[name], *devices[name][1]) for name in CAPACITORS if name not in UNIT_ROW]
+    for name, width, length, top_net, bottom_net in placed:
+        terminals += draw_capacitor(drawing, x, row_y, width, length, top_net, bottom_net)
+        x += width + 2 * CAP_PLATE + CAP_SPACE
+    cap_right = x - CAP_SPACE - CAP_PLATE
+
+    # poly strips bottom to top: the divider's poly arm beside its diffusion
+    # arm, the timing resistor between dummies, then the tail resistor
+    strips = []
+    for name in ("XRdb", "dummy", "XRt", "dummy", "XRk"):
+        _, width, length, count = RESISTORS["XRt" if name == "dummy" else name]
+        strips += [(name, k, width, length / count) for k in range(count)]
+    strip_x = x0 + 6.0
+    poly_y0 = row_y - CAP_PLATE - REGION_GAP - (len(strips) - 1) * POLY_PITCH
+    poly_ends = draw_poly_strips(drawing, strip_x, poly_y0, [(width, length) for _, _, width, length in strips])
+    _, diff_width, diff_length, diff_count = RESISTORS["XRda"]
+    diff_y0 = poly_y0 - 0.69 - RESISTOR_GAP - (diff_count - 1) * DIFF_PITCH
+    diff_ends = draw_diff_strips(drawing, strip_x, diff_y0, diff_width, diff_length / diff_count, diff_count)
+    tap_y = diff_y0 - DIFF_PITCH - 0.2
+    tap_left, tap_right = strip_x - DIFF_HEAD, strip_x + diff_length / diff_count + DIFF_HEAD
+    drawing.box("tap", tap_left, tap_y - TAP / 2, tap_right, tap_y + TAP / 2)
+    drawing.box("psdm", tap_left - 0.125, tap_y - TAP / 2 - 0.125, tap_right + 0.125, tap_y + TAP / 2 + 0.125)
+    drawing.box("li", tap_left, tap_y - CUT / 2 - 0.08, tap_right, tap_y + CUT / 2 + 0.08)
+    drawing.box("met1", tap_left, tap_y - 0.15, tap_right, tap_y + 0.15)
+    count = int((tap_right - tap_left - 0.4) / CUT_PITCH) + 1
+    for k in range(count):
+        x = snap(tap_left + 0.2 + CUT / 2) + k * CUT_PITCH
+        drawing.square("licon", x, tap_y, CUT)
+        if k % 2 == 0:
+            drawing.square("mcon", x, tap_y, CUT)
+    bottom = tap_y - 1.0
+
+    # series links, and the nets at the free ends
+    ends = []
+    pieces = [("XRda", k, end) for k, end in enumerate(diff_ends)]
+    pieces += [(name, k, end) for (name, k, _, _), end in zip(strips, poly_ends)]
+    last = {}
+    ends.append((tap_y, tap_left + 0.5, tap_right, ["VSS", None]))
+    for name, k, (y, left, right) in pieces:
+        if name == "dummy":
+            ends.append((y, left, right, ["VSS", "VSS"]))
+            continue
+        nets, links = series(devices[name][1], RESISTORS[name][3])
+        if k:
+            x = right if links[k] else left
+            drawing.box("met1", x - 0.2, last[name], x + 0.2, y)
+        last[name] = y
+        ends.append((y, left, right, nets[k]))
+
+    # fans out to the fourth-metal drops, beyond the capacitor row
+    left_x = min(min(left for _, left, _, _ in ends), x0) - 1.0
+    right_x = max(max(right for _, _, right, _ in ends), cap_right) + 1.0
+    for y, left, right, nets in sorted(ends, key=lambda end: end[0]):
+        for side, net in enumerate(nets):
+            if net is None:
+                continue
+            if side == 0:
+                x = left_x
+                left_x -= FAN_PITCH
+                drawing.box("met1", x - 0.16, y - 0.15, left, y + 0.15)
+            else:
+                x = right_x
+                right_x += FAN_PITCH
+                drawing.box("met1", right, y - 0.15, x + 0.16, y + 0.15)
+            drawing.via_stack(x, y, 1, 4)
+            terminals.append(Terminal(net, x, y))
+    return terminals, bottom, left_x, right_x
+
+
+# assembly
+
+def draw_launch(layout):
+    devices = read_schematic(SCHEMATIC)
+    check_passives(devices)
+    placed = {name for stack in STACKS for group in stack for name in group}
+    missing = {name for name, device in devices.items() if device[0].startswith(("nfet", "pfet"))} ^ placed
+    if missing:
+        sys.exit(f"transistors placed and in the schematic differ: {sorted(missing)}")
+
+    cell = layout.create_cell("nt_launch")
+    drawing = Drawing(layout, cell)
+    stacks = [Stack(groups, devices) for groups in STACKS]
+    base = 0.0
+    for stack in stacks:
+        for row in stack.rows:
+            row.y += base
+        stack.rails = [(net, y + base) for net, y in stack.rails]
+    stack_top = max(stack.height for stack in stacks)
+    block_top = stack_top + 1.0
+
+    # passives under the stacks, with their own terminals
+    terminals, bottom, left_edge, right_edge = draw_passives(drawing, devices, 0.0, base)
+
+    # nets that need a track: those of more than one stack, ports and passives
+    used = {}
+    for index, stack in enumerate(stacks):
+        for net, ys in stack.nets().items():
+            used.setdefault(net, {})[index] = ys
+    passive_nets = {terminal.net for terminal in terminals}
+    tracked = sorted(net for net in used if len(used[net]) > 1 or net in PORTS or net in passive_nets)
+    tracked = [net for net in tracked if net != "SCLK"]
+    for net in passive_nets:
+        if net not in used:
+            sys.exit(f"net {net} of a passive reaches no transistor")
+
+    # one slot a track, the passives' nets lowest to keep their drops short
+    slots = [snap(base + 0.6 + k * TRACK_PITCH) for k in range(int((stack_top - 1.2) / TRACK_PITCH))]
+    free = list(slots)
+    track_y = {}
+    order = sorted(tracked, key=lambda net: (net not in passive_nets, net))
+    for net in order:
+        if net in passive_nets:
+            want = base
+        else:
+            ys = sorted(y for stack_ys in used[net].values() for y in stack_ys)
+            want = ys[len(ys) // 2]
+        if not free:
+            sys.exit("too few track slots")
+        slot = min(free, key=lambda y: abs(y - want))
+        free.remove(slot)
+        track_y[net] = slot
+
+    # columns, then stacks side by side
+    x = 0.0
+    for index, stack in enumerate(stacks):
+        spans = {}
+        for net, ys in stack.nets().items():
+            ys = list(ys)
+            if net in track_y:
+                ys.append(track_y[net])
+            if net == "SCLK":
+                ys.append(block_top - 0.5)
+            spans[net] = (min(ys), max(ys))
+        stack.assign_columns(spans)
+        stack.x = x
+        x += stack.width + STACK_GAP
+        draw_stack(drawing, stack)
+    stacks_right = x - STACK_GAP
+    right_edge = max(right_edge, stacks_right + 1.0)
+
+    # tracks with their vias down to the columns and up to the drops
+    for net, y in track_y.items():
+        xs = [stack.column_x(net) for stack in stacks if net in stack.columns]
+        for stack in stacks:
+            if net in stack.columns:
+                drawing.square("via2", stack.column_x(net), y, VIA2)
+        drops = [terminal for terminal in terminals if terminal.net == net]
+        xs += [terminal.x for terminal in drops]
+        if net in PORTS:
+            xs.append(right_edge)
+        drawing.box("met3", min(xs) - 0.25, y - TRACK / 2, max(xs) + 0.25, y + TRACK / 2)
+        for terminal in drops:
+            drawing.box("met4", terminal.x - DROP / 2, terminal.y - 0.25, terminal.x + DROP / 2, y + 0.25)
+            drawing.square("via3", terminal.x, y, VIA3)
+        if net in PORTS:
+            drawing.label("met3", net, right_edge - 0.1, y)
+
+    # sampler clock to the top edge, facing the core's spine feed
+    sclk = next(stack for stack in stacks if "SCLK" in stack.columns)
+    sclk_x = sclk.column_x("SCLK")
+    drawing.square("via2", sclk_x, block_top - 0.5, VIA2)
+    drawing.box("met3", sclk_x - FEED / 2, block_top - 1.0, sclk_x + FEED / 2, block_top)
+    drawing.label("met3", "SCLK", sclk_x, block_top - 0.3)
+
+    left = min(left_edge, 0.0) - 0.5
+    drawing.box("boundary", left, bottom - 0.5, right_edge + 0.5, block_top)
+    return cell, stacks
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/layout/nt_launch.gds", help="GDS to write")
+    args = parser.parse_args()
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell, stacks = draw_launch(layout)
+
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.write_context_info = False
+    layout.write(str(out), options)
+    box = cell.dbbox()
+    rows = sum(len(stack.rows) for stack in stacks)
+    print(f"wrote {out}: {rows} transistor rows in {len(stacks)} stacks, "
+          f"{box.width():.2f} x {box.height():.2f} um ({box.width() * box.height():.0f} um2)")
+
+
+if __name__ == "__main__":
+    main()
