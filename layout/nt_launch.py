@@ -50,35 +50,25 @@ CAPACITORS = {
 # centroid is the row's centre
 UNIT_ROW = ["XCu3", "XCu1", "XCu4", "XCu0", "XCu5", "XCu2", "XCu6"]
 
-# Transistor stacks, left to right, each a list of groups bottom to top; a
-# group holds devices of one type between two rails of its own tap. The
-# sampler clock driver's stack puts SCLK at the top edge, which faces the
-# core's spine feed. The comparator pair and its mirror are placed A B B A.
+# Transistor stacks, left to right, each a list of rows bottom to top: an
+# NMOS on the left and a PMOS on the right of one gate line, so that an
+# inverter's output is one strap. The sampler clock driver's stack puts SCLK
+# at the top edge, which faces the core's spine feed. The comparator pair and
+# its mirror are placed A B B A.
 STACKS = [
-    [
-        ["XRxn", "XSdn", "XSen", "XSan", "XSbn", "XScn"],
-        ["XRxp", "XSdp", "XSep", "XSap", "XSbp"],
-        ["XScp"],
-    ],
-    [
-        ["XCan", "XCbn", "XTmn", "XImn", "XFmn", "XKmn", "XTsn", "XIsn", "XFsn", "XKsn", "XIdn", "XPan", "XPbn"],
-        ["XCap", "XCbp", "XTmp", "XImp", "XFmp", "XKmp", "XTsp", "XIsp", "XFsp", "XKsp", "XIdp", "XPap", "XPbp"],
-    ],
-    [
-        ["XQ0an", "XQ0bn", "XQ1an", "XQ1bn", "XQ2an", "XQ2bn", "XAan", "XAbn", "XAcn", "XAdn", "XAna", "XAnb",
-         "XLqna", "XLqnb", "XLbna", "XLbnb", "XGan", "XGbn"],
-        ["XQ0ap", "XQ0bp", "XQ1ap", "XQ1bp", "XQ2ap", "XQ2bp", "XAap", "XAbp", "XAcp", "XAdp", "XApa", "XApb",
-         "XLqpa", "XLqpb", "XLbpa", "XLbpb", "XGap", "XGbp"],
-    ],
-    [
-        ["XW0", "XW1", "XW2", "XNd", "XKe", "XYn", "XFbn", "XFan"],
-        ["XKa1", "XKb1", "XKb2", "XKa2"],
-        ["XMa1", "XMb1", "XMb2", "XMa2", "XPc", "XKu", "XYp", "XFbp", "XFap"],
-    ],
-    [
-        ["XUmn", "XUin", "XUfn", "XUkn", "XVsn", "XVin", "XVfn", "XVkn", "XLan"],
-        ["XUmp", "XUip", "XUfp", "XUkp", "XVsp", "XVip", "XVfp", "XVkp", "XLap"],
-    ],
+    [("XRxn", "XRxp"), ("XSdn", "XSdp"), ("XSen", "XSep"), ("XSan", "XSap"), ("XSbn", "XSbp"), "rail",
+     ("XScn", "XScp")],
+    [("XCan", "XCap"), ("XCbn", "XCbp"), ("XTmn", "XTmp"), ("XImn", "XImp"), ("XFmn", "XFmp"), ("XKmn", "XKmp"),
+     ("XTsn", "XTsp"), ("XIsn", "XIsp"), ("XFsn", "XFsp"), ("XKsn", "XKsp"), ("XIdn", "XIdp"), ("XPan", "XPap"),
+     ("XPbn", "XPbp")],
+    [("XQ0an", "XQ0ap"), ("XQ0bn", "XQ0bp"), ("XQ1an", "XQ1ap"), ("XQ1bn", "XQ1bp"), ("XQ2an", "XQ2ap"),
+     ("XQ2bn", "XQ2bp"), ("XAan", "XAap"), ("XAbn", "XAbp"), ("XAcn", "XAcp"), ("XAdn", "XAdp"), ("XAna", "XApa"),
+     ("XAnb", "XApb"), ("XLqna", "XLqpa"), ("XLqnb", "XLqpb"), ("XLbna", "XLbpa"), ("XLbnb", "XLbpb"),
+     ("XGan", "XGap"), ("XGbn", "XGbp")],
+    [("XW0", None), ("XW1", None), ("XW2", None), ("XNd", "XPc"), ("XKa1", "XMa1"), ("XKb1", "XMb1"),
+     ("XKb2", "XMb2"), ("XKa2", "XMa2"), ("XKe", "XKu"), ("XYn", "XYp"), ("XFbn", "XFbp"), ("XFan", "XFap")],
+    [("XUmn", "XUmp"), ("XUin", "XUip"), ("XUfn", "XUfp"), ("XUkn", "XUkp"), ("XVsn", "XVsp"), ("XVin", "XVip"),
+     ("XVfn", "XVfp"), ("XVkn", "XVkp"), ("XLan", "XLap")],
 ]
 
 PORTS = ["CLK", "CD0", "CD1", "CD2", "LAUNCH", "SCLK", "PH", "VCLN", "VSS"]
@@ -91,7 +81,8 @@ LEVEL = 0.4
 STUB = 0.26
 RAIL = 0.6
 RAIL_GAP = 0.57
-GROUP_GAP = 1.4
+RAIL_EVERY = 8
+WELL_GAP = 0.9
 STACK_GAP = 1.6
 COLUMN_PITCH = 0.46
 COLUMN = 0.28
@@ -182,12 +173,11 @@ class Drawing:
 
 # transistor rows
 
-class Row:
+class Finger:
     def __init__(self, name, kind, lvt, width, length, top, gate, bottom):
         self.name, self.kind, self.lvt = name, kind, lvt
         self.width, self.length = width, length
         self.top, self.gate, self.bottom = top, gate, bottom
-        self.y = 0.0
 
     @property
     def level(self):
@@ -197,9 +187,12 @@ class Row:
     def half(self):
         return self.length / 2 + SOURCE_DRAIN
 
+    def flipped(self):
+        return Finger(self.name, self.kind, self.lvt, self.width, self.length, self.bottom, self.gate, self.top)
 
-def rows_of(name, device):
-    """One row a finger: W is split into equal fingers of FINGER or less, and m repeats them."""
+
+def fingers_of(name, device):
+    """One finger a row: W is split into equal fingers of FINGER or less, and m repeats them."""
     model, nets, values = device
     drain, gate, source, _ = nets
     kind = "p" if model.startswith("pfet") else "n"
@@ -208,58 +201,49 @@ def rows_of(name, device):
     if abs(width * count - values["w"]) > 1e-6:
         sys.exit(f"{name}: W={values['w']} does not split into {count} fingers on the grid")
     total = count * round(values.get("m", 1))
-    return [Row(f"{name}.{k}" if total > 1 else name, kind, model.endswith("_lvt"), width, values["l"], drain, gate, source)
+    return [Finger(f"{name}.{k}" if total > 1 else name, kind, model.endswith("_lvt"), width, values["l"], drain, gate, source)
             for k in range(total)]
 
 
-class Stack:
-    """Groups of device rows, a rail at each end of a group, and a second-metal column a net."""
+class Row:
+    """An NMOS finger on the left and a PMOS finger on the right, either one optional, on one gate line."""
 
-    def __init__(self, groups, devices):
-        self.groups = []
-        for names in groups:
-            rows = [row for name in names for row in rows_of(name, devices[name])]
-            kinds = {(row.kind, row.lvt) for row in rows}
-            if len(kinds) != 1:
-                sys.exit(f"group {names} mixes device types")
-            self.groups.append((rows, *kinds.pop()))
-        self.rows = [row for rows, _, _ in self.groups for row in rows]
-        self.widest = max(row.width for row in self.rows)
-        self.pad_x = snap(DIFF_X + self.widest + PAD_GAP + CUT / 2)
-        self.column_x0 = snap(self.pad_x + 0.46)
+    def __init__(self, n, p):
+        # turn the fingers so that as many levels as possible carry one net across
+        if n and p:
+            options = [(a, b) for a in (n, n.flipped()) for b in (p, p.flipped())]
+            n, p = max(options, key=lambda pair: ((pair[0].top == pair[1].top) + (pair[0].bottom == pair[1].bottom),
+                                                  pair[1].bottom == "VCLN", pair[0].bottom == "VSS"))
+        self.n, self.p = n, p
+        self.devices = [d for d in (n, p) if d]
+        self.level = max(d.level for d in self.devices)
+        self.half = max(d.half for d in self.devices)
+        self.y = 0.0
 
-        # rows and rails bottom to top
-        y = 0.0
-        self.rails = []
-        for index, (rows, kind, _) in enumerate(self.groups):
-            if index:
-                y += GROUP_GAP
-            net = "VCLN" if kind == "p" else "VSS"
-            self.rails.append((net, y))
-            y += max(RAIL_GAP + rows[0].level, rows[0].half + TAP / 2 + 0.3)
-            previous = None
-            for row in rows:
-                if previous:
-                    y += snap(max(previous.level + row.level + 0.4, previous.half + row.half + 0.27))
-                row.y = snap(y)
-                previous = row
-            y += max(previous.level + RAIL_GAP, previous.half + TAP / 2 + 0.3)
-            self.rails.append((net, snap(y)))
-        self.height = y
-        self.columns = {}
-        self.x = 0.0
+    def shared(self, level):
+        """Whether the two fingers carry one net at a level (top, gate or bottom)."""
+        return bool(self.n and self.p and getattr(self.n, level) == getattr(self.p, level))
 
-    def nets(self):
-        found = {}
-        for row in self.rows:
-            for net, y in ((row.top, row.y + row.level), (row.gate, row.y), (row.bottom, row.y - row.level)):
-                found.setdefault(net, []).append(y)
-        for net, y in self.rails:
-            found.setdefault(net, []).append(y)
-        return found
+    def side(self, level):
+        """Where the NMOS finger's terminal at a level runs: right past the PMOS finger, or left."""
+        return "right" if not self.p or self.shared(level) else "left"
 
-    def assign_columns(self, spans):
-        """Pack each net's span into columns, nets whose spans never meet sharing one."""
+
+class Columns:
+    """Second-metal columns of one side of a stack, nets whose spans never meet sharing one."""
+
+    def __init__(self):
+        self.columns, self.spans, self.x0 = {}, {}, 0.0
+        self.reach = {}
+
+    def touch(self, net, y):
+        self.reach.setdefault(net, []).append(y)
+
+    def assign(self, extra):
+        spans = {}
+        for net, ys in self.reach.items():
+            ys = ys + extra.get(net, [])
+            spans[net] = (min(ys), max(ys))
         ends = []
         for net, (low, high) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
             for index, end in enumerate(ends):
@@ -271,32 +255,92 @@ class Stack:
                 self.columns[net] = len(ends)
                 ends.append(high)
         self.spans = spans
-        self.width = snap(self.column_x0 + len(ends) * COLUMN_PITCH + 0.2)
+        self.count = len(ends)
 
-    def column_x(self, net):
-        return self.x + self.column_x0 + self.columns[net] * COLUMN_PITCH
+    def x(self, net):
+        return self.x0 + self.columns[net] * COLUMN_PITCH
 
 
-def draw_row(drawing, stack, row):
-    x0 = stack.x + DIFF_X
-    left, right = x0, x0 + row.width
-    y, half = row.y, row.length / 2
-    drawing.box("diff", left, y - row.half, right, y + row.half)
+class Stack:
+    """Rows of NMOS and PMOS fingers side by side, rails every few rows, columns on both sides."""
 
-    # gate with its contact pad beside the stack's widest diffusion
-    pad_x = stack.x + stack.pad_x
-    drawing.box("poly", left - 0.13, y - half, pad_x, y + half)
-    drawing.box("poly", pad_x - CUT / 2 - 0.08, y - CUT / 2 - 0.05, pad_x + CUT / 2 + 0.08, y + CUT / 2 + 0.05)
-    drawing.square("licon", pad_x, y, CUT)
-    drawing.box("npc", pad_x - CUT / 2 - 0.1, y - CUT / 2 - 0.1, pad_x + CUT / 2 + 0.1, y + CUT / 2 + 0.1)
-    drawing.box("li", pad_x - CUT / 2, y - CUT / 2 - 0.1, pad_x + CUT / 2, y + CUT / 2 + 0.1)
-    drawing.square("mcon", pad_x, y, CUT)
-    terminals = [(row.gate, pad_x, y)]
+    def __init__(self, spec, devices):
+        self.rows = []
+        breaks = set()
+        for entry in spec:
+            if entry == "rail":
+                breaks.add(len(self.rows))
+                continue
+            n_name, p_name = entry
+            ns = fingers_of(n_name, devices[n_name]) if n_name else []
+            ps = fingers_of(p_name, devices[p_name]) if p_name else []
+            for k in range(max(len(ns), len(ps))):
+                self.rows.append(Row(ns[k] if k < len(ns) else None, ps[k] if k < len(ps) else None))
+        self.widest_n = max([d.width for row in self.rows for d in row.devices if d.kind == "n"] + [0.42])
+        self.widest_p = max([d.width for row in self.rows for d in row.devices if d.kind == "p"] + [0.42])
 
-    # source and drain contacts, strapped on li1 out to their own levels
+        # rows and rails bottom to top, a rail at least every RAIL_EVERY rows
+        y = 0.0
+        self.rails = [y]
+        previous = None
+        since = 0
+        for index, row in enumerate(self.rows):
+            if previous and (index in breaks or since == RAIL_EVERY):
+                y += max(previous.level + RAIL_GAP, previous.half + TAP / 2 + 0.3)
+                self.rails.append(snap(y))
+                previous, since = None, 0
+            if previous:
+                y += max(previous.level + row.level + 0.4, previous.half + row.half + 0.27)
+            else:
+                y += max(RAIL_GAP + row.level, row.half + TAP / 2 + 0.3)
+            row.y = snap(y)
+            previous = row
+            since += 1
+        y += max(previous.level + RAIL_GAP, previous.half + TAP / 2 + 0.3)
+        self.rails.append(snap(y))
+        self.height = snap(y)
+        self.left, self.right = Columns(), Columns()
+        self.x = 0.0
+
+    def collect(self):
+        """Every terminal's level on its own side's columns."""
+        for row in self.rows:
+            y = row.y
+            if row.p:
+                for level, at in (("top", y + row.level), ("gate", y), ("bottom", y - row.level)):
+                    self.right.touch(getattr(row.p, level), at)
+            if row.n:
+                for level, at in (("top", y + row.level), ("gate", y), ("bottom", y - row.level)):
+                    (self.right if row.side(level) == "right" else self.left).touch(getattr(row.n, level), at)
+        for y in self.rails:
+            self.left.touch("VSS", y)
+            self.right.touch("VCLN", y)
+
+    def place(self, x, left_extra, right_extra):
+        """Pack the columns and set the stack's x positions from its left edge x."""
+        self.left.assign(left_extra)
+        self.right.assign(right_extra)
+        self.x = x
+        self.left.x0 = x + 0.35
+        self.n_x = snap(self.left.x0 + self.left.count * COLUMN_PITCH + 0.6)
+        self.pad_left = snap(self.n_x - PAD_GAP - CUT / 2)
+        self.well_x = snap(self.n_x + self.widest_n + WELL_GAP / 2)
+        self.p_x = snap(self.n_x + self.widest_n + WELL_GAP)
+        self.pad_right = snap(self.p_x + self.widest_p + PAD_GAP + CUT / 2)
+        self.right.x0 = snap(self.pad_right + 0.46)
+        self.width = snap(self.right.x0 + self.right.count * COLUMN_PITCH + 0.2 - x)
+        self.columns = set(self.left.columns) | set(self.right.columns)
+
+
+def draw_finger(drawing, stack, row, finger, x0):
+    """Diffusion and source and drain contacts of one finger; returns (net, x, level y) of each contact."""
+    left, right = x0, x0 + finger.width
+    y, half = row.y, finger.length / 2
+    drawing.box("diff", left, y - finger.half, right, y + finger.half)
     xs = grid_cuts(left, right)
-    centre = (left + right) / 2
-    for sign, net in ((1, row.top), (-1, row.bottom)):
+    centre = snap((left + right) / 2)
+    contacts = []
+    for sign, net in ((1, finger.top), (-1, finger.bottom)):
         cut_y = y + sign * (half + GATE_CUT + CUT / 2)
         for x in xs:
             drawing.square("licon", x, cut_y, CUT)
@@ -305,56 +349,111 @@ def draw_row(drawing, stack, row):
         outer = level + sign * CUT / 2
         drawing.box("li", xs[0] - CUT / 2 - 0.08, min(inner, outer), xs[-1] + CUT / 2 + 0.08, max(inner, outer))
         drawing.square("mcon", centre, level, CUT)
-        terminals.append((net, centre, level))
+        contacts.append((net, centre, level))
+    return contacts
 
-    # first-metal stubs out to the columns
-    for net, x, level in terminals:
-        column = stack.column_x(net)
-        drawing.box("met1", x - CUT / 2 - 0.06, level - STUB / 2, column + VIA / 2 + VIA_END, level + STUB / 2)
-        drawing.square("via", column, level, VIA)
+
+def draw_pad(drawing, x, y):
+    drawing.box("poly", x - CUT / 2 - 0.08, y - CUT / 2 - 0.05, x + CUT / 2 + 0.08, y + CUT / 2 + 0.05)
+    drawing.square("licon", x, y, CUT)
+    drawing.box("npc", x - CUT / 2 - 0.1, y - CUT / 2 - 0.1, x + CUT / 2 + 0.1, y + CUT / 2 + 0.1)
+    drawing.box("li", x - CUT / 2, y - CUT / 2 - 0.1, x + CUT / 2, y + CUT / 2 + 0.1)
+    drawing.square("mcon", x, y, CUT)
+
+
+def stub(drawing, x, y, column):
+    low, high = min(x, column), max(x, column)
+    drawing.box("met1", low - VIA / 2 - VIA_END, y - STUB / 2, high + VIA / 2 + VIA_END, y + STUB / 2)
+    drawing.square("via", column, y, VIA)
+
+
+def draw_row(drawing, stack, row):
+    y = row.y
+    n, p = row.n, row.p
+
+    # gate lines: one across both fingers where they share the gate
+    if n and p and row.shared("gate"):
+        drawing.box("poly", stack.n_x - 0.13, y - n.length / 2, stack.p_x - 0.13, y + n.length / 2)
+        drawing.box("poly", stack.p_x - 0.13, y - p.length / 2, stack.pad_right, y + p.length / 2)
+        draw_pad(drawing, stack.pad_right, y)
+        stub(drawing, stack.pad_right, y, stack.right.x(p.gate))
+    else:
+        if p:
+            drawing.box("poly", stack.p_x - 0.13, y - p.length / 2, stack.pad_right, y + p.length / 2)
+            draw_pad(drawing, stack.pad_right, y)
+            stub(drawing, stack.pad_right, y, stack.right.x(p.gate))
+        if n and p:
+            drawing.box("poly", stack.pad_left, y - n.length / 2, stack.n_x + n.width + 0.13, y + n.length / 2)
+            draw_pad(drawing, stack.pad_left, y)
+            stub(drawing, stack.pad_left, y, stack.left.x(n.gate))
+        elif n:
+            drawing.box("poly", stack.n_x - 0.13, y - n.length / 2, stack.pad_right, y + n.length / 2)
+            draw_pad(drawing, stack.pad_right, y)
+            stub(drawing, stack.pad_right, y, stack.right.x(n.gate))
+
+    # source and drain contacts out to the columns
+    p_contacts = draw_finger(drawing, stack, row, p, stack.p_x) if p else []
+    for net, x, level in p_contacts:
+        stub(drawing, x, level, stack.right.x(net))
+    if n:
+        for (net, x, level), name in zip(draw_finger(drawing, stack, row, n, stack.n_x), ("top", "bottom")):
+            if row.side(name) == "right":
+                if p:
+                    stub_to = next(px for pnet, px, plevel in p_contacts if plevel == level)
+                    drawing.box("met1", x - CUT / 2 - 0.06, level - STUB / 2, stub_to, level + STUB / 2)
+                else:
+                    stub(drawing, x, level, stack.right.x(net))
+            else:
+                stub(drawing, x, level, stack.left.x(net))
+
+    # low-threshold implant over the NMOS finger, joined to the next one's
+    if n and n.lvt:
+        index = stack.rows.index(row)
+        above = stack.rows[index + 1] if index + 1 < len(stack.rows) else None
+        top = above.y if above and above.n and above.n.lvt else y + n.half + 0.2
+        drawing.box("lvtn", stack.n_x - 0.3, y - n.half - 0.2, stack.well_x - 0.2, top)
 
 
 def draw_stack(drawing, stack):
     for row in stack.rows:
         draw_row(drawing, stack, row)
-    x0, x1 = stack.x, stack.x + stack.width
+    x0, x1, well = stack.x, stack.x + stack.width, stack.well_x
 
-    # rails with their well or substrate tap contacts
-    count = int((stack.width - 0.8) / CUT_PITCH) + 1
-    first = snap(x0 + (stack.width - (count - 1) * CUT_PITCH) / 2)
-    for net, y in stack.rails:
-        drawing.box("tap", x0 + 0.2, y - TAP / 2, x1 - 0.2, y + TAP / 2)
-        drawing.box("li", x0, y - CUT / 2 - 0.08, x1, y + CUT / 2 + 0.08)
-        drawing.box("met1", x0, y - RAIL / 2, x1, y + RAIL / 2)
-        for k in range(count):
-            drawing.square("licon", first + k * CUT_PITCH, y, CUT)
-            if k % 2 == 0:
-                drawing.square("mcon", first + k * CUT_PITCH, y, CUT)
-        drawing.square("via", stack.column_x(net), y, VIA)
+    # rails: substrate taps on ground at the left, well taps on the clean rail at the right
+    for y in stack.rails:
+        for net, low, high, tap_low, tap_high in (("VSS", x0, well - 0.3, x0 + 0.2, well - 0.4),
+                                                  ("VCLN", well + 0.3, x1, well + 0.55, x1 - 0.2)):
+            drawing.box("tap", tap_low, y - TAP / 2, tap_high, y + TAP / 2)
+            drawing.box("li", tap_low, y - CUT / 2 - 0.08, tap_high, y + CUT / 2 + 0.08)
+            drawing.box("met1", low, y - RAIL / 2, high, y + RAIL / 2)
+            count = int((tap_high - tap_low - 0.3) / CUT_PITCH) + 1
+            first = snap(tap_low + (tap_high - tap_low - (count - 1) * CUT_PITCH) / 2)
+            for k in range(count):
+                drawing.square("licon", first + k * CUT_PITCH, y, CUT)
+                if k % 2 == 0:
+                    drawing.square("mcon", first + k * CUT_PITCH, y, CUT)
+            columns = stack.left if net == "VSS" else stack.right
+            drawing.square("via", columns.x(net), y, VIA)
 
-    # wells and implants, group by group
-    for index, (rows, kind, lvt) in enumerate(stack.groups):
-        bottom_rail, top_rail = stack.rails[2 * index][1], stack.rails[2 * index + 1][1]
-        low = snap((bottom_rail + TAP / 2 + rows[0].y - rows[0].half) / 2)
-        high = snap((top_rail - TAP / 2 + rows[-1].y + rows[-1].half) / 2)
-        edge_low, edge_high = bottom_rail - TAP / 2 - 0.13, top_rail + TAP / 2 + 0.13
-        tap_implant, row_implant = ("nsdm", "psdm") if kind == "p" else ("psdm", "nsdm")
-        drawing.box(tap_implant, x0, edge_low, x1, low)
-        drawing.box(row_implant, x0, low, x1, high)
-        drawing.box(tap_implant, x0, high, x1, edge_high)
-        if kind == "p":
-            # a well runs on through the gap to a p group just above
-            joined = index + 1 < len(stack.groups) and stack.groups[index + 1][1] == "p"
-            top = stack.rails[2 * index + 2][1] if joined else top_rail
-            drawing.box("nwell", x0, bottom_rail - TAP / 2 - 0.18, x1, top + TAP / 2 + 0.18)
-        if lvt:
-            drawing.box("lvtn", x0 + DIFF_X - 0.25, rows[0].y - rows[0].half - 0.2,
-                        x0 + stack.pad_x + 0.35, rows[-1].y + rows[-1].half + 0.2)
+    # implants: the rails' strips and the rows between them, and the well; the
+    # well taps' implant starts clear of the well edge, so that no two regions
+    # of one implant meet only at a corner
+    edges = []
+    for y in stack.rails:
+        edges.append((y - TAP / 2 - 0.13, y + TAP / 2 + 0.13))
+    for k, (low, high) in enumerate(edges):
+        drawing.box("psdm", x0, low, well + 0.4, high)
+        drawing.box("nsdm", well + 0.4, low, x1, high)
+        if k + 1 < len(edges):
+            drawing.box("nsdm", x0, high, well, edges[k + 1][0])
+            drawing.box("psdm", well, high, x1, edges[k + 1][0])
+    drawing.box("nwell", well, stack.rails[0] - TAP / 2 - 0.18, x1, stack.rails[-1] + TAP / 2 + 0.18)
 
     # columns
-    for net, (low, high) in stack.spans.items():
-        x = stack.column_x(net)
-        drawing.box("met2", x - COLUMN / 2, low - VIA2 / 2 - VIA_END, x + COLUMN / 2, high + VIA2 / 2 + VIA_END)
+    for columns in (stack.left, stack.right):
+        for net, (low, high) in columns.spans.items():
+            x = columns.x(net)
+            drawing.box("met2", x - COLUMN / 2, low - VIA2 / 2 - VIA_END, x + COLUMN / 2, high + VIA2 / 2 + VIA_END)
 
 
 # passives
@@ -529,47 +628,44 @@ def draw_passives(drawing, devices, x0, top):
 def draw_launch(layout):
     devices = read_schematic(SCHEMATIC)
     check_passives(devices)
-    placed = {name for stack in STACKS for group in stack for name in group}
+    placed = {name for stack in STACKS for entry in stack if entry != "rail" for name in entry if name}
     missing = {name for name, device in devices.items() if device[0].startswith(("nfet", "pfet"))} ^ placed
     if missing:
         sys.exit(f"transistors placed and in the schematic differ: {sorted(missing)}")
 
     cell = layout.create_cell("nt_launch")
     drawing = Drawing(layout, cell)
-    stacks = [Stack(groups, devices) for groups in STACKS]
-    base = 0.0
+    stacks = [Stack(spec, devices) for spec in STACKS]
     for stack in stacks:
-        for row in stack.rows:
-            row.y += base
-        stack.rails = [(net, y + base) for net, y in stack.rails]
+        stack.collect()
     stack_top = max(stack.height for stack in stacks)
     block_top = stack_top + 1.0
+    base = 0.0
 
     # passives under the stacks, with their own terminals
     terminals, bottom, left_edge, right_edge = draw_passives(drawing, devices, 0.0, base)
 
-    # nets that need a track: those of more than one stack, ports and passives
+    # nets that need a track: those of more than one column set, ports and passives
     used = {}
-    for index, stack in enumerate(stacks):
-        for net, ys in stack.nets().items():
-            used.setdefault(net, {})[index] = ys
+    for stack in stacks:
+        for columns in (stack.left, stack.right):
+            for net, ys in columns.reach.items():
+                used.setdefault(net, []).append(ys)
     passive_nets = {terminal.net for terminal in terminals}
-    tracked = sorted(net for net in used if len(used[net]) > 1 or net in PORTS or net in passive_nets)
-    tracked = [net for net in tracked if net != "SCLK"]
     for net in passive_nets:
         if net not in used:
             sys.exit(f"net {net} of a passive reaches no transistor")
+    tracked = sorted(net for net in used if (len(used[net]) > 1 or net in PORTS or net in passive_nets) and net != "SCLK")
 
     # one slot a track, the passives' nets lowest to keep their drops short
     slots = [snap(base + 0.6 + k * TRACK_PITCH) for k in range(int((stack_top - 1.2) / TRACK_PITCH))]
     free = list(slots)
     track_y = {}
-    order = sorted(tracked, key=lambda net: (net not in passive_nets, net))
-    for net in order:
+    for net in sorted(tracked, key=lambda net: (net not in passive_nets, net)):
         if net in passive_nets:
             want = base
         else:
-            ys = sorted(y for stack_ys in used[net].values() for y in stack_ys)
+            ys = sorted(y for group in used[net] for y in group)
             want = ys[len(ys) // 2]
         if not free:
             sys.exit("too few track slots")
@@ -579,17 +675,11 @@ def draw_launch(layout):
 
     # columns, then stacks side by side
     x = 0.0
-    for index, stack in enumerate(stacks):
-        spans = {}
-        for net, ys in stack.nets().items():
-            ys = list(ys)
-            if net in track_y:
-                ys.append(track_y[net])
-            if net == "SCLK":
-                ys.append(block_top - 0.5)
-            spans[net] = (min(ys), max(ys))
-        stack.assign_columns(spans)
-        stack.x = x
+    for stack in stacks:
+        extra = [{net: [track_y[net]] for net in columns.reach if net in track_y} for columns in (stack.left, stack.right)]
+        if "SCLK" in stack.right.reach:
+            extra[1]["SCLK"] = [block_top - 0.5]
+        stack.place(x, *extra)
         x += stack.width + STACK_GAP
         draw_stack(drawing, stack)
     stacks_right = x - STACK_GAP
@@ -597,10 +687,9 @@ def draw_launch(layout):
 
     # tracks with their vias down to the columns and up to the drops
     for net, y in track_y.items():
-        xs = [stack.column_x(net) for stack in stacks if net in stack.columns]
-        for stack in stacks:
-            if net in stack.columns:
-                drawing.square("via2", stack.column_x(net), y, VIA2)
+        xs = [columns.x(net) for stack in stacks for columns in (stack.left, stack.right) if net in columns.columns]
+        for column_x in xs:
+            drawing.square("via2", column_x, y, VIA2)
         drops = [terminal for terminal in terminals if terminal.net == net]
         xs += [terminal.x for terminal in drops]
         if net in PORTS:
@@ -613,8 +702,8 @@ def draw_launch(layout):
             drawing.label("met3", net, right_edge - 0.1, y)
 
     # sampler clock to the top edge, facing the core's spine feed
-    sclk = next(stack for stack in stacks if "SCLK" in stack.columns)
-    sclk_x = sclk.column_x("SCLK")
+    sclk = next(stack for stack in stacks if "SCLK" in stack.right.columns)
+    sclk_x = sclk.right.x("SCLK")
     drawing.square("via2", sclk_x, block_top - 0.5, VIA2)
     drawing.box("met3", sclk_x - FEED / 2, block_top - 1.0, sclk_x + FEED / 2, block_top)
     drawing.label("met3", "SCLK", sclk_x, block_top - 0.3)
