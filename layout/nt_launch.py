@@ -50,14 +50,15 @@ CAPACITORS = {
 # centroid is the row's centre
 UNIT_ROW = ["XCu3", "XCu1", "XCu4", "XCu0", "XCu5", "XCu2", "XCu6"]
 
-# Transistor stacks, left to right, each a list of rows bottom to top: an
+# Transistor stacks, left to right, each a list of rows bottom to top (after
+# its widest finger, where that is not FINGER): an
 # NMOS on the left and a PMOS on the right of one gate line, so that an
 # inverter's output is one strap. The sampler clock driver's stack puts SCLK
 # at the top edge, which faces the core's spine feed. The comparator pair and
 # its mirror are placed A B B A.
 STACKS = [
-    [("XRxn", "XRxp"), ("XSdn", "XSdp"), ("XSen", "XSep"), ("XSan", "XSap"), ("XSbn", "XSbp"), "rail",
-     ("XScn", "XScp")],
+    [("XRxn", "XRxp"), ("XSdn", "XSdp"), ("XSen", "XSep"), ("XSan", "XSap")],
+    [4.0, ("XSbn", "XSbp"), "rail", ("XScn", "XScp")],
     [("XCan", "XCap"), ("XCbn", "XCbp"), ("XTmn", "XTmp"), ("XImn", "XImp"), ("XFmn", "XFmp"), ("XKmn", "XKmp"),
      ("XTsn", "XTsp"), ("XIsn", "XIsp"), ("XFsn", "XFsp"), ("XKsn", "XKsp"), ("XIdn", "XIdp"), ("XPan", "XPap"),
      ("XPbn", "XPbp")],
@@ -74,7 +75,7 @@ STACKS = [
 PORTS = ["CLK", "CD0", "CD1", "CD2", "LAUNCH", "SCLK", "PH", "VCLN", "VSS"]
 
 # Transistor rows (um)
-FINGER = 4.0
+FINGER = 2.25
 DIFF_X = 0.3
 PAD_GAP = 0.25
 LEVEL = 0.4
@@ -96,6 +97,7 @@ TRACK = 0.4
 TRACK_PITCH = 0.8
 DROP = 0.4
 FAN_PITCH = 0.9
+CHANNEL_PITCH = 1.2
 FEED = 1.0
 
 # Passive areas (um)
@@ -191,12 +193,12 @@ class Finger:
         return Finger(self.name, self.kind, self.lvt, self.width, self.length, self.bottom, self.gate, self.top)
 
 
-def fingers_of(name, device):
-    """One finger a row: W is split into equal fingers of FINGER or less, and m repeats them."""
+def fingers_of(name, device, widest=FINGER):
+    """One finger a row: W is split into equal fingers of `widest` or less, and m repeats them."""
     model, nets, values = device
     drain, gate, source, _ = nets
     kind = "p" if model.startswith("pfet") else "n"
-    count = math.ceil(values["w"] / FINGER - 1e-9)
+    count = math.ceil(values["w"] / widest - 1e-9)
     width = snap(values["w"] / count)
     if abs(width * count - values["w"]) > 1e-6:
         sys.exit(f"{name}: W={values['w']} does not split into {count} fingers on the grid")
@@ -267,13 +269,16 @@ class Stack:
     def __init__(self, spec, devices):
         self.rows = []
         breaks = set()
+        widest = spec[0] if isinstance(spec[0], float) else FINGER
         for entry in spec:
+            if isinstance(entry, float):
+                continue
             if entry == "rail":
                 breaks.add(len(self.rows))
                 continue
             n_name, p_name = entry
-            ns = fingers_of(n_name, devices[n_name]) if n_name else []
-            ps = fingers_of(p_name, devices[p_name]) if p_name else []
+            ns = fingers_of(n_name, devices[n_name], widest) if n_name else []
+            ps = fingers_of(p_name, devices[p_name], widest) if p_name else []
             for k in range(max(len(ns), len(ps))):
                 self.rows.append(Row(ns[k] if k < len(ns) else None, ps[k] if k < len(ps) else None))
         self.widest_n = max([d.width for row in self.rows for d in row.devices if d.kind == "n"] + [0.42])
@@ -628,7 +633,7 @@ def draw_passives(drawing, devices, x0, top):
 def draw_launch(layout):
     devices = read_schematic(SCHEMATIC)
     check_passives(devices)
-    placed = {name for stack in STACKS for entry in stack if entry != "rail" for name in entry if name}
+    placed = {name for stack in STACKS for entry in stack if isinstance(entry, tuple) for name in entry if name}
     missing = {name for name, device in devices.items() if device[0].startswith(("nfet", "pfet"))} ^ placed
     if missing:
         sys.exit(f"transistors placed and in the schematic differ: {sorted(missing)}")
@@ -642,8 +647,18 @@ def draw_launch(layout):
     block_top = stack_top + 1.0
     base = 0.0
 
-    # passives under the stacks, with their own terminals
-    terminals, bottom, left_edge, right_edge = draw_passives(drawing, devices, 0.0, base)
+    # a channel under the stacks for the passives' nets, clear of the
+    # transistors' wiring, with the timing node and the bit lines nearest
+    # the capacitor row and ground between them
+    passive_nets = {"VSS"} | {net for name, device in devices.items() if name in RESISTORS or name in CAPACITORS
+                              for net in device[1][:2]}
+    channel = ["X", "VSS", "b0", "b1", "b2"]
+    channel = [net for net in channel if net in passive_nets] + sorted(passive_nets - set(channel))
+    channel_y = {net: snap(base - 1.2 - (len(channel) - 1 - k) * CHANNEL_PITCH) for k, net in enumerate(channel)}
+    channel_bottom = min(channel_y.values()) - 0.5
+
+    # passives under the channel, with their own terminals
+    terminals, bottom, left_edge, right_edge = draw_passives(drawing, devices, 0.0, channel_bottom)
 
     # nets that need a track: those of more than one column set, ports and passives
     used = {}
@@ -651,7 +666,6 @@ def draw_launch(layout):
         for columns in (stack.left, stack.right):
             for net, ys in columns.reach.items():
                 used.setdefault(net, []).append(ys)
-    passive_nets = {terminal.net for terminal in terminals}
     for net in passive_nets:
         if net not in used:
             sys.exit(f"net {net} of a passive reaches no transistor")
@@ -660,13 +674,10 @@ def draw_launch(layout):
     # one slot a track, the passives' nets lowest to keep their drops short
     slots = [snap(base + 0.6 + k * TRACK_PITCH) for k in range(int((stack_top - 1.2) / TRACK_PITCH))]
     free = list(slots)
-    track_y = {}
-    for net in sorted(tracked, key=lambda net: (net not in passive_nets, net)):
-        if net in passive_nets:
-            want = base
-        else:
-            ys = sorted(y for group in used[net] for y in group)
-            want = ys[len(ys) // 2]
+    track_y = dict(channel_y)
+    for net in sorted(net for net in tracked if net not in channel_y):
+        ys = sorted(y for group in used[net] for y in group)
+        want = ys[len(ys) // 2]
         if not free:
             sys.exit("too few track slots")
         slot = min(free, key=lambda y: abs(y - want))
