@@ -30,12 +30,13 @@ LAYERS = CORE_LAYERS | {
 
 # Passive sizes (um), checked against the schematic: a size change is one edit
 # here and one in spice/nt_launch.sp. Resistors give (model, W, L, strips); a
-# resistor of several strips is drawn as equal strips in series.
+# resistor of several strips is drawn as equal strips in series, folded so
+# that both of its ends face the stacks' side of the block.
 RESISTORS = {
-    "XRt": ("res_high_po", 0.69, 52.5, 1),
+    "XRt": ("res_high_po", 0.69, 52.5, 2),
     "XRda": ("res_generic_nd", 0.42, 345, 6),
     "XRdb": ("res_high_po", 0.35, 100, 2),
-    "XRk": ("res_high_po", 0.69, 2.5, 1),
+    "XRk": ("res_high_po", 0.69, 2.5, 2),
 }
 CAPACITORS = {
     "XC0": (2.24, 2.24),
@@ -54,11 +55,14 @@ UNIT_ROW = ["XCu3", "XCu1", "XCu4", "XCu0", "XCu5", "XCu2", "XCu6"]
 # its widest finger, where that is not FINGER): an
 # NMOS on the left and a PMOS on the right of one gate line, so that an
 # inverter's output is one strap. The sampler clock driver's stack puts SCLK
-# at the top edge, which faces the core's spine feed. The comparator pair and
-# its mirror are placed A B B A.
+# at the top edge, which faces the core's spine feed. The timing and
+# comparator stack sits over the middle of the unit row to keep the bit lines
+# short, and the comparator pair and its mirror are placed A B B A.
 STACKS = [
     [("XRxn", "XRxp"), ("XSdn", "XSdp"), ("XSen", "XSep"), ("XSan", "XSap")],
     [4.0, ("XSbn", "XSbp"), "rail", ("XScn", "XScp")],
+    [("XW0", None), ("XW1", None), ("XW2", None), ("XNd", "XPc"), ("XKa1", "XMa1"), ("XKb1", "XMb1"),
+     ("XKb2", "XMb2"), ("XKa2", "XMa2"), ("XKe", "XKu"), ("XYn", "XYp"), ("XFbn", "XFbp"), ("XFan", "XFap")],
     [("XCan", "XCap"), ("XCbn", "XCbp"), ("XTmn", "XTmp"), ("XImn", "XImp"), ("XFmn", "XFmp"), ("XKmn", "XKmp"),
      ("XTsn", "XTsp"), ("XIsn", "XIsp"), ("XFsn", "XFsp"), ("XKsn", "XKsp"), ("XIdn", "XIdp"), ("XPan", "XPap"),
      ("XPbn", "XPbp")],
@@ -66,8 +70,6 @@ STACKS = [
      ("XQ2bn", "XQ2bp"), ("XAan", "XAap"), ("XAbn", "XAbp"), ("XAcn", "XAcp"), ("XAdn", "XAdp"), ("XAna", "XApa"),
      ("XAnb", "XApb"), ("XLqna", "XLqpa"), ("XLqnb", "XLqpb"), ("XLbna", "XLbpa"), ("XLbnb", "XLbpb"),
      ("XGan", "XGap"), ("XGbn", "XGbp")],
-    [("XW0", None), ("XW1", None), ("XW2", None), ("XNd", "XPc"), ("XKa1", "XMa1"), ("XKb1", "XMb1"),
-     ("XKb2", "XMb2"), ("XKa2", "XMa2"), ("XKe", "XKu"), ("XYn", "XYp"), ("XFbn", "XFbp"), ("XFan", "XFap")],
     [("XUmn", "XUmp"), ("XUin", "XUip"), ("XUfn", "XUfp"), ("XUkn", "XUkp"), ("XVsn", "XVsp"), ("XVin", "XVip"),
      ("XVfn", "XVfp"), ("XVkn", "XVkp"), ("XLan", "XLap")],
 ]
@@ -552,14 +554,14 @@ def draw_passives(drawing, devices, x0, top):
     """Capacitor row under the stacks and resistor strips under it; returns terminals, lowest y and the fan edges."""
     terminals = []
 
-    # unit row with a dummy at each end, then the other capacitors
+    # the other capacitors, then the unit row with a dummy at each end
     unit = CAPACITORS[UNIT_ROW[0]]
     row_y = top - REGION_GAP - CAP_TAB - max(length for _, length in CAPACITORS.values()) - CAP_PLATE
     x = x0 + CAP_PLATE
-    placed = [("dummy", *unit, "VSS", "VSS")]
+    placed = [(name, *CAPACITORS[name], *devices[name][1]) for name in CAPACITORS if name not in UNIT_ROW]
+    placed += [("dummy", *unit, "VSS", "VSS")]
     placed += [(name, *CAPACITORS[name], *devices[name][1]) for name in UNIT_ROW]
     placed += [("dummy", *unit, "VSS", "VSS")]
-    placed += [(name, *CAPACITORS[name], *devices[name][1]) for name in CAPACITORS if name not in UNIT_ROW]
     for name, width, length, top_net, bottom_net in placed:
         terminals += draw_capacitor(drawing, x, row_y, width, length, top_net, bottom_net)
         x += width + 2 * CAP_PLATE + CAP_SPACE
@@ -570,7 +572,7 @@ def draw_passives(drawing, devices, x0, top):
     strips = []
     for name in ("XRdb", "dummy", "XRt", "dummy", "XRk"):
         _, width, length, count = RESISTORS["XRt" if name == "dummy" else name]
-        strips += [(name, k, width, length / count) for k in range(count)]
+        strips += [(name, k, width, length / count) for k in range(1 if name == "dummy" else count)]
     strip_x = x0 + 6.0
     poly_y0 = row_y - CAP_PLATE - REGION_GAP - (len(strips) - 1) * POLY_PITCH
     poly_ends = draw_poly_strips(drawing, strip_x, poly_y0, [(width, length) for _, _, width, length in strips])
