@@ -650,12 +650,13 @@ def draw_launch(layout):
     base = 0.0
 
     # a channel under the stacks for the passives' nets, clear of the
-    # transistors' wiring, with the timing node and the bit lines nearest
-    # the capacitor row and ground between them
+    # transistors' wiring, with the timing node and the bit lines nearest the
+    # capacitor row and ground between them; the threshold runs last, beside
+    # the clean rail and away from the comparator's tail
     passive_nets = {"VSS"} | {net for name, device in devices.items() if name in RESISTORS or name in CAPACITORS
                               for net in device[1][:2]}
-    channel = ["X", "VSS", "b0", "b1", "b2"]
-    channel = [net for net in channel if net in passive_nets] + sorted(passive_nets - set(channel))
+    first, last = ["X", "VSS", "b0", "b1", "b2"], ["VCLN", "vr"]
+    channel = [net for net in first if net in passive_nets] + sorted(passive_nets - set(first) - set(last)) + last
     channel_y = {net: snap(base - 1.2 - (len(channel) - 1 - k) * CHANNEL_PITCH) for k, net in enumerate(channel)}
     channel_bottom = min(channel_y.values()) - 0.5
 
