@@ -3,7 +3,6 @@
 
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -78,7 +77,6 @@ PORTS = ["CLK", "CD0", "CD1", "CD2", "LAUNCH", "SCLK", "PH", "VCLN", "VSS"]
 
 # Transistor rows (um)
 FINGER = 2.25
-DIFF_X = 0.3
 PAD_GAP = 0.25
 LEVEL = 0.4
 STUB = 0.26
