@@ -323,9 +323,11 @@ covered yet).
        reads fewer codes, step measures on in the trim's transient at
        typical, and coarse_bit_slip is caught by the launch bench.
        ``bypass`` was tried and dropped because it moved the power figure.
-     - doc/blocks.md (Simulation cost), with the clean-clone run's
-       CPU-minutes and the run table by bench. The budget is missed and the
-       attempts are recorded there.
+     - doc/blocks.md (Simulation cost, Cost of the sign-off): the
+       clean-clone run of commit 0c5c468 took 413.8 CPU-minutes and 4,115 s,
+       its longest run 25.0 minutes (detect at typical), with the run table
+       by bench. The budget is missed: the three attempts and what each
+       saved are recorded there, and the README gives the figure.
    * - G3
      - Continuing the trim's transient would make detect a 62-cycle
        transient and start wake with its rails charged.
@@ -358,7 +360,9 @@ covered yet).
      - Medium
      - Every whole-macro deck runs at trtol 1 and the default reltol. The
        step bench was run at slow and fast with trtol 0.5 and with reltol
-       1e-4: no figure moved by more than one code and no verdict changed.
+       1e-4. On commit 0c5c468 both printed exactly the sign-off's figures;
+       on the launch before its faster comparator they moved figures by one
+       code and changed no verdict.
      - doc/blocks.md (Time step).
    * - G7
      - The model was trusted only at typical: it read up to 2 and 3 codes

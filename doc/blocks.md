@@ -319,15 +319,15 @@ A probe of 64 at code 3 only bounds its reading from below, so its prediction ro
 
 ### Time step
 
-Every whole-macro deck runs at trtol 1: the decks that co-simulate the logic have it forced by their XSPICE devices, and the step and supply-sweep decks set it. The final step bench was run at slow and fast with the sign-off's settings and with each tightened setting, the run folders copied and their decks edited (`.option trtol=0.5`, or `.option reltol=1e-4` beside trtol 1), the two tightened runs of a corner at the same time.
+Every whole-macro deck runs at trtol 1: the decks that co-simulate the logic have it forced by their XSPICE devices, and the step and supply-sweep decks set it. The step bench's run folders of the clean-clone sign-off of commit 0c5c468 at slow and fast were copied, their decks edited (`.option trtol=0.5`, or `.option reltol=1e-4` beside trtol 1) and rerun with ngspice and the sign-off's corner settings, the four runs at the same time. Each rerun trims its die again from its own readings.
 
 | setting | slow: trim, code (rising, falling), fall, parity | fast: trim, code, fall, parity | CPU s, slow and fast |
 |---|---|---|---|
-| sign-off (trtol 1, reltol 1e-3) | 1 (48); 37, 37; 13, 13; 0 | 7 (48); 56, 56; 8, 8; 0 | |
-| trtol 0.5 | 1 (48); 38, 37; 14, 13; 1 | 7 (48); 56, 56; 8, 8; 0 | 359, 465 |
-| reltol 1e-4 | 1 (48); 38, 37; 14, 13; 1 | 7 (49); 56, 56; 8, 8; 0 | 643, 849 |
+| sign-off (trtol 1, reltol 1e-3) | 1 (48); 38, 37; 14, 13; 1 | 7 (49); 56, 56; 8, 8; 0 | |
+| trtol 0.5 | 1 (48); 38, 37; 14, 13; 1 | 7 (49); 56, 56; 8, 8; 0 | 336, 440 |
+| reltol 1e-4 | 1 (48); 38, 37; 14, 13; 1 | 7 (49); 56, 56; 8, 8; 0 | 584, 853 |
 
-At slow both tighter settings read the rising launch one code higher than the sign-off, and agree with each other. At fast a tighter reltol moved the trim reading by one code. No figure moved by more than one code and no row's verdict changed, so the sign-off keeps its settings. Its figures are settled to about one code, as at typical (finding G6), which is the whole budget of the parity row: the slow die's parity is 0 in the sign-off and 1 with either tighter setting.
+Both tighter settings print exactly the sign-off's figures at slow and at fast, so the sign-off keeps its settings. The same comparison on the step bench of commit bdf170c, before the faster comparator of the launch, moved figures by one code: at slow both tighter settings read the rising launch one code higher than the sign-off did (38 against 37, fall 14 against 13, parity 1 against 0), and at fast reltol 1e-4 read the trim one code higher (49 against 48). With the faster comparator the sign-off reads those higher figures itself. No figure moved by more than one code in either comparison and no row's verdict changed. The figures are settled to about one code, as at typical (finding G6), which is the whole budget of the parity row.
 
 ### The README's commands in a fresh clone
 
@@ -346,6 +346,33 @@ Each command of the README's "Using it" section was run once, in order, in a fre
 `make detect` no longer stops on the missing layout of nt_core, since the target now draws the core first. `make check` runs the unit tests, the logic benches, the budgets and every sign-off configuration; `.ci/run` runs it, and its clean-clone run is below.
 
 ### Cost of the sign-off
+
+The clean-clone run of commit 0c5c468, with every lever of the table above kept, was timed as one process with `/usr/bin/time -v` on the 8-core machine with nothing else heavy running (`env -i HOME=<empty folder> PATH=... .ci/run`, with only the machine's tool paths set). Both configurations ended `SIGNOFF PASS`: the spec check of signoff/nervetap.toml passed 26 of 26 items in 3,265 s and its faults check 3 of 3 in 487 s, and signoff/nt_core.toml passed DRC, LVS, extraction, its spec (319 s) and its fault. The whole `.ci/run` took **4,115 s of wall time and 413.8 CPU-minutes of user time** (607% of one core on average). Its clone sat in a folder with no ../shared beside it, so its lock check printed "not applicable"; the limits files are the locked ones, copied unchanged.
+
+Each run's minutes below are from its folder's first to its last file, with up to eight runs sharing the eight cores; ngspice runs on one thread, so a run's minutes are close to its CPU-minutes.
+
+| bench | runs | run-minutes | longest run (minutes) |
+|---|---|---|---|
+| step (three corners, 20 mismatch samples at fast, four crossings) | 27 | 189.0 | 8.2 (fast, sample 17) |
+| detect (three corners, each also at 100 mV) | 6 | 107.1 | 25.0 (typical); fast 24.0, slow 21.2, the 100 mV runs 11.6 to 12.7 |
+| wake | 3 | 33.3 | 11.6 (fast) |
+| model | 1 | 19.9 | 19.9 (typical) |
+| launch (seven code steps a corner) | 3 | 15.6 | 5.6 (typical) |
+| flow | 1 | 8.4 | 8.4 |
+| power (by part) | 1 | 7.5 | 7.5 |
+| leak | 1 | 4.6 | 4.6 |
+| logic | 1 | 0.0 | 0.0 |
+| planted faults of signoff/nervetap.toml: coarse_bit_slip (launch bench, three corners), isogate_enable_slip (leak), baseline_truncated (logic) | 5 | 15.7 | 4.1 (coarse_bit_slip at slow) |
+| signoff/nt_core.toml: the core bench at three corners, its fault | 4 | 14.8 | 5.2 (typical) |
+| all | 53 | 415.8 | |
+
+**The budget is missed.** The design plan allows 240 CPU-minutes for the whole `.ci/run` and 18 minutes for any one ngspice run; this run took 413.8 CPU-minutes, and detect at typical, fast and slow (25.0, 24.0 and 21.2 minutes) and the model bench (19.9) ran longer than 18. The clean-clone run of commit 172f537, before these levers, took 372.8 CPU-minutes and 4,224 s, with step at 199 run-minutes, detect 110, wake 32, the model bench 23, coarse_bit_slip 19 (three step runs) and the flow 7. Against it, step fell by 10 run-minutes, the model bench by 3 and coarse_bit_slip by 7, detect by 3; the total rose by 41 CPU-minutes, in benches that the earlier record did not time by bench (the launch bench with its seven code steps, the power bench that now simulates the blocks of nt_top with a meter on each part, leak and the core bench) and in sharing the machine: the step deck with every kept lever took 366 s of CPU time at fast beside one other run, and the step runs at fast up to 8.2 minutes beside seven others. The three attempts, each compared side by side on the step bench (Levers of the 240-minute budget, above):
+
+1. The levers of the plan, kept: the step bench on nt_sense without the logic and the isolation gates, a trim of two reads where the probe predicts a code in the window, the measurement in the trim's transient at typical, coarse_bit_slip caught by the launch bench's code steps, the model bench in one transient at the die's code, the longest benches first. Saving: 15% of a step run at fast alone (431 s to 366 s, the same figures); in CI, 20 run-minutes across step, the model bench and the fault.
+2. `.option bypass=1` in every deck: 9% of a step run at typical (344 s against 378 s, the same figures), dropped because the power figure moved from 1.816 to 1.986 mW and the core bench's operating point failed (doc/failures.md).
+3. The trim's probe one clock edge earlier in the benches without the logic: one of the about 19 simulated cycles of a step run at slow and fast (about 5%), dropped because the slow die's trim reading moved from 48 to 47 (doc/failures.md).
+
+What is left is the number of simulated cycles that the rows need, at about 20 CPU-seconds a cycle of the whole macro on a shared machine: detect runs 49 cycles (the length row allows 50) to hold the wake, the baseline and the 30 quiet decisions that its rows count, so a detect run alone takes about 20 minutes (`make detect`, 1,229 s, above) and cannot meet 18 minutes without leaving out decisions that a row counts. Each of the 24 step runs away from the trim's supply and temperature powers up twice, because ngspice sets the temperature for a whole analysis and the die's code is chosen at 1.8 V and 27 C. The settings that would cut the cost of a cycle (trtol above 1, reltol 2e-3, bypass) moved figures and are not used.
 
 The clean-clone run of commit 31fdbfb, with the model bench, the flow and the two new planted faults (`.ci/run` on 8 cores, nothing else heavy running), ran the spec check of signoff/nervetap.toml in 3,759 s (25 of 25 items passed). The model bench started late in that check and ran alone at its end. The whole `.ci/run` then took 4,711 s of wall time and 403.7 CPU-minutes of user time (`/usr/bin/time`), both configurations ended `SIGNOFF PASS`, and the three planted faults of signoff/nervetap.toml were caught in 639 s. That is over the design plan's sign-off budget of 320 CPU-minutes and well over the 30 minutes that CI aims at: the model bench (block runs at four supplies, then the whole macro across the supply) ran last and alone, and the step runs of the new trim-window fault ran after it.
 

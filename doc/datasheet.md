@@ -43,7 +43,7 @@ Raise EN with SEL and TH already set. The headers ramp both rails up, the logic 
 
 ### Trim at test
 
-The reading at 1.8 V and 27 C must lie between 44 and 52, and the coarse delay moves it by about 5 codes a code. At test, with VMON and VDD at 1.8 V and the die at 27 C, enable the macro and read CODE at each coarse code (each code holds from the clock edge after it is set), and keep the code whose reading is nearest 47 inside the window (or nearest 47 if none is inside). Fuse or strap that code on CD[2:0]. The whole-macro testbenches run exactly this rule on each die before they measure.
+The reading at 1.8 V and 27 C must lie between 44 and 52, and the coarse delay moves it by about 5 codes a code. At test, with VMON and VDD at 1.8 V and the die at 27 C, enable the macro and read CODE at each coarse code (each code holds from the clock edge after it is set), and keep the code whose reading is nearest 47 inside the window (or nearest 47 if none is inside). Fuse or strap that code on CD[2:0]. The whole-macro testbenches choose the same code on each die before they measure, with fewer reads: code 3, then the code that its reading predicts, then a neighbour toward 47 while one could read nearer, stopping at once on a reading of 46 to 49, which no unread code can beat since adjacent codes read at least 4 apart. A test program may do the same.
 
 ### Alarm rule and settings
 
@@ -69,7 +69,7 @@ A 20 ns droop always covers a whole cycle. A 2 ns droop of 200 mV is missed in 3
 
 Every row of the specification at each corner. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Source: "extracted" means the extracted netlist of the drawn core with the schematics of the other blocks, "schematic" the schematics with estimated wire loads, "model" the numpy model.
 
-Every figure below was printed by the clean-clone sign-off of commit 31fdbfb, and again, the same, by those of commits d02cad4 and 172f537 (`.ci/run`, doc/blocks.md, Cost of the sign-off), except where a row names another run.
+Every figure below was printed by the clean-clone sign-off of commit 0c5c468 (`.ci/run`, doc/blocks.md, Cost of the sign-off), except where a row names another run.
 
 | row | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
@@ -77,16 +77,16 @@ Every figure below was printed by the clean-clone sign-off of commit 31fdbfb, an
 | detection latency, same droop | 3 cycles at most | 1.91 | 1.90 | 1.92 | extracted core |
 | alarms in the 30 decisions after the baseline | 0 | 0 | 0 | 0 | extracted core |
 | length of the detection transient | 50 cycles at most | 49.0 | 49.0 | 49.0 | extracted core |
-| droop depth at the grid node | 200 mV requested | 199.0 | 197.0 | 196.9 | extracted core |
+| droop depth at the grid node | 200 mV requested | 198.9 | 197.1 | 196.9 | extracted core |
 | 100 mV, 20 ns droop to alarm (stretch, printed only) | 3 cycles | 1.91 | 1.90 | 1.92 | extracted core |
 | coarse code chosen by the trim | | 3 | 1 | 7 | extracted core |
-| reading at 1.8 V and 27 C at that code | 44 to 52 | 49 | 48 | 48 | extracted core |
-| reading at the corner supply (rising, falling) | 30 to 63 | 49, 49 | 37, 37 | 56, 56 | extracted core |
-| fall with VMON 200 mV lower (rising, falling) | 2 codes at least | 11, 11 | 13, 13 | 8, 8 | extracted core |
+| reading at 1.8 V and 27 C at that code | 44 to 52 | 49 | 48 | 49 | extracted core |
+| reading at the corner supply (rising, falling) | 30 to 63 | 49, 49 | 38, 37 | 56, 56 | extracted core |
+| fall with VMON 200 mV lower (rising, falling) | 2 codes at least | 10, 11 | 14, 13 | 8, 8 | extracted core |
 | yield: share of 20 mismatch samples with a fall of 2 codes or more | 0.95 at least | | | 1.00 (falls 7 to 9) | extracted core |
 | enable to the first valid decision, K = 8 | 20 cycles at most | 15.5 | 15.5 | 15.5 | extracted core |
-| supply current, both headers off | 5 uA at most | | | 0.70 | extracted core |
-| power when enabled, logic excluded | 2.5 mW at most | 1.82 | | | extracted core |
+| supply current, both headers off | 5 uA at most | | | 0.71 | extracted core |
+| power when enabled, logic excluded | 2.5 mW at most | 1.86 | | | extracted core |
 | model against the macro, 1.62 to 1.98 V | 2 codes at most | 1 | | | model against the extracted core |
 | logic testbench mismatches (10,206 checks) | 0 | 0 | | | RTL |
 | unknown outputs after reset (Icarus) | 0 | 0 | | | RTL |
@@ -94,13 +94,13 @@ Every figure below was printed by the clean-clone sign-off of commit 31fdbfb, an
 | worst hold slack, 5% derate | 0 ns at least | | 0.654 | 0.241 | routed logic |
 | routing and antenna violations | 0 | 0 | | | routed logic |
 
-The project's own rows, printed by the same run: the reading stays within 33 to 60 at the three corners (37 to 56), the rising and falling readings of each of the 20 mismatch samples at fast differ by 1 code at most (0 in 9, 1 in 11), and at the crossings of supply and temperature the die reads 39 and 40 (ss, 1.62 V, 85 C), 57 (ss, 1.98 V, -20 C), 56 (ff, 1.98 V, -20 C) and 41 and 42 (ff, 1.62 V, 85 C). The drawn core alone (signoff/nt_core.toml) falls by 6, 7 and 5 codes with its line 200 mV low.
+The project's own rows, printed by the same run: the reading stays within 33 to 60 at the three corners (37 to 56), the rising and falling readings of each of the 20 mismatch samples at fast differ by 1 code at most (0 in 14, 1 in 6), each of the seven steps of the coarse delay lies within 0.45 to 1.15 ns (0.760 to 0.782 ns at typical, 1.076 to 1.112 at slow, 0.519 to 0.526 at fast), and at the crossings of supply and temperature the die reads 40 and 41 (ss, 1.62 V, 85 C), 57 (ss, 1.98 V, -20 C), 56 and 57 (ff, 1.98 V, -20 C) and 42 (ff, 1.62 V, 85 C). The drawn core alone (signoff/nt_core.toml) falls by 6, 7 and 5 codes with its line 200 mV low.
 
-Three budgets of the design plan, which are not rows of the specification, are missed: the grid dip at wake is 24.0, 10.6 and 32.0 mV at typical, slow and fast against 20 mV (of which 12.9, 10.1 and 18.2 mV is the line's own dip at every clock edge), and the VDD inrush and the clean rail's settling miss theirs at some crossings (doc/blocks.md, Wake and Crossings).
+Three budgets of the design plan, which are not rows of the specification, are missed: the grid dip at wake is 24.0, 10.6 and 32.2 mV at typical, slow and fast against 20 mV (of which 12.9, 10.2 and 18.2 mV is the line's own dip at every clock edge), and the VDD inrush and the clean rail's settling miss theirs at some crossings (doc/blocks.md, Wake and Crossings).
 
 ## Power by part
 
-The power bench measures each part from the current in its own supply pin over four steady cycles at typical, 1.8 V and 27 C, enabled, with the logic excluded. The parts add up to the enabled power. These figures were printed by `signoff sim build/scratch/one.toml power --corner typical --samples 0` on commit 0f14723, whose circuits are those of the sign-off above.
+The power bench measures each part from the current in its own supply pin over four steady cycles at typical, 1.8 V and 27 C, enabled, with the logic excluded. The parts add up to the enabled power. These figures were printed by the power bench of the clean-clone sign-off of commit 0c5c468, the run above.
 
 | part | mW |
 |---|---|
