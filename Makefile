@@ -9,8 +9,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL     := rtl/nt_logic.sv
 COSIM   := $(BUILD)/cosim/nt_cosim.so
 CORE    := $(BUILD)/layout/nt_core.gds
+ISOGATE := $(BUILD)/layout/nt_isogate.gds
 
-.PHONY: all cosim layout layout-plot budgets logic logic-bench reset-test unit test signoff check detect detect-routed map clean
+.PHONY: all cosim layout layout-isogate layout-plot budgets logic logic-bench reset-test unit test signoff check detect detect-routed map clean
 
 all: cosim
 
@@ -28,15 +29,22 @@ $(COSIM): rtl/nt_cosim.v $(RTL)
 		| grep -qx 'control samples_high samples_low ' \
 		|| { echo "vlnggen changed the input order"; cat $(BUILD)/cosim/nt_cosim_obj_dir/inputs.h; exit 1; }
 
-# Draw the core
-layout: $(CORE)
+# Draw the core and the isolation gate
+layout: $(CORE) layout-isogate
 
 $(CORE): layout/nt_core.py
 	$(PYTHON) layout/nt_core.py --out $@
 
-# Plot the drawn core for the documents
-layout-plot: $(CORE)
+# Draw the isolation gate, and its row of 65 on the core's pitch for the area
+layout-isogate: $(ISOGATE)
+
+$(ISOGATE): layout/nt_isogate.py layout/nt_core.py
+	$(PYTHON) layout/nt_isogate.py --out $@ --row $(BUILD)/layout/nt_isogate_row.gds
+
+# Plot the drawn core and isolation gate for the documents
+layout-plot: $(CORE) $(ISOGATE)
 	$(PYTHON) scripts/plot_layout.py --gds $(CORE) --out doc/nt_core_layout.png
+	$(PYTHON) scripts/plot_layout.py --gds $(ISOGATE) --cell nt_isogate --out doc/nt_isogate_layout.png
 
 # Check the drawn core's skew, tap loading and area
 budgets: $(CORE)
