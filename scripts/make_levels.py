@@ -6,7 +6,9 @@ from pathlib import Path
 
 TAPS = 64
 
-# Estimated wire loads of nt_top (F); nt_core's come from its extracted layout
+# Estimated loads of the straps between blocks (F), which are drawn only when
+# the macro is assembled; the drawn blocks' own wiring comes from their
+# extracted layouts
 WIRE = {
     "q": 5e-15,
     "isolated": 5e-15,
@@ -69,7 +71,7 @@ def top():
         lines.append(f"xiso{i} Q{i} SEN QI{i} VDD VSS nt_isogate")
     lines.append("xisoph PH SEN PHI VDD VSS nt_isogate")
 
-    lines += ["", "* estimated wire loads"]
+    lines += ["", "* estimated straps between blocks"]
     for i in range(TAPS):
         lines.append(f"cqi{i} QI{i} VSS {farads(WIRE['isolated'])}")
     lines.append(f"cphi PHI VSS {farads(WIRE['isolated'])}")
@@ -89,7 +91,7 @@ def sense():
     lines = [HEADER.format(title="Nervetap sensing path without the isolation gates"),
              ".subckt nt_sense " + wrapped(ports), ""]
     lines += sense_body(q)
-    lines += ["", "* estimated wire loads"]
+    lines += ["", "* estimated straps between blocks"]
     lines.append(f"cph PH VSS {farads(WIRE['q'])}")
     lines += ["", ".ends nt_sense", ""]
     return "\n".join(lines)
