@@ -118,10 +118,13 @@ XW2 b2 cd2p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * tail current large. The mirror output is wider than its diode, so the pair
 * trips a set overdrive above the share, which gives back the span that the
 * slower pair's lag added.
+* The divider is compensated by XCra alone, because the diffusion arm's junction
+* already loads vr. The resistor ratio spreads 16% each way over the corners
+* while the MIM and the junction spread alike, so 3 to 5% of a step is left at slow
+* and fast. It decays in about 10 ns, well within 5 cycles of power-up at slow.
 XRda VCLN vr VSS sky130_fd_pr__res_generic_nd w=0.42 l=345 $ about 95 kohm, diffusion for its TC of 1.4e-3
 XRdb vr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kohm, 9 uA through the divider
-XCra vr VCLN sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ 30 fF against the pair's kickback, small so the reference settles within 5 cycles of power-up at slow
-XCrb vr VSS sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ equals XCra, so the reference follows fast VCLN steps
+XCra vr VCLN sky130_fd_pr__cap_mim_m3_1 w=6.55 l=6.55 $ about 90 fF, Rda*Cra near Rdb*(82 fF of junction, gate and poly at vr), so vr takes its share of a VCLN step at once
 XKa xb X tn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold leaves the tail headroom at 1.62 V, short for speed
 XKb km vr tn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold leaves the tail headroom at 1.62 V, short for speed
 XMa xb km VCLN VCLN sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ mirror output 1.75 times XMb, sets the trip overdrive
