@@ -1,7 +1,10 @@
 * nt_launch bench: gap across a VDD step through the clean header
 
-* supplies: VDD steps 200 mV down and back, the line is held
-Vvdd vdd 0 pwl(0 {vdd} 29n {vdd} 30n {vdd-0.2} 129n {vdd-0.2} 130n {vdd})
+* supplies: VDD steps 200 mV and back, the line is held
+* VDD steps up first at slow, because 1.42 V lies below the supply range and
+* delays the code-7 launch past the next clock edge.
+.param vstep = {vdd > 1.7 ? -0.2 : 0.2}
+Vvdd vdd 0 pwl(0 {vdd} 29n {vdd} 30n {vdd+vstep} 129n {vdd+vstep} 130n {vdd})
 Xhc vdd VCLN vdd 0 nt_header_clean
 Vline vline 0 {vdd}
 
