@@ -541,17 +541,17 @@ def subcircuit_nets(lines):
     return nets - ports
 
 
-def core_only_net(netlist, schematic):
-    """One net of nt_core in the simulated netlist that the schematic lacks, or None.
+def drawn_only_net(netlist, schematic, cell="nt_core"):
+    """One net of a cell in the simulated netlist that its schematic lacks, or None.
 
-    Only an extracted core has such nets, so reading one in the transient shows
-    that the extracted definition is the one simulated.
+    Only an extracted layout has such nets, so reading one in the transient
+    shows that the extracted definition is the one simulated.
     """
     found = {name: text for name, _, text in subcircuits(netlist)[0]}
     drawn = {name: text for name, _, text in subcircuits(schematic)[0]}
-    if "nt_core" not in found or "nt_core" not in drawn:
-        raise MeasureError("nt_core is not defined in both the netlist and its schematic")
-    extra = subcircuit_nets(joined(found["nt_core"])) - subcircuit_nets(joined(drawn["nt_core"]))
+    if cell not in found or cell not in drawn:
+        raise MeasureError(f"{cell} is not defined in both the netlist and its schematic")
+    extra = subcircuit_nets(joined(found[cell])) - subcircuit_nets(joined(drawn[cell]))
     simple = sorted(net for net in extra if SIMPLE_NET.match(net))
     return simple[0] if simple else None
 
@@ -583,8 +583,17 @@ def netlists(corner, kind):
     return [out]
 
 
-def extracted_probe(corner):
-    return core_only_net(corner.folder / "netlist.spice", ROOT / "spice" / "nt_core.sp")
+# Drawn cells whose extracted nets the step bench reads, by figure name and instance
+PROBED_CELLS = {"core": ("nt_core", "xtop.xcore"), "launch": ("nt_launch", "xtop.xlaunch")}
+
+
+def extracted_probes(corner):
+    """The vector of one extracted-only net of each probed cell, or None for a schematic."""
+    probes = {}
+    for figure, (cell, instance) in PROBED_CELLS.items():
+        net = drawn_only_net(corner.folder / "netlist.spice", ROOT / "spice" / f"{cell}.sp", cell)
+        probes[figure] = f"v({instance}.{net})" if net else None
+    return probes
 
 
 def read_plan_lines():
@@ -717,9 +726,8 @@ def deck(kind, corner):
     saved = (f"v(clk) v(en) v(vmon) {logic_vectors}v(xtop.launch) v(xtop.sclk) "
              f"v(xtop.vline) v(xtop.vcln) v(pulse) i(vvdd) i(vgrid) {word_vectors} "
              + " ".join(f"v(xtop.xcore.out{tap})" for tap in PLOTTED_TAPS))
-    probe = extracted_probe(corner) if kind == "step" else None
-    if probe:
-        saved += f" v(xtop.xcore.{probe})"
+    if kind == "step":
+        saved += "".join(f" {vector}" for vector in extracted_probes(corner).values() if vector)
 
     # Trim rounds nest, each one resuming the paused transient only if its plan asks
     control = trim_round(kind, saved, 1)
@@ -1010,10 +1018,10 @@ def run_bench(kind):
             print("no alarm followed the droop before the end of the run")
     elif kind == "step":
         figures.update(step_figures(run, corner.vclean, first, word))
-        probe = extracted_probe(corner)
-        figures["extracted_core"] = int(probe is not None and f"v(xtop.xcore.{probe})" in run)
-        if probe:
-            print(f"net {probe} of the extracted core read in the transient")
+        for figure, vector in extracted_probes(corner).items():
+            figures[f"extracted_{figure}"] = int(vector is not None and vector in run)
+            if vector:
+                print(f"{vector} of the extracted {figure} read in the transient")
     elif kind == "wake":
         figures.update(wake_figures(run))
     elif kind == "supply":

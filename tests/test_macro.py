@@ -302,26 +302,26 @@ def test_sweep_figures_one_latency_per_droop():
     assert np.isnan(figures["latency_phase_0.9"])
 
 
-def test_core_only_net_finds_a_net_the_schematic_lacks():
+def test_drawn_only_net_finds_a_net_the_schematic_lacks():
     cases = Path(__file__).parent / "cases"
-    net = macro.core_only_net(cases / "core_extracted.sp", cases / "core_schematic.sp")
+    net = macro.drawn_only_net(cases / "core_extracted.sp", cases / "core_schematic.sp")
     # a_120_36# is skipped because ngspice cannot save a vector of that name
     assert net == "spine_w"
 
 
-def test_core_only_net_is_none_for_the_schematic_itself():
+def test_drawn_only_net_is_none_for_the_schematic_itself():
     cases = Path(__file__).parent / "cases"
-    assert macro.core_only_net(cases / "core_schematic.sp", cases / "core_schematic.sp") is None
+    assert macro.drawn_only_net(cases / "core_schematic.sp", cases / "core_schematic.sp") is None
 
 
-def test_core_only_net_fails_without_a_core(tmp_path):
+def test_drawn_only_net_fails_without_a_core(tmp_path):
     cases = Path(__file__).parent / "cases"
     other = tmp_path / "other.sp"
     other.write_text(".subckt nt_tap IN MID OUT VLINE VSS\n.ends nt_tap\n")
     with pytest.raises(MeasureError):
-        macro.core_only_net(other, cases / "core_schematic.sp")
+        macro.drawn_only_net(other, cases / "core_schematic.sp")
     with pytest.raises(MeasureError):
-        macro.core_only_net(tmp_path / "missing.sp", cases / "core_schematic.sp")
+        macro.drawn_only_net(tmp_path / "missing.sp", cases / "core_schematic.sp")
 
 
 def wake_table(wake_dip, ripple):
@@ -461,3 +461,16 @@ def test_run_ngspice_fails_on_a_failed_measurement(tmp_path):
 def test_run_ngspice_fails_on_a_missing_deck(tmp_path):
     with pytest.raises(MeasureError):
         macro.run_ngspice(tmp_path, "none.sp", tmp_path / "none.log")
+
+
+def test_drawn_only_net_reads_the_named_cell(tmp_path):
+    schematic = tmp_path / "schematic.sp"
+    schematic.write_text(".subckt nt_launch CLK X VSS\nr1 CLK x_mid 1k\nr2 x_mid X 1k\n.ends nt_launch\n")
+    extracted = tmp_path / "extracted.sp"
+    extracted.write_text(".subckt nt_core A VSS\nr1 A core_only 1k\n.ends nt_core\n"
+                         ".subckt nt_launch CLK X VSS\nr1 CLK x_mid 1k\nr2 x_mid X 1k\n"
+                         "c1 x_mid plate_b 1f\n.ends nt_launch\n")
+    assert macro.drawn_only_net(extracted, schematic, "nt_launch") == "plate_b"
+    assert macro.drawn_only_net(schematic, schematic, "nt_launch") is None
+    with pytest.raises(MeasureError):
+        macro.drawn_only_net(extracted, schematic, "nt_core")
