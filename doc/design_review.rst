@@ -290,8 +290,8 @@ block, the whole-macro decks, the clean-clone sign-off and its run folders,
 the detect waveform), and one reviewer who had no part in the plan read the
 specification and the plan's later work. A second reviewer read the built
 netlists, benches and results for faults that no bench would catch (G8 to
-G10, which belong to the drawn launch and to the tracking mode and are not
-covered yet).
+G10). G8 is covered in part below; G9 and G10 belong to the tracking mode
+and are not covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -373,4 +373,19 @@ covered yet).
        cause of the slow false alarms.
      - ``make map``, which prints the agreement at each corner; row
        ``agreement`` at typical in CI.
+   * - G8
+     - A fast step of VDD moves the launch by about a tap: the threshold
+       divider is not compensated for the junction at vr, and no bench
+       steps VDD.
+     - Medium
+     - XCra grown to about 90 fF and XCrb removed, so the divider takes its
+       share of a step at once. The launch bench's VDD-step case
+       (benches/launch_vdd.sp) prints the largest shift in the ten cycles
+       after the step, in all and from the settled gap.
+     - In part. The divider's own shift is 0.02 and 0.56 half taps at
+       typical and fast (doc/blocks.md, Threshold divider and a step of
+       VDD). Not covered: the whole shift, 1.6 and 2.1 half taps from the
+       gap's steady supply slope; the deck at slow, which loses launches;
+       the row; and the check with the drawn launch, whose first drawing
+       is not in the macro (doc/failures.md).
 

@@ -63,6 +63,36 @@ The skew is the rising launch's gap less the falling launch's, at the worst code
 
 Five mismatch samples at typical (`--samples 5`) gave launch skews of 10.9 to 13.5 ps. The block takes 0.29 mW at typical, of which the launch path is 0.18 mW.
 
+### Threshold divider and a step of VDD
+
+The divider's diffusion arm loads vr with about 82 fF of junction, gate and poly capacitance, which the two equal 30 fF MIM capacitors of the first divider did not balance, so a fast step of VCLN reached vr by only about a fifth and vr settled over about 6 ns (finding G8). XCrb is now removed and XCra is 6.55 um square (about 90 fF), so that Rda·Cra is close to Rdb times the capacitance at vr. In an AC run of the divider, the share of a fast step that reaches vr went from about 0.22 at every corner to 0.518, 0.523 and 0.526 at typical, slow and fast, against DC shares of 0.515, 0.551 and 0.470. The resistor ratio spreads about 16% each way over the corners while the MIM and the junction spread alike, so no one size fits every corner, and 6.55 um splits what is left between slow and fast.
+
+A scratch deck of the launch at typical, fed through nt_header_clean with VDD stepping 200 mV down and the threshold taken either from the divider or from an ideal source at the DC share of VCLN, split the shift of the launch-to-sampling gap in the cycle of the step into +170 ps from the uncompensated divider (vr started 58 mV high) and -110 ps from the two paths. The -110 ps is the gap's steady supply slope, which the settled gap at the lower supply shows too: SCLK slows by 274 ps and the launch path by about 164 ps. This split was not run at slow or fast.
+
+With the compensated divider, `signoff sim signoff/nervetap.toml launch --corner C --samples 0` moved every gap by 3.4 ps at most and left t_sclk, the SCLK slew and the PH figures unchanged. The code steps now lie within 0.759 to 0.783 ns at typical, 1.075 to 1.113 ns at slow and 0.519 to 0.528 ns at fast, and the launch skew is 8.8, 15.5 and 7.8 ps.
+
+`benches/launch_vdd.sp` feeds the launch at code 7 through the real clean header, with EN tied to VDD and the line held, steps VDD by 200 mV down and back up (up first at slow, so the rail stays in the supply range), each step ending 1 ns before a clock edge, and compares each of the ten cycles after a step with the same launch direction before it. It takes the corner's tap delay from four loaded slices on the held line. `signoff sim signoff/nervetap.toml launch_vdd --corner C --samples 0` printed, with the compensated divider:
+
+| corner | tap ps | largest shift, down and up (ps) | settled shift (ps) | shift from the settled gap (ps) | that shift in half taps |
+|---|---|---|---|---|---|
+| typical | 137.3 | -111.0, +113.4 | -100.4, +109.0 | -1.3, +0.8 | 0.02 |
+| fast | 104.4 | -101.5, +109.9 | -73.5, +79.1 | -29.0, +28.8 | 0.56 |
+| slow | 210.2 | lost launches after the step | | | |
+
+The divider's own transient is now well inside half a tap at typical and fast, but the whole shift, which the plan's row holds to half the corner's tap delay, is 1.6 and 2.1 half taps there, almost all of it the gap's steady supply slope. No row holds the bench yet, so the sign-off does not run it: the steady slope needs the SCLK path balanced against the launch path, which moves t_sclk and every gap, and at slow the code-7 launch lands about 9.3 ns after its edge, so the step meets the end of the previous ramp and the deck loses launches (doc/failures.md). A step in the middle of the ramp was not simulated.
+
+### Drawn launch, not yet in the macro
+
+A first drawing of the launch block (85.2 by 69.2 um, 5,898 um2, on branch draw-launch at commit 984261e, before the divider change) is clean in KLayout's DRC deck and Magic's full rules and matches its schematic, and a planted open unit plate fails its LVS. It places the seven units in one row in the order b2 b1 b2 b0 b2 b1 b2 between two dummies, folds the timing resistor into two strips between dummy strips, lays the two divider arms side by side, and splits the comparator pair and mirror into two fingers each in the order A B B A. Extracted by Magic, node X carries 42.7 fF of wiring (21.7 fF of it to VSS), vr 24.1 fF and the SCLK driver's output 34.4 fF, and each unit gains about 2 fF of fringe. Its own configuration, with the launch bench on the extracted block, printed:
+
+| corner | t_sclk ps | gap0 ns | gap7 ns | code steps ns |
+|---|---|---|---|---|
+| typical | 1057 (766 on the schematic) | 1.836 (0.455) | 7.233 (5.800) | 0.715 to 0.860 |
+| slow | 1651 (1176) | 2.356 (0.561) | codes 6 and 7 launch past the next clock edge | 1.045 to 1.189 |
+| fast | 807 (585) | 1.371 (0.320) | 5.014 (3.932) | 0.443 to 0.586 |
+
+The wiring on X and on the long-channel SCLK stage moves gap0 by about 1.4 ns at typical, about nine taps, and the code-7 launch at slow past the cycle, so the code-step row fails at slow and fast. The drawing is not in the macro: the block must be retuned for its drawn load (the unit shrunk so that unit and fringe are again about 41 fF, XC0 and XRt set for the wiring on X, the SCLK stage for its wiring) and drawn again with the compensated divider.
+
 ## Headers
 
 The header bench loads VLINE with 64 real taps launched at 100 MHz and VCLN with 10 pF and an estimated 7 pC at each sampling edge. Both rails start discharged.
@@ -111,6 +141,20 @@ The drawn wiring is heavier than the 3 fF a node that the schematic was sized wi
 `signoff sim signoff/nt_core.toml core --corner fast --samples 20` gave a split of -33.7 to 15.7 ps over the 20 samples (sigma 11.6 ps), about 0.15 codes over the 56 taps of a fast reading; the previous drawing gave -24 ps without mismatch and a sigma of 38 ps.
 
 The tap bench loads MID and OUT with the drawn 6.1 fF each. `signoff sim signoff/nervetap.toml tap --corner C --samples 0` printed 137.6 ps at typical (rising 137.59, falling 137.60), 211.5 ps at slow and 102.2 ps at fast, about 8% under the extracted core, whose wiring also couples to its neighbours.
+
+## Drawn isolation gate
+
+`layout/nt_isogate.py` draws the isolation gate into `build/layout/nt_isogate.gds`, 6.90 by 4.48 um (30.9 um2), so that it steps on the core's 6.9 um pitch. A enters at the top edge and Y leaves at the bottom edge, both on second metal in the core's Q column, so each QI leaves the gate row straight, and EN, VDD and VSS run across the cell on first metal and join when cells abut. The devices keep the schematic's sizes. With `--row` the script also writes the row of 65 gates (448.5 by 4.48 um, 2,009 um2), which was checked by hand with the same DRC decks (no errors) but is not judged by the sign-off.
+
+`signoff run signoff/nt_isogate.toml` (SIGNOFF PASS) runs both DRC decks, the LVS match and the gate's own row on the extracted cell, whose wiring is 4.86 fF (2.39 fF of it VDD to VSS, about 0.86 fF on A and 0.75 fF on Y). The bench drives A with a 0.4 ns edge on the clean rail, the rising edge of a sampler output at slow, into 5 fF of wire and one sky130_fd_sc_hd__inv_1 input:
+
+| corner | falling output ns | rising output ns |
+|---|---|---|
+| typical | 0.135 | 0.255 |
+| slow | 0.187 | 0.368 |
+| fast | 0.097 | 0.185 |
+
+The row holds the worse delay at 1 ns or less. The whole-macro benches that contain the gates (detect, wake, leak, power and the model's macro run) simulate the extracted cell. The straps between blocks (5 fF on each QI and on PHI, 5 fF on PH) stay estimated in scripts/make_levels.py until the macro is assembled, because the gate's extracted wiring ends at its own pins. With the extracted gates the power bench at typical read 1.873 mW (the gates 0.074 mW against 0.066) and the leak bench at fast 0.708 uA (`signoff sim signoff/nervetap.toml power --corner typical --samples 0`, `... leak --corner fast --samples 0`, commit dddfc92).
 
 ## Crossings
 
@@ -243,12 +287,12 @@ Each planted fault is a patch under tests/faults/ that the sign-off applies to a
 
 | fault | slip | caught by | what it moves |
 |---|---|---|---|
-| isogate_enable_slip | the enable device of an isolation gate takes its gate from the sampler output | row `leakage` | supply current with both headers off |
+| isogate_enable_slip | the enable device of the isolation gate takes its gate from the sampler output, in the schematic and in the drawn gate (its gate poly cut from the EN pad and joined to A's), rebuilt with `make -B layout` so that the extracted gate carries it | row `leakage` | supply current with both headers off |
 | gate_contact_spacing (nt_core.toml) | a gate contact drawn too close in the core's slice | DRC | the drawn core |
-| coarse_bit_slip | the second unit capacitor of CD1 wired to the switch node of CD2, so CD1 adds one unit and CD2 five | row `trim_window` | the model's launch delay at 1.8 V: codes 2 and 3 move by -0.79 and -0.77 ns, codes 4 and 5 by +0.75 and +0.77 ns; the model's readings of codes 3 and 4 go from 48 and 43 to 53 and 38 |
+| coarse_bit_slip | the second unit capacitor of CD1 wired to the switch node of CD2, so CD1 adds one unit and CD2 five | row `code_steps` (the trim window before finding G4) | the launch bench's code steps: one of about -0.01 ns and one of 2.3 to 3.3 ns at every corner |
 | baseline_truncated | the baseline is shifted to half codes without rounding | row `logic_bench` | the logic's alarm edge |
 
-The launch figures of coarse_bit_slip were printed by the model bench on a patched copy (`signoff sim signoff/nervetap.toml model --corner typical --samples 0` in that copy, before the bench gained its stretched cycles). In the same copy the step bench at typical read 54 at code 3 and 39 at code 4, so no code landed in the trim window of 44 to 52. The logic bench on a copy with baseline_truncated printed 30 failures, in the cases `baseline_rounding` and `random`.
+The older launch figures of coarse_bit_slip were printed by the model bench on a patched copy (`signoff sim signoff/nervetap.toml model --corner typical --samples 0` in that copy, before the bench gained its stretched cycles). In the same copy the step bench at typical read 54 at code 3 and 39 at code 4, so no code landed in the trim window of 44 to 52. The logic bench on a copy with baseline_truncated printed 30 failures, in the cases `baseline_rounding` and `random`.
 
 ## Logic timing
 

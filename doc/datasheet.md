@@ -67,27 +67,27 @@ A 20 ns droop always covers a whole cycle. A 2 ns droop of 200 mV is missed in 3
 
 ## Characteristics
 
-Every row of the specification at each corner. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Source: "extracted" means the extracted netlist of the drawn core with the schematics of the other blocks, "schematic" the schematics with estimated wire loads, "model" the numpy model.
+Every row of the specification at each corner. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Source: "extracted core" means the extracted netlist of the drawn core with the schematics of the other blocks, "extracted core and isolation gates" adds the extracted netlist of the drawn isolation gate, "schematic" the schematics with estimated wire loads, "model" the numpy model. The headers and the launch are simulated from their schematics. The trim and step rows come from the step bench, whose level has no isolation gates.
 
 Every figure below was printed by the clean-clone sign-off of commit 0c5c468 (`.ci/run`, doc/blocks.md, Cost of the sign-off), except where a row names another run.
 
 | row | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
-| main function at typical: 200 mV, 20 ns droop to alarm (K = 1, TH = 1.5 codes, onset at the worst phase) | 3 cycles at most | 1.91 | | | extracted core |
-| detection latency, same droop | 3 cycles at most | 1.91 | 1.90 | 1.92 | extracted core |
-| alarms in the 30 decisions after the baseline | 0 | 0 | 0 | 0 | extracted core |
-| length of the detection transient | 50 cycles at most | 49.0 | 49.0 | 49.0 | extracted core |
-| droop depth at the grid node | 200 mV requested | 198.9 | 197.1 | 196.9 | extracted core |
-| 100 mV, 20 ns droop to alarm (stretch, printed only) | 3 cycles | 1.91 | 1.90 | 1.92 | extracted core |
+| main function at typical: 200 mV, 20 ns droop to alarm (K = 1, TH = 1.5 codes, onset at the worst phase) | 3 cycles at most | 1.91 | | | extracted core and isolation gates |
+| detection latency, same droop | 3 cycles at most | 1.91 | 1.90 | 1.92 | extracted core and isolation gates |
+| alarms in the 30 decisions after the baseline | 0 | 0 | 0 | 0 | extracted core and isolation gates |
+| length of the detection transient | 50 cycles at most | 49.0 | 49.0 | 49.0 | extracted core and isolation gates |
+| droop depth at the grid node | 200 mV requested | 198.9 | 197.1 | 196.9 | extracted core and isolation gates |
+| 100 mV, 20 ns droop to alarm (stretch, printed only) | 3 cycles | 1.91 | 1.90 | 1.92 | extracted core and isolation gates |
 | coarse code chosen by the trim | | 3 | 1 | 7 | extracted core |
 | reading at 1.8 V and 27 C at that code | 44 to 52 | 49 | 48 | 49 | extracted core |
 | reading at the corner supply (rising, falling) | 30 to 63 | 49, 49 | 38, 37 | 56, 56 | extracted core |
 | fall with VMON 200 mV lower (rising, falling) | 2 codes at least | 10, 11 | 14, 13 | 8, 8 | extracted core |
 | yield: share of 20 mismatch samples with a fall of 2 codes or more | 0.95 at least | | | 1.00 (falls 7 to 9) | extracted core |
-| enable to the first valid decision, K = 8 | 20 cycles at most | 15.5 | 15.5 | 15.5 | extracted core |
-| supply current, both headers off | 5 uA at most | | | 0.71 | extracted core |
-| power when enabled, logic excluded | 2.5 mW at most | 1.86 | | | extracted core |
-| model against the macro, 1.62 to 1.98 V | 2 codes at most | 1 | | | model against the extracted core |
+| enable to the first valid decision, K = 8 | 20 cycles at most | 15.5 | 15.5 | 15.5 | extracted core and isolation gates |
+| supply current, both headers off | 5 uA at most | | | 0.71 | extracted core and isolation gates |
+| power when enabled, logic excluded | 2.5 mW at most | 1.86 | | | extracted core and isolation gates |
+| model against the macro, 1.62 to 1.98 V | 2 codes at most | 1 | | | model against the extracted core and isolation gates |
 | logic testbench mismatches (10,206 checks) | 0 | 0 | | | RTL |
 | unknown outputs after reset (Icarus) | 0 | 0 | | | RTL |
 | worst setup slack, 5% derate | 0 ns at least | | 0.190 | 4.220 | routed logic |
@@ -135,4 +135,8 @@ The plot, made by `scripts/plot_detect.py` from the `run.txt` of `signoff sim si
 
 ![nt_core layout](nt_core_layout.png)
 
-The drawn core is 455.4 um by 31.0 um (14,127 um2): 64 slices of a tap above its sampler between two dummy slices, with the sampler clock spine fed at its centre (2.9 ps of skew at slow) and 6.1 fF of wiring on every MID and OUT. It is clean in KLayout's DRC deck and Magic's full rules and matches its schematic. The routed logic is 1,454 cells in 13,140 um2 of core (doc/blocks.md, Logic timing).
+The drawn core is 455.4 um by 31.0 um (14,127 um2): 64 slices of a tap above its sampler between two dummy slices, with the sampler clock spine fed at its centre (2.9 ps of skew at slow) and 6.1 fF of wiring on every MID and OUT. It is clean in KLayout's DRC deck and Magic's full rules and matches its schematic.
+
+![nt_isogate layout](nt_isogate_layout.png)
+
+The isolation gate is 6.90 um by 4.48 um (30.9 um2), drawn to step on the core's pitch, with A entering at its top edge and QI leaving at its bottom edge in the core's Q column, so the row of 65 is 448.5 um by 4.48 um. It is clean in both DRC decks and matches its schematic, and into 5 fF and one logic input its output follows a sampler-like edge within 0.37 ns at slow (doc/blocks.md, Drawn isolation gate). The launch and the headers are not drawn yet. The routed logic is 1,454 cells in 13,140 um2 of core (doc/blocks.md, Logic timing).

@@ -71,6 +71,12 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **A sampler sat at mid-rail at the read time.** At ss with low passives, 1.62 V and -20 C, the edge met a sampler at the sampling instant, and its output was still at 0.93 V 3 ns after the clock edge, so the bench refused the word. The benches now read the isolated outputs 8 ns after the clock edge, as the logic does at the next edge, which gives a sampler most of a cycle to resolve.
 - **The extracted-net probe read a model name.** Magic writes the kit's devices as `X` instances with their parameters last, and the parser took the model name for a net. It now drops parameters first and then the last word.
 
+## Threshold divider and drawn launch
+
+- **The threshold divider took a fifth of a fast supply step.** The diffusion arm loads vr with about 82 fF of junction, gate and poly capacitance, and the two equal 30 fF MIM capacitors did not balance it, so a 200 mV step of VDD through the clean header moved the launch-to-sampling gap by +170 ps in the cycle of the step at typical (a scratch run with an ideal threshold for comparison), about a tap. XCrb was removed and XCra grown to about 90 fF, so Rda·Cra is close to Rdb times the capacitance at vr, and the divider's part is now 1 ps at typical and 29 ps at fast (doc/blocks.md, Threshold divider and a step of VDD).
+- **The gap's whole shift after a step of VDD is over half a tap (open).** After the divider was compensated, the gap still moves by -111 and +113 ps at typical and -102 and +110 ps at fast for a 200 mV step down and up, 1.6 and 2.1 half taps, because its steady supply slope is about -110 ps (typical) and -75 ps (fast) for 200 mV: SCLK slows more than the launch path. At slow the VDD-step deck loses launches after the step, since the code-7 launch lands about 9.3 ns after its edge and the step meets the end of the previous ramp, and whether a toggle is really lost was not found. The next attempt is to balance the SCLK path against the launch path, which moves t_sclk and every gap, so the launch bench and the trim must be run again. No row holds this figure yet.
+- **The drawn launch moved gap0 by about 1.4 ns (open).** A first drawing of the launch (branch draw-launch, commit 984261e) is clean in both DRC decks and matches its schematic, but its extracted wiring adds about 26 fF to ground on X, about 2 fF of fringe to every unit, bit-line capacitance that puts the units of the bits that are off in series, and wiring on the long-channel SCLK stage. gap0 rose from 0.455 to 1.836 ns at typical and t_sclk from 766 to 1,057 ps, the code-7 launch at slow fell past the next clock edge, and the fast code-7 step read 0.443 ns, so its code-step row failed. The schematic had 3% of margin to the row's 1.15 ns at slow. The next attempt is to retune the block for its drawn load (a smaller unit, XC0 and XRt set for the wiring on X) and to draw it again with the compensated divider. It is not in the macro.
+
 ## Rise and fall parity under mismatch
 
 - **One yield sample at fast split rising and falling readings by 2 codes (fixed at the second attempt).** In the clean-clone sign-off, sample 8 of the 20 at fast read 57 for its rising launch and 55 for its falling one, against the project's parity row of 1 code. Over the 20 samples the rising reading was 0.45 codes above the falling one on average, and at ss, 1.62 V and 85 C the split went the other way. The tap's rise and fall balance on the drawn loads rests on its p/n width ratio, which was set at tt and 1.8 V, because the drawn OUT wiring (5.6 fF) is heavier than MID's (4.0 fF), and the balance of a p/n ratio moves with process and supply. The shorter, narrower tap (L = 0.15 um, NMOS 0.45 um) also has more mismatch than the first cut's. The next attempt is to draw MID and OUT with equal wiring, so that the two inverters of a tap balance each other at every corner, and then to size the tap with more area at a longer channel. With K = 1 and a threshold of 1.5 codes a 2-code split does not alarm (the baseline sits between the two readings), so the detect rows still pass.
@@ -88,6 +94,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **The scratch chain bench printed no figures.** Its threshold read v(vline), which its save list left out, so every measure failed. The save list now holds the rail.
 
 - **The scratch crossing configuration ran no deck.** Its corners had no `vclean` parameter, so every block bench stopped on an undefined parameter. Each scratch corner now sets `vclean` to its supply, as the locked corners do.
+- **The planted isolation-gate fault went uncaught once the gate was drawn.** In the clean-clone sign-off of commit c5a4d36 the fault isogate_enable_slip still patched only spice/nt_isogate.sp, but the whole-macro benches now simulate the extracted gate, so the leakage row read 0.708 uA on the patched copy as on the design and the faults check failed. The patch now carries the same slip into the drawing (the NMOS half of the enable gate cut from its pad and joined to A's gate), the fault rebuilds the layout, and the patched drawing matches the patched schematic in LVS.
 - **The first clean-clone sign-off of this design was slowed by leftover runs.** Two launch benches of the crossings were still running at its start, and its detect run at fast took 21.2 minutes against 19.5 in the next run. Nothing runs beside a whole sign-off now.
 - **Runs of the sign-off over the plan's 20 minutes.** In the clean-clone sign-off of commit d02cad4 the model bench at typical took 23.9 minutes, detect at typical 22.6 and detect at fast 21.7 (run folder, first to last file), and in that of commit 172f537 detect at fast took 23.4, detect at typical 23.3 and the model bench 22.7. The model bench runs its block decks and then the whole macro at five supplies in one run, and the detect runs share the eight cores with up to seven other runs. Not fixed: splitting the model bench would still leave the detect runs over, and shortening detect would cut the quiet cycles that its false-alarm row counts. The miss is recorded in doc/blocks.md (Cost of the sign-off).
 
