@@ -324,9 +324,9 @@ and are not covered yet.
        typical, and coarse_bit_slip is caught by the launch bench.
        ``bypass`` was tried and dropped because it moved the power figure.
      - doc/blocks.md (Simulation cost, Cost of the sign-off): the
-       clean-clone run of commit 0c5c468 took 413.8 CPU-minutes and 4,115 s,
-       its longest run 25.0 minutes (detect at typical), with the run table
-       by bench. The budget is missed: the three attempts and what each
+       clean-clone run of commit 24f5b68 took 368.6 CPU-minutes and 3,630 s
+       (that of commit 0c5c468 413.8 and 4,115 s), its longest run 25.0
+       minutes (detect at typical), with the run table by bench. The budget is missed: the three attempts and what each
        saved are recorded there, and the README gives the figure.
    * - G3
      - Continuing the trim's transient would make detect a 62-cycle

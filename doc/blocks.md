@@ -391,6 +391,26 @@ Each command of the README's "Using it" section was run once, in order, in a fre
 
 ### Cost of the sign-off
 
+The latest clean-clone run is of commit 24f5b68, which adds the drawn isolation gate (extracted in every whole-macro bench that holds it, and its own configuration signoff/nt_isogate.toml) and the compensated threshold divider to the design of commit 0c5c468 below. It was timed the same way, in a clone beside ../shared, so its lock check compared the limits files with the locked ones (passed). Every configuration ended `SIGNOFF PASS`: signoff/nervetap.toml passed 26 of 26 spec items in 2,888 s and 3 of 3 planted faults in 416 s, signoff/nt_core.toml its spec in 275 s, and signoff/nt_isogate.toml in seconds. The whole `.ci/run` took **3,630 s of wall time and 368.6 CPU-minutes of user time** (613% of one core on average). An earlier run of commit c5a4d36, with the same circuits, printed the same figure on every row and failed only because the isolation-gate fault still patched the schematic alone (doc/failures.md).
+
+| bench (commit 24f5b68) | runs | run-minutes | longest run (minutes) |
+|---|---|---|---|
+| step | 27 | 168.4 | 7.4 (fast, sample 9) |
+| detect | 6 | 105.2 | 25.0 (typical); fast 23.5, slow 21.2, the 100 mV runs 11.1 to 12.4 |
+| wake | 3 | 26.7 | 9.2 (fast) |
+| model | 1 | 16.0 | 16.0 (typical) |
+| launch | 3 | 12.5 | 4.2 (slow) |
+| flow | 1 | 7.2 | 7.2 |
+| power | 1 | 5.5 | 5.5 |
+| leak | 1 | 3.3 | 3.3 |
+| logic | 1 | 0.0 | 0.0 |
+| planted faults of signoff/nervetap.toml | 5 | 13.5 | 3.6 (coarse_bit_slip at fast) |
+| signoff/nt_core.toml: core bench and its fault | 4 | 11.9 | 4.5 (typical) |
+| signoff/nt_isogate.toml: gate bench | 3 | 0.0 | 0.0 |
+| all | 56 | 370.1 | |
+
+The budget is still missed: 368.6 CPU-minutes against 240, and the three detect runs at the specification's depth (21.2 to 25.0 minutes) over the 18 minutes allowed a run, while the model bench now takes 16.0. The run of commit 0c5c468 below took 413.8 CPU-minutes on the same benches; the two runs differ mostly in how the machine was shared, since no bench was shortened between them.
+
 The clean-clone run of commit 0c5c468, with every lever of the table above kept, was timed as one process with `/usr/bin/time -v` on the 8-core machine with nothing else heavy running (`env -i HOME=<empty folder> PATH=... .ci/run`, with only the machine's tool paths set). Both configurations ended `SIGNOFF PASS`: the spec check of signoff/nervetap.toml passed 26 of 26 items in 3,265 s and its faults check 3 of 3 in 487 s, and signoff/nt_core.toml passed DRC, LVS, extraction, its spec (319 s) and its fault. The whole `.ci/run` took **4,115 s of wall time and 413.8 CPU-minutes of user time** (607% of one core on average). Its clone sat in a folder with no ../shared beside it, so its lock check printed "not applicable"; the limits files are the locked ones, copied unchanged.
 
 Each run's minutes below are from its folder's first to its last file, with up to eight runs sharing the eight cores; ngspice runs on one thread, so a run's minutes are close to its CPU-minutes.

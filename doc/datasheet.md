@@ -69,7 +69,7 @@ A 20 ns droop always covers a whole cycle. A 2 ns droop of 200 mV is missed in 3
 
 Every row of the specification at each corner. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Source: "extracted core" means the extracted netlist of the drawn core with the schematics of the other blocks, "extracted core and isolation gates" adds the extracted netlist of the drawn isolation gate, "schematic" the schematics with estimated wire loads, "model" the numpy model. The headers and the launch are simulated from their schematics. The trim and step rows come from the step bench, whose level has no isolation gates.
 
-Every figure below was printed by the clean-clone sign-off of commit 0c5c468 (`.ci/run`, doc/blocks.md, Cost of the sign-off), except where a row names another run.
+Every figure below was printed by the clean-clone sign-off of commit 24f5b68 (`.ci/run`, doc/blocks.md, Cost of the sign-off), except where a row names another run.
 
 | row | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
@@ -81,37 +81,37 @@ Every figure below was printed by the clean-clone sign-off of commit 0c5c468 (`.
 | 100 mV, 20 ns droop to alarm (stretch, printed only) | 3 cycles | 1.91 | 1.90 | 1.92 | extracted core and isolation gates |
 | coarse code chosen by the trim | | 3 | 1 | 7 | extracted core |
 | reading at 1.8 V and 27 C at that code | 44 to 52 | 49 | 48 | 49 | extracted core |
-| reading at the corner supply (rising, falling) | 30 to 63 | 49, 49 | 38, 37 | 56, 56 | extracted core |
-| fall with VMON 200 mV lower (rising, falling) | 2 codes at least | 10, 11 | 14, 13 | 8, 8 | extracted core |
+| reading at the corner supply (rising, falling) | 30 to 63 | 49, 49 | 37, 37 | 55, 55 | extracted core |
+| fall with VMON 200 mV lower (rising, falling) | 2 codes at least | 11, 11 | 13, 13 | 7, 7 | extracted core |
 | yield: share of 20 mismatch samples with a fall of 2 codes or more | 0.95 at least | | | 1.00 (falls 7 to 9) | extracted core |
 | enable to the first valid decision, K = 8 | 20 cycles at most | 15.5 | 15.5 | 15.5 | extracted core and isolation gates |
 | supply current, both headers off | 5 uA at most | | | 0.71 | extracted core and isolation gates |
-| power when enabled, logic excluded | 2.5 mW at most | 1.86 | | | extracted core and isolation gates |
-| model against the macro, 1.62 to 1.98 V | 2 codes at most | 1 | | | model against the extracted core and isolation gates |
+| power when enabled, logic excluded | 2.5 mW at most | 1.88 | | | extracted core and isolation gates |
+| model against the macro, 1.62 to 1.98 V | 2 codes at most | 0 | | | model against the extracted core and isolation gates |
 | logic testbench mismatches (10,206 checks) | 0 | 0 | | | RTL |
 | unknown outputs after reset (Icarus) | 0 | 0 | | | RTL |
 | worst setup slack, 5% derate | 0 ns at least | | 0.190 | 4.220 | routed logic |
 | worst hold slack, 5% derate | 0 ns at least | | 0.654 | 0.241 | routed logic |
 | routing and antenna violations | 0 | 0 | | | routed logic |
 
-The project's own rows, printed by the same run: the reading stays within 33 to 60 at the three corners (37 to 56), the rising and falling readings of each of the 20 mismatch samples at fast differ by 1 code at most (0 in 14, 1 in 6), each of the seven steps of the coarse delay lies within 0.45 to 1.15 ns (0.760 to 0.782 ns at typical, 1.076 to 1.112 at slow, 0.519 to 0.526 at fast), and at the crossings of supply and temperature the die reads 40 and 41 (ss, 1.62 V, 85 C), 57 (ss, 1.98 V, -20 C), 56 and 57 (ff, 1.98 V, -20 C) and 42 (ff, 1.62 V, 85 C). The drawn core alone (signoff/nt_core.toml) falls by 6, 7 and 5 codes with its line 200 mV low.
+The project's own rows, printed by the same run: the reading stays within 33 to 60 at the three corners (37 to 55), the rising and falling readings of each of the 20 mismatch samples at fast differ by 1 code at most (0 in 14, 1 in 6), each of the seven steps of the coarse delay lies within 0.45 to 1.15 ns (0.759 to 0.783 ns at typical, 1.075 to 1.113 at slow, 0.519 to 0.528 at fast), and at the crossings of supply and temperature the die reads 39 and 40 (ss, 1.62 V, 85 C), 57 (ss, 1.98 V, -20 C), 56 and 57 (ff, 1.98 V, -20 C) and 42 (ff, 1.62 V, 85 C). The drawn core alone (signoff/nt_core.toml) falls by 6, 7 and 5 codes with its line 200 mV low.
 
 Three budgets of the design plan, which are not rows of the specification, are missed: the grid dip at wake is 24.0, 10.6 and 32.2 mV at typical, slow and fast against 20 mV (of which 12.9, 10.2 and 18.2 mV is the line's own dip at every clock edge), and the VDD inrush and the clean rail's settling miss theirs at some crossings (doc/blocks.md, Wake and Crossings).
 
 ## Power by part
 
-The power bench measures each part from the current in its own supply pin over four steady cycles at typical, 1.8 V and 27 C, enabled, with the logic excluded. The parts add up to the enabled power. These figures were printed by the power bench of the clean-clone sign-off of commit 0c5c468, the run above.
+The power bench measures each part from the current in its own supply pin over four steady cycles at typical, 1.8 V and 27 C, enabled, with the logic excluded. The parts add up to the enabled power. These figures were printed by the power bench of the clean-clone sign-off of commit 24f5b68, the run above, with the extracted isolation gates.
 
 | part | mW |
 |---|---|
-| delay line (VLINE) | 0.290 |
-| samplers (their VCLN pins) | 0.849 |
+| delay line (VLINE) | 0.293 |
+| samplers (their VCLN pins) | 0.859 |
 | sampler clock (SCLK spine and the sampler clock inputs, from nt_launch) | 0.342 |
-| launch block less its sampler clock | 0.226 |
+| launch block less its sampler clock | 0.229 |
 | headers (drivers, switch drop, decoupling) | 0.082 |
-| isolation gates | 0.066 |
+| isolation gates | 0.074 |
 | the bench's 10 pF grid node | 0.0002 |
-| enabled power | 1.856 |
+| enabled power | 1.880 |
 
 The samplers and their clock take 64% of the power. The launch block's comparator runs 60 to 150 uA only while its timing node charges.
 
@@ -129,7 +129,7 @@ The map (doc/detection_map.md, made by `make map` on commit 91ac903) gives the s
 
 ![Detect at typical](detect_typical.png)
 
-The plot, made by `scripts/plot_detect.py` from the `run.txt` of `signoff sim signoff/nervetap.toml detect --corner typical --samples 0` on commit 6961ed7, whose circuits, logic and layout are those of the sign-off above, shows the 200 mV, 20 ns droop at the grid node and on VLINE, the launch and sampler clock, three taps slowing down, and ALARM rising after the onset.
+The plot, made by `scripts/plot_detect.py` from the `run.txt` of the detect run at typical of the clean-clone sign-off of commit 24f5b68, the run above, shows the 200 mV, 20 ns droop at the grid node and on VLINE, the launch and sampler clock, three taps slowing down, and ALARM rising after the onset.
 
 ## Layout
 

@@ -102,7 +102,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 - **bypass moved the enabled power by 9% and broke the core bench.** With `.option bypass=1` set for every deck in the configurations, the power bench read 1.986 mW at typical against 1.816 mW without it, on the same circuit. The core bench of signoff/nt_core.toml, whose supplies start at full voltage, printed no figure at typical and slow: its operating point came out with 275 mA in VCLN and a sampler output at mid-rail, so the check that the line rail dropped failed. Bypass skips a device's evaluation while its terminal voltages move less than the tolerances, and the small currents of idle devices are what the power figure integrates. The step bench's readings did not move at any corner with bypass, but a reading that survives an option which moves another figure by 9% is weak evidence for the 20 mismatch samples, so bypass was dropped from every deck.
 - **A probe launched one cycle earlier read one code low at slow.** With EN raised at the end of the supply ramp in the step bench, the trim's probe was first launched at clock edge 4. At slow the die's code 1 was then read 58 ns after EN and gave 47, against 48 when read 65 ns or more after EN. The rails and the launch's reference are still settling by about a code at that time at slow. The probe is launched at edge 5, and every reading is taken at least as long after EN as before.
-- **The sign-off still misses its 240 CPU-minutes and its 18 minutes a run.** The clean-clone `.ci/run` of commit 0c5c468 took 413.8 CPU-minutes and 4,115 s, and detect ran up to 25.0 minutes and the model bench 19.9. The kept levers saved 15% of a step run and about 20 run-minutes in CI, while the launch bench's seven code steps and the power bench by part added cost, and the two levers that cut more (bypass, an earlier probe) each moved a figure. The cause is the count of whole-macro cycles that the rows need at about 20 CPU-seconds each on a shared machine, and a detect run needs its 49 cycles. Not fixed after three attempts; recorded in doc/blocks.md (Cost of the sign-off) and the README.
+- **The sign-off still misses its 240 CPU-minutes and its 18 minutes a run.** The clean-clone `.ci/run` of commit 0c5c468 took 413.8 CPU-minutes and 4,115 s, and that of commit 24f5b68 368.6 CPU-minutes and 3,630 s; detect ran up to 25.0 minutes in both. The kept levers saved 15% of a step run and about 20 run-minutes in CI, while the launch bench's seven code steps and the power bench by part added cost, and the two levers that cut more (bypass, an earlier probe) each moved a figure. The cause is the count of whole-macro cycles that the rows need at about 20 CPU-seconds each on a shared machine, and a detect run needs its 49 cycles. Not fixed after three attempts; recorded in doc/blocks.md (Cost of the sign-off) and the README.
 
 ## Model
 
