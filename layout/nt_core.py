@@ -216,6 +216,18 @@ def draw_stub(drawing, net, x, y):
     drawing.square("via", column, y, VIA)
 
 
+def draw_rail(drawing, y):
+    """Rail across the slice on li1 and first metal, with its tap contacts."""
+    count = int((PITCH - 0.8) / CUT_PITCH) + 1
+    first = (PITCH - (count - 1) * CUT_PITCH) / 2
+    drawing.box("li", 0, y - CUT / 2 - 0.08, PITCH, y + CUT / 2 + 0.08)
+    drawing.box("met1", 0, y - RAIL / 2, PITCH, y + RAIL / 2)
+    for k in range(count):
+        drawing.square("licon", first + k * CUT_PITCH, y, CUT)
+        if k % 2 == 0:
+            drawing.square("mcon", first + k * CUT_PITCH, y, CUT)
+
+
 def draw_slice(layout, plan):
     cell = layout.create_cell("nt_slice")
     drawing = Drawing(layout, cell)
@@ -243,16 +255,9 @@ def draw_slice(layout, plan):
     drawing.box("met1", TWIN_WIDE_FROM, bottom, TWIN_END, top)
 
     # rails with their well and substrate tap contacts
-    count = int((PITCH - 0.8) / CUT_PITCH) + 1
-    first = (PITCH - (count - 1) * CUT_PITCH) / 2
     for rail, y in plan.rails.items():
         net = rail.split("_")[0]
-        drawing.box("li", 0, y - CUT / 2 - 0.08, PITCH, y + CUT / 2 + 0.08)
-        drawing.box("met1", 0, y - RAIL / 2, PITCH, y + RAIL / 2)
-        for k in range(count):
-            drawing.square("licon", first + k * CUT_PITCH, y, CUT)
-            if k % 2 == 0:
-                drawing.square("mcon", first + k * CUT_PITCH, y, CUT)
+        draw_rail(drawing, y)
         drawing.square("via", column_x(net), y, VIA)
         reach(net, y)
 

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from nt_core import (COLUMN, CUT, CUT_PITCH, EDGE, PITCH, RAIL, TAP, TAP_END, VIA, VIA_END, Drawing, column_x,
-                     cut_positions, snap)
+from nt_core import (COLUMN, CUT, EDGE, PITCH, TAP, TAP_END, VIA, VIA_END, Drawing, column_x, cut_positions,
+                     draw_rail, snap)
 
 COPIES = 65
 
@@ -108,16 +108,9 @@ def draw_gate(layout):
     drawing.box("met1", 0, EN_Y - EN_RAIL / 2, PITCH, EN_Y + EN_RAIL / 2)
 
     # supply rails with their well and substrate taps
-    count = int((PITCH - 0.8) / CUT_PITCH) + 1
-    first = (PITCH - (count - 1) * CUT_PITCH) / 2
     for y in (VDD_Y, VSS_Y):
         drawing.box("tap", TAP_END, y - TAP / 2, PITCH - TAP_END, y + TAP / 2)
-        drawing.box("li", 0, y - CUT / 2 - 0.08, PITCH, y + CUT / 2 + 0.08)
-        drawing.box("met1", 0, y - RAIL / 2, PITCH, y + RAIL / 2)
-        for k in range(count):
-            drawing.square("licon", first + k * CUT_PITCH, y, CUT)
-            if k % 2 == 0:
-                drawing.square("mcon", first + k * CUT_PITCH, y, CUT)
+        draw_rail(drawing, y)
 
     # well over the PMOS and its tap, implants in bands
     drawing.box("nwell", 0, VDD_Y - TAP / 2 - 0.18, PITCH, snap((p_top + N_BOTTOM) / 2))
