@@ -65,13 +65,13 @@ Five mismatch samples at typical (`--samples 5`) gave launch skews of 10.9 to 13
 
 ### Threshold divider and a step of VDD
 
-The divider's diffusion arm loads vr with about 82 fF of junction, gate and poly capacitance, which the two equal 30 fF MIM capacitors of the first divider did not balance, so a fast step of VCLN reached vr by only about a fifth and vr settled over about 6 ns (finding G8). XCrb is now removed and XCra is 6.55 um square (about 90 fF), so that Rda·Cra is close to Rdb times the capacitance at vr. In an AC run of the divider, the share of a fast step that reaches vr went from about 0.22 at every corner to 0.518, 0.523 and 0.526 at typical, slow and fast, against DC shares of 0.515, 0.551 and 0.470. The resistor ratio spreads about 16% each way over the corners while the MIM and the junction spread alike, so no one size fits every corner, and 6.55 um splits what is left between slow and fast.
+The divider's diffusion arm loads vr with about 82 fF of junction, gate and poly capacitance, which the two equal 30 fF MIM capacitors of the first divider did not balance, so a fast step of VCLN reached vr by only about a fifth and vr settled over about 6 ns (finding G8). XCrb is now removed and XCra is 6.55 um square (about 90 fF), so that Rda·Cra is close to Rdb times the capacitance at vr. In a scratch AC run of the divider on branch launch-g8 (commit 7036fe9), the share of a fast step that reaches vr went from about 0.22 at every corner to 0.518, 0.523 and 0.526 at typical, slow and fast, against DC shares of 0.515, 0.551 and 0.470. The resistor ratio spreads about 16% each way over the corners while the MIM and the junction spread alike, so no one size fits every corner, and 6.55 um splits what is left between slow and fast.
 
-A scratch deck of the launch at typical, fed through nt_header_clean with VDD stepping 200 mV down and the threshold taken either from the divider or from an ideal source at the DC share of VCLN, split the shift of the launch-to-sampling gap in the cycle of the step into +170 ps from the uncompensated divider (vr started 58 mV high) and -110 ps from the two paths. The -110 ps is the gap's steady supply slope, which the settled gap at the lower supply shows too: SCLK slows by 274 ps and the launch path by about 164 ps. This split was not run at slow or fast.
+A scratch deck of the launch at typical on commit 0c5c468, fed through nt_header_clean with VDD stepping 200 mV down and the threshold taken either from the divider or from an ideal source at the DC share of VCLN, split the shift of the launch-to-sampling gap in the cycle of the step into +170 ps from the uncompensated divider (vr started 58 mV high) and -110 ps from the two paths. The -110 ps is the gap's steady supply slope, which the settled gap at the lower supply shows too: SCLK slows by 274 ps and the launch path by about 164 ps. This split was not run at slow or fast.
 
-With the compensated divider, `signoff sim signoff/nervetap.toml launch --corner C --samples 0` moved every gap by 3.4 ps at most and left t_sclk, the SCLK slew and the PH figures unchanged. The code steps now lie within 0.759 to 0.783 ns at typical, 1.075 to 1.113 ns at slow and 0.519 to 0.528 ns at fast, and the launch skew is 8.8, 15.5 and 7.8 ps.
+With the compensated divider, `signoff sim signoff/nervetap.toml launch --corner C --samples 0` on commit 7036fe9 moved every gap by 3.4 ps at most against commit 0c5c468 and left t_sclk, the SCLK slew and the PH figures unchanged. The code steps now lie within 0.759 to 0.783 ns at typical, 1.075 to 1.113 ns at slow and 0.519 to 0.528 ns at fast, and the launch skew is 8.8, 15.5 and 7.8 ps, as the clean-clone sign-off of commit 24f5b68 printed again.
 
-`benches/launch_vdd.sp` feeds the launch at code 7 through the real clean header, with EN tied to VDD and the line held, steps VDD by 200 mV down and back up (up first at slow, so the rail stays in the supply range), each step ending 1 ns before a clock edge, and compares each of the ten cycles after a step with the same launch direction before it. It takes the corner's tap delay from four loaded slices on the held line. `signoff sim signoff/nervetap.toml launch_vdd --corner C --samples 0` printed, with the compensated divider:
+`benches/launch_vdd.sp` feeds the launch at code 7 through the real clean header, with EN tied to VDD and the line held, steps VDD by 200 mV down and back up (up first at slow, so the rail stays in the supply range), each step ending 1 ns before a clock edge, and compares each of the ten cycles after a step with the same launch direction before it. It takes the corner's tap delay from four loaded slices on the held line. `signoff sim signoff/nervetap.toml launch_vdd --corner C --samples 0` on commit 5b8a6f5 printed, with the compensated divider:
 
 | corner | tap ps | largest shift, down and up (ps) | settled shift (ps) | shift from the settled gap (ps) | that shift in half taps |
 |---|---|---|---|---|---|
@@ -144,9 +144,9 @@ The tap bench loads MID and OUT with the drawn 6.1 fF each. `signoff sim signoff
 
 ## Drawn isolation gate
 
-`layout/nt_isogate.py` draws the isolation gate into `build/layout/nt_isogate.gds`, 6.90 by 4.48 um (30.9 um2), so that it steps on the core's 6.9 um pitch. A enters at the top edge and Y leaves at the bottom edge, both on second metal in the core's Q column, so each QI leaves the gate row straight, and EN, VDD and VSS run across the cell on first metal and join when cells abut. The devices keep the schematic's sizes. With `--row` the script also writes the row of 65 gates (448.5 by 4.48 um, 2,009 um2), which was checked by hand with the same DRC decks (no errors) but is not judged by the sign-off.
+`layout/nt_isogate.py` draws the isolation gate into `build/layout/nt_isogate.gds`, 6.90 by 4.48 um (30.9 um2), so that it steps on the core's 6.9 um pitch. A enters at the top edge and Y leaves at the bottom edge, both on second metal in the core's Q column, so each QI leaves the gate row straight, and EN, VDD and VSS run across the cell on first metal and join when cells abut. The devices keep the schematic's sizes. With `--row` the script also writes the row of 65 gates (448.5 by 4.48 um, 2,009 um2), which was checked by hand with the same DRC decks on commit 693970f (no errors) but is not judged by the sign-off.
 
-`signoff run signoff/nt_isogate.toml` (SIGNOFF PASS) runs both DRC decks, the LVS match and the gate's own row on the extracted cell, whose wiring is 4.86 fF (2.39 fF of it VDD to VSS, about 0.86 fF on A and 0.75 fF on Y). The bench drives A with a 0.4 ns edge on the clean rail, the rising edge of a sampler output at slow, into 5 fF of wire and one sky130_fd_sc_hd__inv_1 input:
+`signoff run signoff/nt_isogate.toml` runs both DRC decks, the LVS match and the gate's own row on the extracted cell, and ended SIGNOFF PASS on commit 693970f and in the clean-clone sign-off of commit 24f5b68. On commit 693970f the extracted wiring was 4.86 fF (2.39 fF of it VDD to VSS, about 0.86 fF on A and 0.75 fF on Y). The bench drives A with a 0.4 ns edge on the clean rail, the rising edge of a sampler output at slow, into 5 fF of wire and one sky130_fd_sc_hd__inv_1 input. `signoff sim signoff/nt_isogate.toml isogate --corner C` on commit 693970f printed:
 
 | corner | falling output ns | rising output ns |
 |---|---|---|
@@ -391,7 +391,7 @@ Each command of the README's "Using it" section was run once, in order, in a fre
 
 ### Cost of the sign-off
 
-The latest clean-clone run is of commit 24f5b68, which adds the drawn isolation gate (extracted in every whole-macro bench that holds it, and its own configuration signoff/nt_isogate.toml) and the compensated threshold divider to the design of commit 0c5c468 below. It was timed the same way, in a clone beside ../shared, so its lock check compared the limits files with the locked ones (passed). Every configuration ended `SIGNOFF PASS`: signoff/nervetap.toml passed 26 of 26 spec items in 2,888 s and 3 of 3 planted faults in 416 s, signoff/nt_core.toml its spec in 275 s, and signoff/nt_isogate.toml in seconds. The whole `.ci/run` took **3,630 s of wall time and 368.6 CPU-minutes of user time** (613% of one core on average). An earlier run of commit c5a4d36, with the same circuits, printed the same figure on every row and failed only because the isolation-gate fault still patched the schematic alone (doc/failures.md).
+The latest clean-clone run is of commit 24f5b68 (the commits after it change only documents, and one function that draws the rails of the core and the gate, whose GDS geometry was compared with klayout's LayoutDiff and is unchanged; DRC and LVS of both cells were run again, the whole `.ci/run` was not), which adds the drawn isolation gate (extracted in every whole-macro bench that holds it, and its own configuration signoff/nt_isogate.toml) and the compensated threshold divider to the design of commit 0c5c468 below. It was timed the same way, in a clone beside ../shared, so its lock check compared the limits files with the locked ones (passed). Every configuration ended `SIGNOFF PASS`: signoff/nervetap.toml passed 26 of 26 spec items in 2,888 s and 3 of 3 planted faults in 416 s, signoff/nt_core.toml its spec in 275 s, and signoff/nt_isogate.toml in seconds. The whole `.ci/run` took **3,630 s of wall time and 368.6 CPU-minutes of user time** (613% of one core on average). An earlier run of commit c5a4d36, with the same circuits, printed the same figure on every row and failed only because the isolation-gate fault still patched the schematic alone (doc/failures.md).
 
 | bench (commit 24f5b68) | runs | run-minutes | longest run (minutes) |
 |---|---|---|---|
