@@ -391,7 +391,7 @@ Each command of the README's "Using it" section was run once, in order, in a fre
 
 ### Cost of the sign-off
 
-The latest clean-clone run is of commit 24f5b68 (the commits after it change only documents, and one function that draws the rails of the core and the gate, whose GDS geometry was compared with klayout's LayoutDiff and is unchanged; DRC and LVS of both cells were run again, the whole `.ci/run` was not), which adds the drawn isolation gate (extracted in every whole-macro bench that holds it, and its own configuration signoff/nt_isogate.toml) and the compensated threshold divider to the design of commit 0c5c468 below. It was timed the same way, in a clone beside ../shared, so its lock check compared the limits files with the locked ones (passed). Every configuration ended `SIGNOFF PASS`: signoff/nervetap.toml passed 26 of 26 spec items in 2,888 s and 3 of 3 planted faults in 416 s, signoff/nt_core.toml its spec in 275 s, and signoff/nt_isogate.toml in seconds. The whole `.ci/run` took **3,630 s of wall time and 368.6 CPU-minutes of user time** (613% of one core on average). An earlier run of commit c5a4d36, with the same circuits, printed the same figure on every row and failed only because the isolation-gate fault still patched the schematic alone (doc/failures.md).
+The latest clean-clone run is of commit 24f5b68 (the commits after it change only documents, and one function that draws the rails of the core and the gate, whose GDS geometry was compared with klayout's LayoutDiff and is unchanged; after it `signoff run signoff/nt_core.toml` and `signoff run signoff/nt_isogate.toml` ended SIGNOFF PASS again on commit a9dc412 and `make budgets` printed the same figures; the whole `.ci/run` was not run again), which adds the drawn isolation gate (extracted in every whole-macro bench that holds it, and its own configuration signoff/nt_isogate.toml) and the compensated threshold divider to the design of commit 0c5c468 below. It was timed the same way, in a clone beside ../shared, so its lock check compared the limits files with the locked ones (passed). Every configuration ended `SIGNOFF PASS`: signoff/nervetap.toml passed 26 of 26 spec items in 2,888 s and 3 of 3 planted faults in 416 s, signoff/nt_core.toml its spec in 275 s, and signoff/nt_isogate.toml in seconds. The whole `.ci/run` took **3,630 s of wall time and 368.6 CPU-minutes of user time** (613% of one core on average). An earlier run of commit c5a4d36, with the same circuits, printed the same figure on every row and failed only because the isolation-gate fault still patched the schematic alone (doc/failures.md).
 
 | bench (commit 24f5b68) | runs | run-minutes | longest run (minutes) |
 |---|---|---|---|
