@@ -10,8 +10,9 @@ RTL     := rtl/nt_logic.sv
 COSIM   := $(BUILD)/cosim/nt_cosim.so
 CORE    := $(BUILD)/layout/nt_core.gds
 LAUNCH  := $(BUILD)/layout/nt_launch.gds
+ISOGATE := $(BUILD)/layout/nt_isogate.gds
 
-.PHONY: all cosim layout layout-launch layout-plot budgets logic logic-bench reset-test unit test signoff check detect detect-routed map clean
+.PHONY: all cosim layout layout-launch layout-isogate layout-plot budgets logic logic-bench reset-test unit test signoff check detect detect-routed map clean
 
 all: cosim
 
@@ -29,8 +30,8 @@ $(COSIM): rtl/nt_cosim.v $(RTL)
 		| grep -qx 'control samples_high samples_low ' \
 		|| { echo "vlnggen changed the input order"; cat $(BUILD)/cosim/nt_cosim_obj_dir/inputs.h; exit 1; }
 
-# Draw the core and the launch block
-layout: $(CORE) $(LAUNCH)
+# Draw the core, the launch block and the isolation gate
+layout: $(CORE) $(LAUNCH) layout-isogate
 
 $(CORE): layout/nt_core.py
 	$(PYTHON) layout/nt_core.py --out $@
@@ -40,9 +41,17 @@ layout-launch: $(LAUNCH)
 $(LAUNCH): layout/nt_launch.py layout/nt_core.py spice/nt_launch.sp
 	$(PYTHON) layout/nt_launch.py --out $@
 
-# Plot the drawn core for the documents
-layout-plot: $(CORE)
+# Draw the isolation gate, and its row of 65 on the core's pitch for the area
+layout-isogate: $(ISOGATE)
+
+$(ISOGATE): layout/nt_isogate.py layout/nt_core.py
+	$(PYTHON) layout/nt_isogate.py --out $@ --row $(BUILD)/layout/nt_isogate_row.gds
+
+# Plot the drawn blocks for the documents
+layout-plot: $(CORE) $(LAUNCH) $(ISOGATE)
 	$(PYTHON) scripts/plot_layout.py --gds $(CORE) --out doc/nt_core_layout.png
+	$(PYTHON) scripts/plot_layout.py --gds $(ISOGATE) --cell nt_isogate --out doc/nt_isogate_layout.png
+	$(PYTHON) scripts/plot_layout.py --gds $(LAUNCH) --cell nt_launch --out doc/nt_launch_layout.png
 
 # Check the drawn core's skew, tap loading and area
 budgets: $(CORE)

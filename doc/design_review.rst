@@ -290,8 +290,8 @@ block, the whole-macro decks, the clean-clone sign-off and its run folders,
 the detect waveform), and one reviewer who had no part in the plan read the
 specification and the plan's later work. A second reviewer read the built
 netlists, benches and results for faults that no bench would catch (G8 to
-G10, which belong to the drawn launch and to the tracking mode and are not
-covered yet).
+G10). G8 is covered in part below; G9 and G10 belong to the tracking mode
+and are not covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -323,9 +323,11 @@ covered yet).
        reads fewer codes, step measures on in the trim's transient at
        typical, and coarse_bit_slip is caught by the launch bench.
        ``bypass`` was tried and dropped because it moved the power figure.
-     - doc/blocks.md (Simulation cost), with the clean-clone run's
-       CPU-minutes and the run table by bench. The budget is missed and the
-       attempts are recorded there.
+     - doc/blocks.md (Simulation cost, Cost of the sign-off): the
+       clean-clone run of commit 24f5b68 took 368.6 CPU-minutes and 3,630 s
+       (that of commit 0c5c468 413.8 and 4,115 s), its longest run 25.0
+       minutes (detect at typical), with the run table by bench. The budget is missed: the three attempts and what each
+       saved are recorded there, and the README gives the figure.
    * - G3
      - Continuing the trim's transient would make detect a 62-cycle
        transient and start wake with its rails charged.
@@ -358,7 +360,9 @@ covered yet).
      - Medium
      - Every whole-macro deck runs at trtol 1 and the default reltol. The
        step bench was run at slow and fast with trtol 0.5 and with reltol
-       1e-4: no figure moved by more than one code and no verdict changed.
+       1e-4. On commit 0c5c468 both printed exactly the sign-off's figures;
+       on the launch before its faster comparator they moved figures by one
+       code and changed no verdict.
      - doc/blocks.md (Time step).
    * - G7
      - The model was trusted only at typical: it read up to 2 and 3 codes
@@ -369,4 +373,19 @@ covered yet).
        cause of the slow false alarms.
      - ``make map``, which prints the agreement at each corner; row
        ``agreement`` at typical in CI.
+   * - G8
+     - A fast step of VDD moves the launch by about a tap: the threshold
+       divider is not compensated for the junction at vr, and no bench
+       steps VDD.
+     - Medium
+     - XCra grown to about 90 fF and XCrb removed, so the divider takes its
+       share of a step at once. The launch bench's VDD-step case
+       (benches/launch_vdd.sp) prints the largest shift in the ten cycles
+       after the step, in all and from the settled gap.
+     - In part. The divider's own shift is 0.02 and 0.56 half taps at
+       typical and fast (doc/blocks.md, Threshold divider and a step of
+       VDD). Not covered: the whole shift, 1.6 and 2.1 half taps from the
+       gap's steady supply slope; the deck at slow, which loses launches;
+       the row; and the check with the drawn launch, whose first drawing
+       is not in the macro (doc/failures.md).
 

@@ -23,10 +23,10 @@ The circuits are hand-written SPICE on the SKY130 1.8 V devices (sky130A). The l
 |---|---|---|---|
 | nt_header_line | VMON | weak low-Vt precharge PMOS, then a 500 um high-Vt PMOS switch with a ramped gate; drivers on VMON; no capacitor on VLINE | spice/nt_header_line.sp |
 | nt_header_clean | VDD | precharge PMOS, 3,200 um high-Vt PMOS switch, drivers, 101 pF of PMOS decoupling on VCLN | spice/nt_header_clean.sp |
-| nt_launch | VCLN | clock receiver, sampler clock driver, toggle flip-flop with PH out, coarse delay timed by a poly resistor and a 3-bit bank of MIM capacitors with a fast comparator that keeps each code step within 0.45 to 1.15 ns, launch flip-flop and driver | spice/nt_launch.sp |
+| nt_launch | VCLN | clock receiver, sampler clock driver, toggle flip-flop with PH out, coarse delay timed by a poly resistor and a 3-bit bank of MIM capacitors with a fast comparator that keeps each code step within 0.45 to 1.15 ns, its threshold divider compensated so that a fast step of VCLN reaches the threshold at once, launch flip-flop and driver | spice/nt_launch.sp |
 | nt_tap | VLINE | two equal inverters (W = 1.26 um, L = 0.17 um, equal drawn loads on MID and OUT), 149.2 ps at tt in the extracted core (doc/blocks.md) | spice/nt_tap.sp |
 | nt_saff | VCLN | StrongARM latch with NMOS input pair and four reset devices, NAND set-reset latch | spice/nt_saff.sp |
-| nt_isogate | VDD | NAND2 that holds a sampler output (or PH) off the logic until SEN rises | spice/nt_isogate.sp |
+| nt_isogate | VDD | NAND2 that holds a sampler output (or PH) off the logic until SEN rises, drawn on the core's 6.9 um pitch by `layout/nt_isogate.py` | spice/nt_isogate.sp, layout/nt_isogate.py |
 | nt_core | | 64 taps and samplers between two dummy slices, drawn by `layout/nt_core.py` | spice/nt_core.sp (generated), layout/nt_core.py |
 | nt_top | | both headers, nt_launch, nt_core, 65 isolation gates | spice/nt_top.sp (generated) |
 | nt_sense | | nt_top without the isolation gates, its sampler outputs and PH as ports; the step bench and the model's supply sweep read it | spice/nt_sense.sp (generated) |
@@ -59,45 +59,48 @@ If en goes low during the wait or the baseline, the logic is back in reset at th
 
 ## Results
 
-Every figure here was printed by the whole sign-off, `.ci/run` in a clean clone on an 8-core machine, on commit 31fdbfb, and printed again, the same on every row, on commits d02cad4 and 172f537: it ended `SIGNOFF PASS` for signoff/nervetap.toml and signoff/nt_core.toml (doc/blocks.md, Cost of the sign-off). step, range, yield, wake, detect, leak, power and the model's macro run ran on the extracted netlist of the drawn core with the schematics of the other blocks. The sign-off labels these rows "met on the schematic" because the other blocks have no layout; the `extracted` row shows that step read a net that only the extracted core has. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, passives high) and fast (ff, 1.98 V, 85 C, passives low). The datasheet (doc/datasheet.md) gives the same rows as a user guide.
+Every figure here was printed by the whole sign-off, `.ci/run` in a clean clone on an 8-core machine, on commit 24f5b68: it ended `SIGNOFF PASS` for signoff/nervetap.toml, signoff/nt_core.toml and signoff/nt_isogate.toml (doc/blocks.md, Cost of the sign-off). step, range, yield, wake, detect, leak, power and the model's macro run ran on the extracted netlist of the drawn core, and all but step (whose level, nt_sense, has no isolation gates) also on the extracted isolation gates, with the schematics of the headers and the launch. The sign-off labels these rows "met on the schematic" because those blocks have no layout; the `extracted` row shows that step read a net that only the extracted core has. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, passives high) and fast (ff, 1.98 V, 85 C, passives low). The datasheet (doc/datasheet.md) gives the same rows as a user guide.
 
 | row | figure | limit | typical | slow | fast |
 |---|---|---|---|---|---|
 | detection latency, onset just after a sampling edge | detect.latency_cycles | 3 cycles at most | 1.91 | 1.90 | 1.92 |
 | quiet cycles (30 decisions) | detect.false_alarms | 0 | 0 | 0 | 0 |
 | transient length | detect.run_cycles | 50 at most | 49.0 | 49.0 | 49.0 |
-| droop depth at the grid node | detect.droop_mv | 200 requested | 198.9 | 197.0 | 196.9 |
+| droop depth at the grid node | detect.droop_mv | 200 requested | 198.9 | 197.1 | 196.9 |
 | 100 mV droop (stretch, printed only) | detect.latency_cycles | 3 | 1.91 | 1.90 | 1.92 |
 | coarse code chosen by the trim | step.coarse_code | | 3 | 1 | 7 |
-| trim window | step.trim_reading | 44 to 52 | 49 | 48 | 48 |
-| range | step.code (rising, falling) | 30 to 63 | 49, 49 | 37, 37 | 56, 56 |
-| range margin (project row) | step.code | 33 to 60 | 49 | 37 | 56 |
-| step | step.fall (rising, falling) | 2 codes at least | 11, 11 | 13, 13 | 8, 8 |
+| trim window | step.trim_reading | 44 to 52 | 49 | 48 | 49 |
+| range | step.code (rising, falling) | 30 to 63 | 49, 49 | 37, 37 | 55, 55 |
+| range margin (project row) | step.code | 33 to 60 | 49 | 37 | 55 |
+| step | step.fall (rising, falling) | 2 codes at least | 11, 11 | 13, 13 | 7, 7 |
 | yield, 20 mismatch samples | step.fall_ok | 0.95 at least | | | 1.00 (falls 7 to 9) |
-| parity, 20 mismatch samples (project row) | step.parity_codes | 1 at most | | | 0 to 1 |
+| parity, 20 mismatch samples (project row) | step.parity_codes | 1 at most | 0 | 0 | 0 to 1 (0 in 14, 1 in 6) |
+| each of the seven coarse-delay steps (project row) | launch.code_step_ns | 0.45 to 1.15 ns | 0.759 to 0.783 | 1.075 to 1.113 | 0.519 to 0.528 |
 | wake | wake.cycles | 20 at most | 15.5 | 15.5 | 15.5 |
-| grid dip at wake | wake.grid_dip_mv | 20 (budget) | 24.0 (open) | 10.6 | 32.0 (open) |
-| the line's own dip every cycle | wake.ripple_mv | | 12.9 | 10.1 | 18.2 |
+| grid dip at wake | wake.grid_dip_mv | 20 (budget) | 24.0 (open) | 10.6 | 32.2 (open) |
+| the line's own dip every cycle | wake.ripple_mv | | 12.9 | 10.2 | 18.2 |
 | VDD inrush at wake | wake.vdd_inrush_ma | 10 (budget) | 7.7 | 4.8 | 9.5 |
-| leakage, both headers off | leak.off_ua | 5 uA at fast | | | 0.70 |
-| power when enabled | power.enabled_mw | 2.5 mW at typical | 1.82 | | |
-| clean-rail dip | power.vcln_dip_mv | 30 (budget) | 10.3 | | |
-| model against the macro | model.max_error_codes | 2 codes at typical | 1 | | |
+| leakage, both headers off | leak.off_ua | 5 uA at fast | | | 0.71 |
+| power when enabled | power.enabled_mw | 2.5 mW at typical | 1.88 | | |
+| clean-rail dip | power.vcln_dip_mv | 30 (budget) | 10.2 | | |
+| model against the macro | model.max_error_codes | 2 codes at typical | 0 | | |
 | logic bench | logic.failures | 0 | 0 | | |
 | reset test | logic.unknown_outputs | 0 | 0 | | |
 | setup slack of the routed logic, 5% derate | flow.setup_slack_ns | 0 at least | | 0.190 | 4.220 |
 | hold slack of the routed logic, 5% derate | flow.hold_slack_ns | 0 at least | | 0.654 | 0.241 |
 | routing and antenna violations | flow.route_violations | 0 | 0 | | |
 
-At the crossings of supply and temperature, kept as the project's rows, the readings were 39 and 40 (ss, 1.62 V, 85 C), 57 (ss, 1.98 V, -20 C), 56 (ff, 1.98 V, -20 C) and 41 and 42 (ff, 1.62 V, 85 C). The power is about twice the first cut's, mostly the drawn SCLK spine (0.93 pF with its samplers) and the line's drawn wiring.
+At the crossings of supply and temperature, kept as the project's rows, the readings were 39 and 40 (ss, 1.62 V, 85 C), 57 (ss, 1.98 V, -20 C), 56 and 57 (ff, 1.98 V, -20 C) and 42 (ff, 1.62 V, 85 C). The power is about twice the first cut's, mostly the drawn SCLK spine (0.93 pF with its samplers) and the line's drawn wiring; the samplers and their clock take 64% of it (doc/datasheet.md, Power by part).
 
 The drawn core alone (`signoff run signoff/nt_core.toml`) is clean in KLayout's DRC deck and Magic's full rules, matches its schematic, and its reading falls by 6, 7 and 5 codes at typical, slow and fast with its line rail 200 mV low (doc/blocks.md, Drawn core). Its SCLK spine skew is 2.9 ps at slow, and MID and OUT carry 6.12 and 6.11 fF of wiring, the same in every slice (`make budgets`).
 
 Every row of the specification is built and `signoff/pending` lists nothing. Three wake budgets of the plan, which are not rows, are missed: the grid dip at wake (table above), the VDD inrush and the clean rail's settling at the crossings (doc/blocks.md, Crossings and Wake). The datasheet (doc/datasheet.md) gives every row at each corner with its source and run, the model's agreement, the detection map and the logic's timing.
 
+The sign-off's cost misses the design plan's budget. The whole clean-clone `.ci/run` of commit 24f5b68, timed with `/usr/bin/time` on an 8-core machine with nothing else heavy running, took **3,630 s of wall time and 368.6 CPU-minutes** of user time against 240 (that of commit 0c5c468 took 4,115 s and 413.8 CPU-minutes), and its longest ngspice runs, detect at typical (25.0 minutes), fast (23.5) and slow (21.2), are over the 18 minutes allowed a run. doc/blocks.md (Cost of the sign-off) gives the cost by bench and the three attempts to meet the budget, what each saved and why the two that moved a figure were dropped.
+
 ![detect at typical](doc/detect_typical.png)
 
-The plot, made by `scripts/plot_detect.py` from the `run.txt` of `signoff sim signoff/nervetap.toml detect --corner typical --samples 0` on this design, shows the 200 mV, 20 ns droop at the grid node and on VLINE, the launch and sampler clock, three taps slowing down, and ALARM rising 1.91 cycles after an onset 0.4 ns after a sampling edge.
+The plot, made by `scripts/plot_detect.py` from the `run.txt` of the detect run at typical in the clean-clone sign-off of commit 24f5b68, shows the 200 mV, 20 ns droop at the grid node and on VLINE, the launch and sampler clock, three taps slowing down, and ALARM rising 1.91 cycles after an onset 0.4 ns after a sampling edge.
 
 ## Using it
 
@@ -109,7 +112,7 @@ Run the detection testbench at the typical corner, which builds the logic for d_
 
     make detect
 
-Draw the core and plot it (the GDS goes to build/layout/, never into the repository):
+Draw the core and the isolation gate and plot them (the GDS goes to build/layout/, never into the repository):
 
     make layout
     make layout-plot
@@ -127,13 +130,15 @@ Run the tests (measurement tests, logic testbenches, the drawn core's budgets, a
 
     make check
 
-The sign-off command `signoff` is a tool that this project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which CI prints. The rows of the specification are in `signoff/nervetap.limits.toml` and `signoff/nt_core.limits.toml`, which are copied unchanged from the locked limits. `signoff/nervetap.toml` lists the blocks, testbenches and the project's own rows (range margin, rise and fall parity, the crossings of supply and temperature, and the extracted core), and `signoff/nt_core.toml` judges the drawn core alone (DRC, LVS and its reading's fall).
+The sign-off command `signoff` is a tool that this project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which CI prints. The rows of the specification are in `signoff/nervetap.limits.toml` and `signoff/nt_core.limits.toml`, which are copied unchanged from the locked limits. `signoff/nervetap.toml` lists the blocks, testbenches and the project's own rows (range margin, rise and fall parity, the crossings of supply and temperature, and the extracted core), `signoff/nt_core.toml` judges the drawn core alone (DRC, LVS and its reading's fall), and `signoff/nt_isogate.toml` the drawn isolation gate alone (DRC, LVS and its delay into its logic load at every corner).
 
 ## Testbenches
 
 | bench | kind | what it runs |
 |---|---|---|
 | tap, saff, launch, headers | deck | one block with its real next stage as the load; the launch bench prints each of the seven code-to-code steps |
+| launch_vdd | deck, run by hand | the launch at code 7 fed through the real clean header, with a 200 mV, 1 ns step of VDD down and back up; prints the largest shift of the launch-to-sampling gap in the ten cycles after each step, in all and from its settled value, against the corner's tap delay (no row holds it yet, doc/blocks.md) |
+| isogate | deck (signoff/nt_isogate.toml) | the extracted isolation gate driven by a sampler-like edge into 5 fF and one logic input; prints the worse delay |
 | detect | command, d_cosim | trim, then enable, baseline, 30 quiet cycles and a 200 mV, 20 ns laser droop with its onset 0.4 ns after a sampling edge, the worst phase (K = 1, 1.5-code threshold); the 100 mV stretch run leaves out the quiet cycles |
 | step | command | trim, then the reading at the corner supply and with the monitored rail 200 mV lower, both polarities, read from the sampler outputs of nt_sense, with neither the logic nor the isolation gates; at typical it measures on in the trim's transient; it also reads one net that only the extracted core has |
 | wake | command, d_cosim | trim, then enable with K = 8; cycles to the first valid decision, grid dip, VDD inrush |
@@ -143,7 +148,7 @@ The sign-off command `signoff` is a tool that this project needs and does not co
 | logic | command | Verilator testbench against a cycle reference, every pin sequence included, and the Icarus reset test |
 | flow | command | rtl/nt_logic.sv through the kit's stock OpenROAD flow for sky130hd at its slow and fast corners with a 5% derate; prints slack, violations and derate |
 
-Every whole-macro bench first trims its own die in the same ngspice run, at 1.8 V and 27 C, and takes the code whose reading is nearest 47 among those inside the window of 44 to 52. It reads code 3, then the code that this reading predicts (a probe of 64 only bounds its reading from below, so the prediction rounds up), then a neighbour toward 47 while one could read nearer. A reading of 46 to 49 ends the search at once: adjacent codes read at least 4 apart, so no unread code can read nearer 47. The trim transient pauses after each read, `nervetap/macro.py plan` picks the next code, and the run resumes. The bench then alters its sources to the corner and runs the measured transient without a reset, so the mismatch draw is kept. At typical, whose supply and temperature are the trim's, step and the model's supply sweep measure on in the trim's transient instead. Detect and wake always start their measured transient from power-up with EN low, because their figures include the wake. The whole-macro benches simulate the extracted netlist of the drawn core, which the sign-off gives them, and include only nt_top or nt_sense above it; the deck writer fails if a subcircuit is defined twice with different contents. The grid is a source through 50 ohm with 10 pF at the monitored node, and the laser is a photocurrent I = (aV + b) alpha pulse S drawn from that node, with a = 0.25/V, b = 0.55 and S = 1 (Matsuda et al., Japanese Journal of Applied Physics 59, Section 3, Equation (1)). The droop depth is measured at the node.
+Every whole-macro bench first trims its own die in the same ngspice run, at 1.8 V and 27 C, and takes the code whose reading is nearest 47 among those inside the window of 44 to 52. It reads code 3, then the code that this reading predicts (a probe of 64 only bounds its reading from below, so the prediction rounds up), then a neighbour toward 47 while one could read nearer. A reading of 46 to 49 ends the search at once: adjacent codes read at least 4 apart, so no unread code can read nearer 47. The trim transient pauses after each read, `nervetap/macro.py plan` picks the next code, and the run resumes. The bench then alters its sources to the corner and runs the measured transient without a reset, so the mismatch draw is kept. At typical, whose supply and temperature are the trim's, step and the model's supply sweep measure on in the trim's transient instead. Detect and wake always start their measured transient from power-up with EN low, because their figures include the wake. The whole-macro benches simulate the extracted netlists of the drawn core and isolation gates, which the sign-off gives them, and include only nt_top or nt_sense above it; the deck writer fails if a subcircuit is defined twice with different contents. The grid is a source through 50 ohm with 10 pF at the monitored node, and the laser is a photocurrent I = (aV + b) alpha pulse S drawn from that node, with a = 0.25/V, b = 0.55 and S = 1 (Matsuda et al., Japanese Journal of Applied Physics 59, Section 3, Equation (1)). The droop depth is measured at the node.
 
 ## Documents
 
@@ -151,6 +156,6 @@ Every whole-macro bench first trims its own die in the same ngspice run, at 1.8 
 |---|---|
 | doc/datasheet.md | the user guide: pins, operating conditions, trim, alarm settings, every row at each corner, the main curves |
 | doc/detection_map.md | detection rate and latency over the attack's parameters at each corner, from the model (`make map`) |
-| doc/blocks.md | block figures at each corner, the drawn core and its budgets, the crossings, the onset-phase sweep, the model, the planted faults, logic timing, simulation cost and its levers |
+| doc/blocks.md | block figures at each corner, the launch's compensated divider and its first drawing, the drawn core and its budgets, the drawn isolation gate, the crossings, the onset-phase sweep, the model, the planted faults, logic timing, simulation cost and its levers |
 | doc/design_review.rst | the failing cases found by reviewing the plan, the first cut and the RC-timed coarse delay, with their fixes and covering runs |
 | doc/failures.md | design failures met, with cause and fix |

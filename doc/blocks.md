@@ -63,6 +63,36 @@ The skew is the rising launch's gap less the falling launch's, at the worst code
 
 Five mismatch samples at typical (`--samples 5`) gave launch skews of 10.9 to 13.5 ps. The block takes 0.29 mW at typical, of which the launch path is 0.18 mW.
 
+### Threshold divider and a step of VDD
+
+The divider's diffusion arm loads vr with about 82 fF of junction, gate and poly capacitance, which the two equal 30 fF MIM capacitors of the first divider did not balance, so a fast step of VCLN reached vr by only about a fifth and vr settled over about 6 ns (finding G8). XCrb is now removed and XCra is 6.55 um square (about 90 fF), so that Rda·Cra is close to Rdb times the capacitance at vr. In a scratch AC run of the divider on branch launch-g8 (commit 7036fe9), the share of a fast step that reaches vr went from about 0.22 at every corner to 0.518, 0.523 and 0.526 at typical, slow and fast, against DC shares of 0.515, 0.551 and 0.470. The resistor ratio spreads about 16% each way over the corners while the MIM and the junction spread alike, so no one size fits every corner, and 6.55 um splits what is left between slow and fast.
+
+A scratch deck of the launch at typical on commit 0c5c468, fed through nt_header_clean with VDD stepping 200 mV down and the threshold taken either from the divider or from an ideal source at the DC share of VCLN, split the shift of the launch-to-sampling gap in the cycle of the step into +170 ps from the uncompensated divider (vr started 58 mV high) and -110 ps from the two paths. The -110 ps is the gap's steady supply slope, which the settled gap at the lower supply shows too: SCLK slows by 274 ps and the launch path by about 164 ps. This split was not run at slow or fast.
+
+With the compensated divider, `signoff sim signoff/nervetap.toml launch --corner C --samples 0` on commit 7036fe9 moved every gap by 3.4 ps at most against commit 0c5c468 and left t_sclk, the SCLK slew and the PH figures unchanged. The code steps now lie within 0.759 to 0.783 ns at typical, 1.075 to 1.113 ns at slow and 0.519 to 0.528 ns at fast, and the launch skew is 8.8, 15.5 and 7.8 ps, as the clean-clone sign-off of commit 24f5b68 printed again.
+
+`benches/launch_vdd.sp` feeds the launch at code 7 through the real clean header, with EN tied to VDD and the line held, steps VDD by 200 mV down and back up (up first at slow, so the rail stays in the supply range), each step ending 1 ns before a clock edge, and compares each of the ten cycles after a step with the same launch direction before it. It takes the corner's tap delay from four loaded slices on the held line. `signoff sim signoff/nervetap.toml launch_vdd --corner C --samples 0` on commit 5b8a6f5 printed, with the compensated divider:
+
+| corner | tap ps | largest shift, down and up (ps) | settled shift (ps) | shift from the settled gap (ps) | that shift in half taps |
+|---|---|---|---|---|---|
+| typical | 137.3 | -111.0, +113.4 | -100.4, +109.0 | -1.3, +0.8 | 0.02 |
+| fast | 104.4 | -101.5, +109.9 | -73.5, +79.1 | -29.0, +28.8 | 0.56 |
+| slow | 210.2 | lost launches after the step | | | |
+
+The divider's own transient is now well inside half a tap at typical and fast, but the whole shift, which the plan's row holds to half the corner's tap delay, is 1.6 and 2.1 half taps there, almost all of it the gap's steady supply slope. No row holds the bench yet, so the sign-off does not run it: the steady slope needs the SCLK path balanced against the launch path, which moves t_sclk and every gap, and at slow the code-7 launch lands about 9.3 ns after its edge, so the step meets the end of the previous ramp and the deck loses launches (doc/failures.md). A step in the middle of the ramp was not simulated.
+
+### Drawn launch, not yet in the macro
+
+A first drawing of the launch block (85.2 by 69.2 um, 5,898 um2, on branch draw-launch at commit 984261e, before the divider change) is clean in KLayout's DRC deck and Magic's full rules and matches its schematic, and a planted open unit plate fails its LVS. It places the seven units in one row in the order b2 b1 b2 b0 b2 b1 b2 between two dummies, folds the timing resistor into two strips between dummy strips, lays the two divider arms side by side, and splits the comparator pair and mirror into two fingers each in the order A B B A. Extracted by Magic, node X carries 42.7 fF of wiring (21.7 fF of it to VSS), vr 24.1 fF and the SCLK driver's output 34.4 fF, and each unit gains about 2 fF of fringe. Its own configuration, with the launch bench on the extracted block, printed:
+
+| corner | t_sclk ps | gap0 ns | gap7 ns | code steps ns |
+|---|---|---|---|---|
+| typical | 1057 (766 on the schematic) | 1.836 (0.455) | 7.233 (5.800) | 0.715 to 0.860 |
+| slow | 1651 (1176) | 2.356 (0.561) | codes 6 and 7 launch past the next clock edge | 1.045 to 1.189 |
+| fast | 807 (585) | 1.371 (0.320) | 5.014 (3.932) | 0.443 to 0.586 |
+
+The wiring on X and on the long-channel SCLK stage moves gap0 by about 1.4 ns at typical, about nine taps, and the code-7 launch at slow past the cycle, so the code-step row fails at slow and fast. The drawing is not in the macro: the block must be retuned for its drawn load (the unit shrunk so that unit and fringe are again about 41 fF, XC0 and XRt set for the wiring on X, the SCLK stage for its wiring) and drawn again with the compensated divider.
+
 ## Headers
 
 The header bench loads VLINE with 64 real taps launched at 100 MHz and VCLN with 10 pF and an estimated 7 pC at each sampling edge. Both rails start discharged.
@@ -111,6 +141,20 @@ The drawn wiring is heavier than the 3 fF a node that the schematic was sized wi
 `signoff sim signoff/nt_core.toml core --corner fast --samples 20` gave a split of -33.7 to 15.7 ps over the 20 samples (sigma 11.6 ps), about 0.15 codes over the 56 taps of a fast reading; the previous drawing gave -24 ps without mismatch and a sigma of 38 ps.
 
 The tap bench loads MID and OUT with the drawn 6.1 fF each. `signoff sim signoff/nervetap.toml tap --corner C --samples 0` printed 137.6 ps at typical (rising 137.59, falling 137.60), 211.5 ps at slow and 102.2 ps at fast, about 8% under the extracted core, whose wiring also couples to its neighbours.
+
+## Drawn isolation gate
+
+`layout/nt_isogate.py` draws the isolation gate into `build/layout/nt_isogate.gds`, 6.90 by 4.48 um (30.9 um2), so that it steps on the core's 6.9 um pitch. A enters at the top edge and Y leaves at the bottom edge, both on second metal in the core's Q column, so each QI leaves the gate row straight, and EN, VDD and VSS run across the cell on first metal and join when cells abut. The devices keep the schematic's sizes. With `--row` the script also writes the row of 65 gates (448.5 by 4.48 um, 2,009 um2), which was checked by hand with the same DRC decks on commit 693970f (no errors) but is not judged by the sign-off.
+
+`signoff run signoff/nt_isogate.toml` runs both DRC decks, the LVS match and the gate's own row on the extracted cell, and ended SIGNOFF PASS on commit 693970f and in the clean-clone sign-off of commit 24f5b68. On commit 693970f the extracted wiring was 4.86 fF (2.39 fF of it VDD to VSS, about 0.86 fF on A and 0.75 fF on Y). The bench drives A with a 0.4 ns edge on the clean rail, the rising edge of a sampler output at slow, into 5 fF of wire and one sky130_fd_sc_hd__inv_1 input. `signoff sim signoff/nt_isogate.toml isogate --corner C` on commit 693970f printed:
+
+| corner | falling output ns | rising output ns |
+|---|---|---|
+| typical | 0.135 | 0.255 |
+| slow | 0.187 | 0.368 |
+| fast | 0.097 | 0.185 |
+
+The row holds the worse delay at 1 ns or less. The whole-macro benches that contain the gates (detect, wake, leak, power and the model's macro run) simulate the extracted cell. The straps between blocks (5 fF on each QI and on PHI, 5 fF on PH) stay estimated in scripts/make_levels.py until the macro is assembled, because the gate's extracted wiring ends at its own pins. With the extracted gates the power bench at typical read 1.873 mW (the gates 0.074 mW against 0.066) and the leak bench at fast 0.708 uA (`signoff sim signoff/nervetap.toml power --corner typical --samples 0`, `... leak --corner fast --samples 0`, commit dddfc92).
 
 ## Crossings
 
@@ -243,12 +287,12 @@ Each planted fault is a patch under tests/faults/ that the sign-off applies to a
 
 | fault | slip | caught by | what it moves |
 |---|---|---|---|
-| isogate_enable_slip | the enable device of an isolation gate takes its gate from the sampler output | row `leakage` | supply current with both headers off |
+| isogate_enable_slip | the enable device of the isolation gate takes its gate from the sampler output, in the schematic and in the drawn gate (its gate poly cut from the EN pad and joined to A's), rebuilt with `make -B layout` so that the extracted gate carries it | row `leakage` | supply current with both headers off |
 | gate_contact_spacing (nt_core.toml) | a gate contact drawn too close in the core's slice | DRC | the drawn core |
-| coarse_bit_slip | the second unit capacitor of CD1 wired to the switch node of CD2, so CD1 adds one unit and CD2 five | row `trim_window` | the model's launch delay at 1.8 V: codes 2 and 3 move by -0.79 and -0.77 ns, codes 4 and 5 by +0.75 and +0.77 ns; the model's readings of codes 3 and 4 go from 48 and 43 to 53 and 38 |
+| coarse_bit_slip | the second unit capacitor of CD1 wired to the switch node of CD2, so CD1 adds one unit and CD2 five | row `code_steps` (the trim window before finding G4) | the launch bench's code steps: one of about -0.01 ns and one of 2.3 to 3.3 ns at every corner |
 | baseline_truncated | the baseline is shifted to half codes without rounding | row `logic_bench` | the logic's alarm edge |
 
-The launch figures of coarse_bit_slip were printed by the model bench on a patched copy (`signoff sim signoff/nervetap.toml model --corner typical --samples 0` in that copy, before the bench gained its stretched cycles). In the same copy the step bench at typical read 54 at code 3 and 39 at code 4, so no code landed in the trim window of 44 to 52. The logic bench on a copy with baseline_truncated printed 30 failures, in the cases `baseline_rounding` and `random`.
+The older launch figures of coarse_bit_slip were printed by the model bench on a patched copy (`signoff sim signoff/nervetap.toml model --corner typical --samples 0` in that copy, before the bench gained its stretched cycles). In the same copy the step bench at typical read 54 at code 3 and 39 at code 4, so no code landed in the trim window of 44 to 52. The logic bench on a copy with baseline_truncated printed 30 failures, in the cases `baseline_rounding` and `random`.
 
 ## Logic timing
 
@@ -319,15 +363,15 @@ A probe of 64 at code 3 only bounds its reading from below, so its prediction ro
 
 ### Time step
 
-Every whole-macro deck runs at trtol 1: the decks that co-simulate the logic have it forced by their XSPICE devices, and the step and supply-sweep decks set it. The final step bench was run at slow and fast with the sign-off's settings and with each tightened setting, the run folders copied and their decks edited (`.option trtol=0.5`, or `.option reltol=1e-4` beside trtol 1), the two tightened runs of a corner at the same time.
+Every whole-macro deck runs at trtol 1: the decks that co-simulate the logic have it forced by their XSPICE devices, and the step and supply-sweep decks set it. The step bench's run folders of the clean-clone sign-off of commit 0c5c468 at slow and fast were copied, their decks edited (`.option trtol=0.5`, or `.option reltol=1e-4` beside trtol 1) and rerun with ngspice and the sign-off's corner settings, the four runs at the same time. Each rerun trims its die again from its own readings.
 
 | setting | slow: trim, code (rising, falling), fall, parity | fast: trim, code, fall, parity | CPU s, slow and fast |
 |---|---|---|---|
-| sign-off (trtol 1, reltol 1e-3) | 1 (48); 37, 37; 13, 13; 0 | 7 (48); 56, 56; 8, 8; 0 | |
-| trtol 0.5 | 1 (48); 38, 37; 14, 13; 1 | 7 (48); 56, 56; 8, 8; 0 | 359, 465 |
-| reltol 1e-4 | 1 (48); 38, 37; 14, 13; 1 | 7 (49); 56, 56; 8, 8; 0 | 643, 849 |
+| sign-off (trtol 1, reltol 1e-3) | 1 (48); 38, 37; 14, 13; 1 | 7 (49); 56, 56; 8, 8; 0 | |
+| trtol 0.5 | 1 (48); 38, 37; 14, 13; 1 | 7 (49); 56, 56; 8, 8; 0 | 336, 440 |
+| reltol 1e-4 | 1 (48); 38, 37; 14, 13; 1 | 7 (49); 56, 56; 8, 8; 0 | 584, 853 |
 
-At slow both tighter settings read the rising launch one code higher than the sign-off, and agree with each other. At fast a tighter reltol moved the trim reading by one code. No figure moved by more than one code and no row's verdict changed, so the sign-off keeps its settings. Its figures are settled to about one code, as at typical (finding G6), which is the whole budget of the parity row: the slow die's parity is 0 in the sign-off and 1 with either tighter setting.
+Both tighter settings print exactly the sign-off's figures at slow and at fast, so the sign-off keeps its settings. The same comparison on the step bench of commit bdf170c, before the faster comparator of the launch, moved figures by one code: at slow both tighter settings read the rising launch one code higher than the sign-off did (38 against 37, fall 14 against 13, parity 1 against 0), and at fast reltol 1e-4 read the trim one code higher (49 against 48). With the faster comparator the sign-off reads those higher figures itself. No figure moved by more than one code in either comparison and no row's verdict changed. The figures are settled to about one code, as at typical (finding G6), which is the whole budget of the parity row.
 
 ### The README's commands in a fresh clone
 
@@ -346,6 +390,53 @@ Each command of the README's "Using it" section was run once, in order, in a fre
 `make detect` no longer stops on the missing layout of nt_core, since the target now draws the core first. `make check` runs the unit tests, the logic benches, the budgets and every sign-off configuration; `.ci/run` runs it, and its clean-clone run is below.
 
 ### Cost of the sign-off
+
+The latest clean-clone run is of commit 24f5b68 (the commits after it change only documents, and one function that draws the rails of the core and the gate, whose GDS geometry was compared with klayout's LayoutDiff and is unchanged; after it `signoff run signoff/nt_core.toml` and `signoff run signoff/nt_isogate.toml` ended SIGNOFF PASS again on commit a9dc412 and `make budgets` printed the same figures; the whole `.ci/run` was not run again), which adds the drawn isolation gate (extracted in every whole-macro bench that holds it, and its own configuration signoff/nt_isogate.toml) and the compensated threshold divider to the design of commit 0c5c468 below. It was timed the same way, in a clone beside ../shared, so its lock check compared the limits files with the locked ones (passed). Every configuration ended `SIGNOFF PASS`: signoff/nervetap.toml passed 26 of 26 spec items in 2,888 s and 3 of 3 planted faults in 416 s, signoff/nt_core.toml its spec in 275 s, and signoff/nt_isogate.toml in seconds. The whole `.ci/run` took **3,630 s of wall time and 368.6 CPU-minutes of user time** (613% of one core on average). An earlier run of commit c5a4d36, with the same circuits, printed the same figure on every row and failed only because the isolation-gate fault still patched the schematic alone (doc/failures.md).
+
+| bench (commit 24f5b68) | runs | run-minutes | longest run (minutes) |
+|---|---|---|---|
+| step | 27 | 168.4 | 7.4 (fast, sample 9) |
+| detect | 6 | 105.2 | 25.0 (typical); fast 23.5, slow 21.2, the 100 mV runs 11.1 to 12.4 |
+| wake | 3 | 26.7 | 9.2 (fast) |
+| model | 1 | 16.0 | 16.0 (typical) |
+| launch | 3 | 12.5 | 4.2 (slow) |
+| flow | 1 | 7.2 | 7.2 |
+| power | 1 | 5.5 | 5.5 |
+| leak | 1 | 3.3 | 3.3 |
+| logic | 1 | 0.0 | 0.0 |
+| planted faults of signoff/nervetap.toml | 5 | 13.5 | 3.6 (coarse_bit_slip at fast) |
+| signoff/nt_core.toml: core bench and its fault | 4 | 11.9 | 4.5 (typical) |
+| signoff/nt_isogate.toml: gate bench | 3 | 0.0 | 0.0 |
+| all | 56 | 370.1 | |
+
+The budget is still missed: 368.6 CPU-minutes against 240, and the three detect runs at the specification's depth (21.2 to 25.0 minutes) over the 18 minutes allowed a run, while the model bench now takes 16.0. The run of commit 0c5c468 below took 413.8 CPU-minutes on the same benches; the two runs differ mostly in how the machine was shared, since no bench was shortened between them.
+
+The clean-clone run of commit 0c5c468, with every lever of the table above kept, was timed as one process with `/usr/bin/time -v` on the 8-core machine with nothing else heavy running (`env -i HOME=<empty folder> PATH=... .ci/run`, with only the machine's tool paths set). Both configurations ended `SIGNOFF PASS`: the spec check of signoff/nervetap.toml passed 26 of 26 items in 3,265 s and its faults check 3 of 3 in 487 s, and signoff/nt_core.toml passed DRC, LVS, extraction, its spec (319 s) and its fault. The whole `.ci/run` took **4,115 s of wall time and 413.8 CPU-minutes of user time** (607% of one core on average). Its clone sat in a folder with no ../shared beside it, so its lock check printed "not applicable"; the limits files are the locked ones, copied unchanged.
+
+Each run's minutes below are from its folder's first to its last file, with up to eight runs sharing the eight cores; ngspice runs on one thread, so a run's minutes are close to its CPU-minutes.
+
+| bench | runs | run-minutes | longest run (minutes) |
+|---|---|---|---|
+| step (three corners, 20 mismatch samples at fast, four crossings) | 27 | 189.0 | 8.2 (fast, sample 17) |
+| detect (three corners, each also at 100 mV) | 6 | 107.1 | 25.0 (typical); fast 24.0, slow 21.2, the 100 mV runs 11.6 to 12.7 |
+| wake | 3 | 33.3 | 11.6 (fast) |
+| model | 1 | 19.9 | 19.9 (typical) |
+| launch (seven code steps a corner) | 3 | 15.6 | 5.6 (typical) |
+| flow | 1 | 8.4 | 8.4 |
+| power (by part) | 1 | 7.5 | 7.5 |
+| leak | 1 | 4.6 | 4.6 |
+| logic | 1 | 0.0 | 0.0 |
+| planted faults of signoff/nervetap.toml: coarse_bit_slip (launch bench, three corners), isogate_enable_slip (leak), baseline_truncated (logic) | 5 | 15.7 | 4.1 (coarse_bit_slip at slow) |
+| signoff/nt_core.toml: the core bench at three corners, its fault | 4 | 14.8 | 5.2 (typical) |
+| all | 53 | 415.8 | |
+
+**The budget is missed.** The design plan allows 240 CPU-minutes for the whole `.ci/run` and 18 minutes for any one ngspice run; this run took 413.8 CPU-minutes, and detect at typical, fast and slow (25.0, 24.0 and 21.2 minutes) and the model bench (19.9) ran longer than 18. The clean-clone run of commit 172f537, before these levers, took 372.8 CPU-minutes and 4,224 s, with step at 199 run-minutes, detect 110, wake 32, the model bench 23, coarse_bit_slip 19 (three step runs) and the flow 7. Against it, step fell by 10 run-minutes, the model bench by 3 and coarse_bit_slip by 7, detect by 3; the total rose by 41 CPU-minutes, in benches that the earlier record did not time by bench (the launch bench with its seven code steps, the power bench that now simulates the blocks of nt_top with a meter on each part, leak and the core bench) and in sharing the machine: the step deck with every kept lever took 366 s of CPU time at fast beside one other run, and the step runs at fast up to 8.2 minutes beside seven others. The three attempts, each compared side by side on the step bench (Levers of the 240-minute budget, above):
+
+1. The levers of the plan, kept: the step bench on nt_sense without the logic and the isolation gates, a trim of two reads where the probe predicts a code in the window, the measurement in the trim's transient at typical, coarse_bit_slip caught by the launch bench's code steps, the model bench in one transient at the die's code, the longest benches first. Saving: 15% of a step run at fast alone (431 s to 366 s, the same figures); in CI, 20 run-minutes across step, the model bench and the fault.
+2. `.option bypass=1` in every deck: 9% of a step run at typical (344 s against 378 s, the same figures), dropped because the power figure moved from 1.816 to 1.986 mW and the core bench's operating point failed (doc/failures.md).
+3. The trim's probe one clock edge earlier in the benches without the logic: one of the about 19 simulated cycles of a step run at slow and fast (about 5%), dropped because the slow die's trim reading moved from 48 to 47 (doc/failures.md).
+
+What is left is the number of simulated cycles that the rows need, at about 20 CPU-seconds a cycle of the whole macro on a shared machine: detect runs 49 cycles (the length row allows 50) to hold the wake, the baseline and the 30 quiet decisions that its rows count, so a detect run alone takes about 20 minutes (`make detect`, 1,229 s, above) and cannot meet 18 minutes without leaving out decisions that a row counts. Each of the 24 step runs away from the trim's supply and temperature powers up twice, because ngspice sets the temperature for a whole analysis and the die's code is chosen at 1.8 V and 27 C. The settings that would cut the cost of a cycle (trtol above 1, reltol 2e-3, bypass) moved figures and are not used.
 
 The clean-clone run of commit 31fdbfb, with the model bench, the flow and the two new planted faults (`.ci/run` on 8 cores, nothing else heavy running), ran the spec check of signoff/nervetap.toml in 3,759 s (25 of 25 items passed). The model bench started late in that check and ran alone at its end. The whole `.ci/run` then took 4,711 s of wall time and 403.7 CPU-minutes of user time (`/usr/bin/time`), both configurations ended `SIGNOFF PASS`, and the three planted faults of signoff/nervetap.toml were caught in 639 s. That is over the design plan's sign-off budget of 320 CPU-minutes and well over the 30 minutes that CI aims at: the model bench (block runs at four supplies, then the whole macro across the supply) ran last and alone, and the step runs of the new trim-window fault ran after it.
 
