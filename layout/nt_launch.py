@@ -41,8 +41,7 @@ CAPACITORS = {
     "XC0": (2.24, 2.24),
     "XCu0": (4.35, 4.35), "XCu1": (4.35, 4.35), "XCu2": (4.35, 4.35), "XCu3": (4.35, 4.35),
     "XCu4": (4.35, 4.35), "XCu5": (4.35, 4.35), "XCu6": (4.35, 4.35),
-    "XCra": (3.8, 3.8),
-    "XCrb": (3.8, 3.8),
+    "XCra": (6.55, 6.55),
 }
 
 # Unit row, left to right between its two dummies: bit 2 on the odd places,
