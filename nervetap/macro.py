@@ -74,6 +74,15 @@ STEP_NOMINAL_LAUNCHES = (0, 1)
 STEP_DROP_AFTER = 2.35
 STEP_LOW_LAUNCHES = (3, 4)
 
+# Clean-supply step (design review G8): VDD steps 200 mV and back, each step
+# ending 1 ns before a clock edge, with VMON held; the alarms after each are
+# counted. Down first, except at a low supply, where VDD steps up first so
+# that the rail stays in the supply range.
+VDDSTEP_DOWN_EDGE = 28
+VDDSTEP_BACK_EDGE = 39
+VDDSTEP_STOP = 50.5
+VDDSTEP_SIZE = 0.2
+
 # Supply sweep of the model's agreement: four cycles a level, the first two
 # discarded while the launch block settles after the step (its launch moved by
 # up to 75 ps in the first cycle), the last two read, one of each polarity
@@ -95,7 +104,7 @@ SWEEP_PHASES = tuple(i / 10 for i in range(10))
 # Benches that co-simulate the logic read the isolated word of nt_top. The
 # others read the sampler outputs and PH of nt_sense, which has neither the
 # isolation gates nor the logic.
-LOGIC_KINDS = ("detect", "wake", "sweep")
+LOGIC_KINDS = ("detect", "wake", "sweep", "vddstep")
 ISOLATED_WORD = ("v(phi)", "v(qi{})")
 SAMPLER_WORD = ("v(ph)", "v(q{})")
 
@@ -415,6 +424,8 @@ class Stimulus:
             return self.sweep_onsets()[-1] + 4 * PERIOD
         if self.kind == "supply":
             return measured_stop("supply", SWEEP_FIRST_LAUNCH_AT_POWER_UP if first is None else first)
+        if self.kind == "vddstep":
+            return VDDSTEP_STOP * PERIOD
         return WAKE_STOP * PERIOD
 
     def clock(self, supply):
@@ -436,6 +447,11 @@ class Stimulus:
     def supply(self, vclean, measured=True, first=None):
         if self.kind == "supply" and measured:
             return self.sweep_steps(vclean, first)
+        if self.kind == "vddstep" and measured:
+            step = vddstep_size(vclean)
+            down, back = (edge * PERIOD - 1e-9 for edge in (VDDSTEP_DOWN_EDGE, VDDSTEP_BACK_EDGE))
+            return pwl([0, 0, SUPPLY_RAMP, vclean, down - 1e-9, vclean, down, vclean + step,
+                        back - 1e-9, vclean + step, back, vclean])
         return pwl([0, 0, SUPPLY_RAMP, vclean])
 
     @staticmethod
@@ -728,6 +744,8 @@ def deck(kind, corner):
              + " ".join(f"v(xtop.xcore.out{tap})" for tap in PLOTTED_TAPS))
     if kind == "step":
         saved += "".join(f" {vector}" for vector in extracted_probes(corner).values() if vector)
+    if kind == "vddstep":
+        saved += " v(vdd)"
 
     # Trim rounds nest, each one resuming the paused transient only if its plan asks
     control = trim_round(kind, saved, 1)
@@ -826,6 +844,33 @@ def detect_onset(trim, launch_edge, onset_edge):
 
 
 # Figures of each measured transient
+def vddstep_size(vclean):
+    """Signed VDD step: down, or up from the bottom of the supply range."""
+    return VDDSTEP_SIZE if vclean < 1.7 else -VDDSTEP_SIZE
+
+
+def vddstep_figures(run):
+    """Alarms at the decisions before the VDD step, after it and after the step back."""
+    time = run["time"]
+    alarm = measure.column(run, "v(alarm)")
+    valid = measure.column(run, "v(valid)")
+    valid_rises = measure.crossings(time, valid, 0.5, "rise")
+    down, back = VDDSTEP_DOWN_EDGE * PERIOD, VDDSTEP_BACK_EDGE * PERIOD
+    if not len(valid_rises) or valid_rises[0] > down - PERIOD:
+        raise MeasureError("the logic was not valid before the VDD step")
+    if time[-1] < VDDSTEP_STOP * PERIOD - PERIOD:
+        raise MeasureError("the run ended before the last decision after the step back")
+    decisions = [t + 2e-9 for t in clock_edges(run) if t >= valid_rises[0] - 1e-9]
+    windows = {"before": (0, down), "after_step": (down, back), "after_back": (back, time[-1])}
+    vdd = measure.column(run, "v(vdd)")
+    figures = {"vdd_step_mv": 1e3 * (measure.value_at(time, vdd, back - 2e-9) - measure.value_at(time, vdd, down - 3e-9))}
+    for name, (start, stop) in windows.items():
+        inside = [t for t in decisions if start <= t < stop]
+        figures[f"decisions_{name}"] = len(inside)
+        figures[f"alarms_{name}"] = measure.count_alarms(time, alarm, inside, 0.5)
+    return figures
+
+
 def detect_figures(run, onset, quiet_cycles=True):
     time = run["time"]
     alarm = measure.column(run, "v(alarm)")
@@ -1024,6 +1069,8 @@ def run_bench(kind):
                 print(f"{vector} of the extracted {figure} read in the transient")
     elif kind == "wake":
         figures.update(wake_figures(run))
+    elif kind == "vddstep":
+        figures.update(vddstep_figures(run))
     elif kind == "supply":
         figures.update(supply_figures(run, first, word))
         figures["first_launch"] = first
@@ -1042,7 +1089,7 @@ def print_figures(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("action", choices=["detect", "step", "wake", "sweep", "supply", "plan"])
+    parser.add_argument("action", choices=["detect", "step", "wake", "sweep", "supply", "vddstep", "plan"])
     parser.add_argument("table", nargs="?", help="trim table, for plan")
     parser.add_argument("--kind", default="detect")
     parser.add_argument("--round", type=int, default=1, help="trim round, for plan")

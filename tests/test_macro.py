@@ -474,3 +474,57 @@ def test_drawn_only_net_reads_the_named_cell(tmp_path):
     assert macro.drawn_only_net(schematic, schematic, "nt_launch") is None
     with pytest.raises(MeasureError):
         macro.drawn_only_net(extracted, schematic, "nt_core")
+
+
+def vddstep_table(alarm_edges, valid_edge=15, stop=macro.VDDSTEP_STOP):
+    time = np.arange(0, stop * PERIOD, 0.05e-9)
+    table = detect_table(alarm_edges, valid_edge, 0.0, 0.0)
+    table = {name: np.interp(time, table["time"], values) if name != "time" else time
+             for name, values in table.items()}
+    clk = ((time % PERIOD) < PERIOD / 2).astype(float) * 1.8
+    clk[time < 0.5 * PERIOD] = 0.0
+    table["v(clk)"] = clk
+    down = macro.VDDSTEP_DOWN_EDGE * PERIOD - 1e-9
+    back = macro.VDDSTEP_BACK_EDGE * PERIOD - 1e-9
+    table["v(vdd)"] = np.where((time > down) & (time < back), 1.78, 1.98)
+    return table
+
+
+def test_vddstep_counts_alarms_in_each_window():
+    table = vddstep_table([(41, 43)])
+    figures = macro.vddstep_figures(table)
+    assert figures["alarms_before"] == 0
+    assert figures["alarms_after_step"] == 0
+    assert figures["alarms_after_back"] == 2
+    assert figures["decisions_before"] == macro.VDDSTEP_DOWN_EDGE - 15
+    assert figures["decisions_after_step"] == macro.VDDSTEP_BACK_EDGE - macro.VDDSTEP_DOWN_EDGE
+    assert figures["vdd_step_mv"] == pytest.approx(-200, abs=1)
+
+    table = vddstep_table([(30, 31)])
+    figures = macro.vddstep_figures(table)
+    assert (figures["alarms_before"], figures["alarms_after_step"], figures["alarms_after_back"]) == (0, 1, 0)
+
+
+def test_vddstep_fails_without_valid_or_a_short_run():
+    with pytest.raises(MeasureError):
+        macro.vddstep_figures(vddstep_table([], valid_edge=30))
+    with pytest.raises(MeasureError):
+        macro.vddstep_figures(vddstep_table([], stop=40))
+    table = vddstep_table([])
+    del table["v(vdd)"]
+    with pytest.raises(Exception):
+        macro.vddstep_figures(table)
+
+
+def test_vddstep_supply_steps_down_then_back_and_up_at_a_low_supply():
+    class Corner:
+        vdd = 1.98
+        droop = 0.2
+    stimulus = macro.Stimulus("vddstep", Corner())
+    values = [float(word) for word in stimulus.supply(1.98).split()]
+    times, levels = values[0::2], values[1::2]
+    assert min(levels[2:]) == pytest.approx(1.78)
+    assert times[levels.index(min(levels[2:]))] == pytest.approx(macro.VDDSTEP_DOWN_EDGE * PERIOD - 1e-9)
+    assert levels[-1] == pytest.approx(1.98)
+    assert macro.vddstep_size(1.62) == pytest.approx(0.2)
+    assert len(stimulus.supply(1.98, measured=False).split()) == 4
