@@ -864,11 +864,28 @@ def vddstep_figures(run):
     windows = {"before": (0, down), "after_step": (down, back), "after_back": (back, time[-1])}
     vdd = measure.column(run, "v(vdd)")
     figures = {"vdd_step_mv": 1e3 * (measure.value_at(time, vdd, back - 2e-9) - measure.value_at(time, vdd, down - 3e-9))}
+    readings = {}
     for name, (start, stop) in windows.items():
         inside = [t for t in decisions if start <= t < stop]
         figures[f"decisions_{name}"] = len(inside)
         figures[f"alarms_{name}"] = measure.count_alarms(time, alarm, inside, 0.5)
+        readings[name] = [logic_code(run, t) for t in inside]
+
+    # Readings against the last one before the step
+    if not readings["before"]:
+        raise MeasureError("no decision before the VDD step")
+    base = readings["before"][-1]
+    after = readings["after_step"] + readings["after_back"]
+    figures["reading_before"] = base
+    figures["largest_rise_codes"] = max(reading - base for reading in after)
+    figures["largest_fall_codes"] = max(base - reading for reading in after)
     return figures
+
+
+def logic_code(run, at):
+    """The logic's reading output at a time, from its code bits."""
+    return sum(int(measure.value_at(run["time"], measure.column(run, f"v(code{bit})"), at) > 0.5) << bit
+               for bit in range(CODE_BITS))
 
 
 def detect_figures(run, onset, quiet_cycles=True):

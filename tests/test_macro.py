@@ -487,6 +487,11 @@ def vddstep_table(alarm_edges, valid_edge=15, stop=macro.VDDSTEP_STOP):
     down = macro.VDDSTEP_DOWN_EDGE * PERIOD - 1e-9
     back = macro.VDDSTEP_BACK_EDGE * PERIOD - 1e-9
     table["v(vdd)"] = np.where((time > down) & (time < back), 1.78, 1.98)
+    reading = np.full_like(time, 50)
+    reading[(time > down) & (time < back)] = 52
+    reading[(time > back) & (time < back + 3 * PERIOD)] = 47
+    for bit in range(macro.CODE_BITS):
+        table[f"v(code{bit})"] = ((reading.astype(int) >> bit) & 1).astype(float)
     return table
 
 
@@ -499,6 +504,9 @@ def test_vddstep_counts_alarms_in_each_window():
     assert figures["decisions_before"] == macro.VDDSTEP_DOWN_EDGE - 15
     assert figures["decisions_after_step"] == macro.VDDSTEP_BACK_EDGE - macro.VDDSTEP_DOWN_EDGE
     assert figures["vdd_step_mv"] == pytest.approx(-200, abs=1)
+    assert figures["reading_before"] == 50
+    assert figures["largest_rise_codes"] == 2
+    assert figures["largest_fall_codes"] == 3
 
     table = vddstep_table([(30, 31)])
     figures = macro.vddstep_figures(table)
