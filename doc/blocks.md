@@ -81,6 +81,15 @@ With the compensated divider, `signoff sim signoff/nervetap.toml launch --corner
 
 The divider's own transient is now well inside half a tap at typical and fast, but the whole shift, which the plan's row holds to half the corner's tap delay, is 1.6 and 2.1 half taps there, almost all of it the gap's steady supply slope. No row holds the bench yet, so the sign-off does not run it: the steady slope needs the SCLK path balanced against the launch path, which moves t_sclk and every gap, and at slow the code-7 launch lands about 9.3 ns after its edge, so the step meets the end of the previous ramp and the deck loses launches (doc/failures.md). A step in the middle of the ramp was not simulated.
 
+The whole macro was run with the same step on VDD and VMON held, by the bench `vddstep` (nt_top with the logic, the extracted core and isolation gates, the launch from its schematic, K = 1 and a threshold of 1.5 codes). VDD steps 200 mV in 1 ns, ending 1 ns before clock edge 28, and back before edge 39, down at fast and up at slow, and the bench counts the alarms at the decisions before, between and after the two steps. It is run by hand and holds no row. `signoff sim signoff/nervetap.toml vddstep --corner C --samples 0` printed:
+
+| corner | commit | code, trim reading | reading before | readings after the step | after the step back | alarms before, between, after |
+|---|---|---|---|---|---|---|
+| fast (VDD 1.98 to 1.78 V) | ef57ed3 | 7, 49 | 55 | 57, 57, then 56 | 55 | 0 of 11, 0 of 11, 0 of 12 |
+| slow (VDD 1.62 to 1.82 V) | 2d52621 | 1, 47 | 37 | 35, then 36 | 38, then 37 | 0 of 11, 1 of 11, 0 of 12 |
+
+The readings of the fast run were decoded after the run from its saved code outputs, with the decoding that the bench gained in the later commit. At slow the step up lowers the reading by two codes in its first cycle and by one code while it lasts, and the first reading alarms with no droop on VMON. A faster clean rail speeds SCLK more than the launch path, so the gap grows and the reading falls. The macro therefore alarms on a 200 mV rise of its clean supply at slow, which is the hazard of design review G8; it does not alarm on a 200 mV fall at fast, which raises the reading.
+
 ### Drawn launch, not yet in the macro
 
 A first drawing of the launch block (85.2 by 69.2 um, 5,898 um2, on branch draw-launch at commit 984261e, before the divider change) is clean in KLayout's DRC deck and Magic's full rules and matches its schematic, and a planted open unit plate fails its LVS. It places the seven units in one row in the order b2 b1 b2 b0 b2 b1 b2 between two dummies, folds the timing resistor into two strips between dummy strips, lays the two divider arms side by side, and splits the comparator pair and mirror into two fingers each in the order A B B A. Extracted by Magic, node X carries 42.7 fF of wiring (21.7 fF of it to VSS), vr 24.1 fF and the SCLK driver's output 34.4 fF, and each unit gains about 2 fF of fringe. Its own configuration, with the launch bench on the extracted block, printed:
