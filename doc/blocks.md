@@ -33,7 +33,7 @@ A static 5 mV input with both inputs near (VDD - 0.2 V)/2 is not resolved within
 
 ## Launch
 
-The coarse delay is timed by a poly resistor and MIM capacitors, so the gap between the sampler clock and the launch holds still against supply and temperature (finding F9). Each rising clock edge makes a short pulse that sets a latch. The latch turns on an 8 um PMOS that charges node X through a 26 kohm `res_high_po` resistor. X carries a small MIM capacitor and seven 40 fF MIM units, one for CD0, two for CD1 and four for CD2, each grounded by its own NMOS switch. A low-Vt NMOS comparator, enabled only while X charges, compares X with a share of VCLN from a divider of n+ diffusion over poly. The diffusion's larger temperature coefficient lowers the share as the charging resistor warms, and the two cancel over temperature. When X crosses the share, the comparator resets the latch, a 4 um NMOS empties X, and the same edge clocks a flip-flop that captures the toggle state S, so LAUNCH settles to NOT S after each launch. One timing element serves both launch polarities, so rising and falling launches cannot differ by two elements' mismatch. The sampler clock path keeps its long-channel first stage (now L = 1.1 um), which places SCLK about 0.15 ns after the CMOS part of the launch path, so that their supply slopes cancel.
+The coarse delay is timed by a poly resistor and MIM capacitors, so the gap between the sampler clock and the launch holds still against supply and temperature (finding F9). Each rising clock edge makes a short pulse that sets a latch. The latch turns on an 8 um PMOS that charges node X through a 26 kohm `res_high_po` resistor. X carries a small MIM capacitor and seven 40 fF MIM units, one for CD0, two for CD1 and four for CD2, each grounded by its own NMOS switch. A low-Vt NMOS comparator, enabled only while X charges, compares X with a share of VCLN from a divider of n+ diffusion over poly. The diffusion's larger temperature coefficient lowers the share as the charging resistor warms, and the two cancel over temperature. When X crosses the share, the comparator resets the latch, a 4 um NMOS empties X, and the same edge clocks a flip-flop that captures the toggle state S, so LAUNCH settles to NOT S after each launch. One timing element serves both launch polarities, so rising and falling launches cannot differ by two elements' mismatch. The sampler clock path is timed by a minimum inverter driving a 19 kohm `res_high_po` resistor into about 25 fF (a 3 um square MIM capacitor and the next stage's gate), which places SCLK about 0.15 ns after the CMOS part of the launch path. The next stage trips near half of VCLN, so the RC part of t_sclk holds still when VCLN moves, and the stages left slow with the supply about as the launch path does (design review G8).
 
 The launch bench loads SCLK with 64 real samplers on a spine of 0.1 pF and 40 ohm from the centre to each end, LAUNCH with a real tap chain and 5 fF, and PH with 10 fF. It sets each code 1 ns before its clock edge, as the whole-macro benches do. The gap is t_launch - t_sclk, both from the CLK pin. The corners came from `signoff sim signoff/nervetap.toml launch --corner C --samples 0`, the crossings from the scratch configuration of the Crossings section.
 
@@ -71,15 +71,32 @@ A scratch deck of the launch at typical on commit 0c5c468, fed through nt_header
 
 With the compensated divider, `signoff sim signoff/nervetap.toml launch --corner C --samples 0` on commit 7036fe9 moved every gap by 3.4 ps at most against commit 0c5c468 and left t_sclk, the SCLK slew and the PH figures unchanged. The code steps now lie within 0.759 to 0.783 ns at typical, 1.075 to 1.113 ns at slow and 0.519 to 0.528 ns at fast, and the launch skew is 8.8, 15.5 and 7.8 ps, as the clean-clone sign-off of commit 24f5b68 printed again.
 
-`benches/launch_vdd.sp` feeds the launch at code 7 through the real clean header, with EN tied to VDD and the line held, steps VDD by 200 mV down and back up (up first at slow, so the rail stays in the supply range), each step ending 1 ns before a clock edge, and compares each of the ten cycles after a step with the same launch direction before it. It takes the corner's tap delay from four loaded slices on the held line. `signoff sim signoff/nervetap.toml launch_vdd --corner C --samples 0` on commit 5b8a6f5 printed, with the compensated divider:
+`benches/launch_vdd.sp` feeds the launch through the real clean header, with EN tied to VDD and the line held, steps VDD by 200 mV down and back up (up first at slow, so the rail stays in the supply range), each step ending 1 ns before a clock edge, and compares each of the ten cycles after a step with the same launch direction before it. It takes the corner's tap delay from four loaded slices on the held line. The launch runs at code 7, the longest ramp, except at slow. There the code-7 launch lands about 9.3 ns after its edge, the step meets the end of its ramp and launches are lost, so slow runs at code 4, which lands about 6 ns after its edge.
 
-| corner | tap ps | largest shift, down and up (ps) | settled shift (ps) | shift from the settled gap (ps) | that shift in half taps |
-|---|---|---|---|---|---|
-| typical | 137.3 | -111.0, +113.4 | -100.4, +109.0 | -1.3, +0.8 | 0.02 |
-| fast | 104.4 | -101.5, +109.9 | -73.5, +79.1 | -29.0, +28.8 | 0.56 |
-| slow | 210.2 | lost launches after the step | | | |
+With the compensated divider and the first sampler clock path (a long-channel stage of L = 1.1 um), the gap's steady supply slope made almost all of the shift. Probe runs of the launch alone on ideal supplies at code 7 split it by stage. 200 mV less VCLN at typical slowed SCLK by 282 ps, 183 ps of it in the long-channel stage, and the launch path by 173 ps, at code 0 as at code 7, so the gap's slope does not depend on the code. At fast the two paths slowed by 131 and 60 ps, and at slow 200 mV more VCLN sped them by 351 and 233 ps. The long-channel stage was replaced by the RC stage above, whose delay holds still with the supply.
 
-The divider's own transient is now well inside half a tap at typical and fast, but the whole shift, which the plan's row holds to half the corner's tap delay, is 1.6 and 2.1 half taps there, almost all of it the gap's steady supply slope. No row holds the bench yet, so the sign-off does not run it: the steady slope needs the SCLK path balanced against the launch path, which moves t_sclk and every gap, and at slow the code-7 launch lands about 9.3 ns after its edge, so the step meets the end of the previous ramp and the deck loses launches (doc/failures.md). A step in the middle of the ramp was not simulated.
+`signoff sim signoff/nervetap.toml launch_vdd --corner C --samples 0` printed:
+
+| sampler clock | corner | tap ps | largest shift, first and second step (ps) | in half taps | settled shift (ps) | shift from the settled gap (ps) |
+|---|---|---|---|---|---|---|
+| long-channel stage | typical | 137.3 | -111.0, +113.4 | 1.62, 1.65 | -100.4, +109.0 | -1.3, +0.8 |
+| long-channel stage | slow, code 4 | 210.2 | +120.6, -115.9 | 1.15, 1.10 | +120.0, -111.8 | -20.3, +21.6 |
+| long-channel stage | fast | 104.4 | -101.5, +109.9 | 1.94, 2.10 | -73.5, +79.1 | -29.0, +28.8 |
+| RC stage | typical | 137.3 | +50.3, -45.2 | 0.73, 0.66 | +50.1, -41.4 | -2.3, +1.7 |
+| RC stage | slow, code 4 | 210.2 | -50.3, +58.6 | 0.48, 0.56 | -34.9, +42.9 | -19.8, +20.6 |
+| RC stage | fast | 104.0 | -26.8, +29.1 | 0.51, 0.56 | +3.8, +0.5 | -30.2, +25.8 |
+
+The whole shift is now 0.73 half taps at most (typical), against the limit of one half tap, that is half the corner's tap delay. The RC stage overcorrects at typical by about 50 ps, while at fast the divider's own transient (about 30 ps, left by the resistor ratio's spread) is most of the shift. A probe of the RC stage with L = 0.25 um in its inverter and a 14 kohm resistor moved the gap by -4.5 ps at typical and -13 ps at fast for 200 mV less VCLN, which would take the fast shift to about 0.8 half taps, so it was not kept.
+
+The launch bench with the RC stage printed:
+
+| corner | t_sclk ps | gap0 ns | gap7 ns | code steps ns | skew ps | SCLK slew ps | block mW |
+|---|---|---|---|---|---|---|---|
+| typical | 783.9 (766.3) | 0.429 (0.458) | 5.795 (5.825) | 0.761 to 0.783 | 9.3 | 81.6 | 0.336 |
+| slow | 1159.1 (1175.5) | 0.560 (0.558) | 8.174 (8.174) | 1.076 to 1.113 | 14.8 | 100.7 | 0.264 |
+| fast | 602.7 (585.1) | 0.300 (0.325) | 3.946 (3.972) | 0.520 to 0.526 | 5.4 | 78.5 | 0.426 |
+
+The figures in parentheses are those of the long-channel stage. No row holds the VDD-step bench yet. The crossings, the step, detect and model benches and the trim were not run again with the RC stage, and the drawn launch must take its SCLK wiring on the RC node (XCs can give back what the wiring adds). A step of VDD in the middle of a ramp was not simulated.
 
 ### Drawn launch, not yet in the macro
 

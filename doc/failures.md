@@ -74,7 +74,8 @@ Each entry is a failure met while designing, with its cause and the fix.
 ## Threshold divider and drawn launch
 
 - **The threshold divider took a fifth of a fast supply step.** The diffusion arm loads vr with about 82 fF of junction, gate and poly capacitance, and the two equal 30 fF MIM capacitors did not balance it, so a 200 mV step of VDD through the clean header moved the launch-to-sampling gap by +170 ps in the cycle of the step at typical (a scratch run with an ideal threshold for comparison), about a tap. XCrb was removed and XCra grown to about 90 fF, so Rda·Cra is close to Rdb times the capacitance at vr, and the divider's part is now 1 ps at typical and 29 ps at fast (doc/blocks.md, Threshold divider and a step of VDD).
-- **The gap's whole shift after a step of VDD is over half a tap (open).** After the divider was compensated, the gap still moves by -111 and +113 ps at typical and -102 and +110 ps at fast for a 200 mV step down and up, 1.6 and 2.1 half taps, because its steady supply slope is about -110 ps (typical) and -75 ps (fast) for 200 mV: SCLK slows more than the launch path. At slow the VDD-step deck loses launches after the step, since the code-7 launch lands about 9.3 ns after its edge and the step meets the end of the previous ramp, and whether a toggle is really lost was not found. The next attempt is to balance the SCLK path against the launch path, which moves t_sclk and every gap, so the launch bench and the trim must be run again. No row holds this figure yet.
+- **The VDD-step bench lost launches at slow.** At slow the code-7 launch lands about 9.3 ns after its edge, so the step, which ends 1 ns before an edge, met the end of the previous ramp, and the bench read shifts of about 20 ns. The bench now runs slow at code 4, which lands about 6 ns after its edge, and printed 1.15 and 1.10 half taps there with the long-channel sampler clock stage.
+- **The gap's whole shift after a step of VDD was over half a tap.** After the divider was compensated, the gap still moved by 1.6, 1.1 and 2.1 half taps at typical, slow and fast, because SCLK slowed with the supply more than the launch path. At typical 200 mV less VCLN slowed SCLK by 282 ps, 183 ps of it in the long-channel stage of L = 1.1 um, and the launch path by 173 ps. The long-channel stage was replaced by a minimum inverter driving a 19 kohm poly resistor into about 25 fF, whose delay holds still with the supply, and the shift is now 0.73, 0.56 and 0.56 half taps. Typical is now overcorrected by about 50 ps, and a weaker inverter ahead of the RC that balanced typical left fast at about 0.8 half taps in a probe, so it was not kept.
 - **The drawn launch moved gap0 by about 1.4 ns (open).** A first drawing of the launch (branch draw-launch, commit 984261e) is clean in both DRC decks and matches its schematic, but its extracted wiring adds about 26 fF to ground on X, about 2 fF of fringe to every unit, bit-line capacitance that puts the units of the bits that are off in series, and wiring on the long-channel SCLK stage. gap0 rose from 0.455 to 1.836 ns at typical and t_sclk from 766 to 1,057 ps, the code-7 launch at slow fell past the next clock edge, and the fast code-7 step read 0.443 ns, so its code-step row failed. The schematic had 3% of margin to the row's 1.15 ns at slow. The next attempt is to retune the block for its drawn load (a smaller unit, XC0 and XRt set for the wiring on X) and to draw it again with the compensated divider. It is not in the macro.
 
 ## Rise and fall parity under mismatch
