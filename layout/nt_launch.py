@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from nt_core import CUT, CUT_PITCH, GATE_CUT, LAYERS as CORE_LAYERS, SOURCE_DRAIN, TAP, cut_positions, snap  # noqa: E402
+from nt_core import CUT, CUT_PITCH, END_CAP, GATE_CUT, LAYERS as CORE_LAYERS, SOURCE_DRAIN, TAP, cut_positions, snap  # noqa: E402
 
 
 def grid_cuts(left, right):
@@ -38,7 +38,6 @@ RESISTORS = {
     "XRk": ("res_high_po", 0.69, 2.5, 2),
 }
 CAPACITORS = {
-    "XC0": (2.24, 2.24),
     "XCu0": (4.35, 4.35), "XCu1": (4.35, 4.35), "XCu2": (4.35, 4.35), "XCu3": (4.35, 4.35),
     "XCu4": (4.35, 4.35), "XCu5": (4.35, 4.35), "XCu6": (4.35, 4.35),
     "XCra": (6.55, 6.55),
@@ -49,17 +48,22 @@ CAPACITORS = {
 # centroid is the row's centre
 UNIT_ROW = ["XCu3", "XCu1", "XCu4", "XCu0", "XCu5", "XCu2", "XCu6"]
 
+# Resistors whose free ends face right; the timing resistor's X end then lies
+# under the unit row and rises straight into a unit's top plate
+RIGHT_ENDED = {"XRt"}
+
 # Transistor stacks, left to right, each a list of rows bottom to top (after
 # its widest finger, where that is not FINGER): an
 # NMOS on the left and a PMOS on the right of one gate line, so that an
 # inverter's output is one strap. The sampler clock driver's stack puts SCLK
 # at the top edge, which faces the core's spine feed. The timing and
-# comparator stack sits over the middle of the unit row to keep the bit lines
-# short, and the comparator pair and its mirror are placed A B B A.
+# comparator stack sits over the middle of the unit row to keep X short,
+# and the comparator pair and its mirror are placed A B B A. The unit switches
+# are not in a stack, since each is drawn beside its own unit.
 STACKS = [
     [("XRxn", "XRxp"), ("XSdn", "XSdp"), ("XSen", "XSep"), ("XSan", "XSap")],
     [4.0, ("XSbn", "XSbp"), "rail", ("XScn", "XScp")],
-    [("XW0", None), ("XW1", None), ("XW2", None), ("XNd", "XPc"), ("XKa1", "XMa1"), ("XKb1", "XMb1"),
+    [("XNd", "XPc"), ("XKa1", "XMa1"), ("XKb1", "XMb1"),
      ("XKb2", "XMb2"), ("XKa2", "XMa2"), ("XKe", "XKu"), ("XYn", "XYp"), ("XFbn", "XFbp"), ("XFan", "XFap")],
     [("XCan", "XCap"), ("XCbn", "XCbp"), ("XTmn", "XTmp"), ("XImn", "XImp"), ("XFmn", "XFmp"), ("XKmn", "XKmp"),
      ("XTsn", "XTsp"), ("XIsn", "XIsp"), ("XFsn", "XFsp"), ("XKsn", "XKsp"), ("XIdn", "XIdp"), ("XPan", "XPap"),
@@ -103,13 +107,24 @@ FEED = 1.0
 CAP_SPACE = 1.2
 CAP_PLATE = 0.2
 CAP_TAB = 1.46
+STRAP = 0.8
 CAP_VIA_INSET = 0.275
 POLY_HEAD = 2.08
 POLY_PITCH = 1.2
 DIFF_HEAD = 0.515
 DIFF_PITCH = 1.0
 RESISTOR_GAP = 1.5
-REGION_GAP = 2.5
+REGION_GAP = 1.5
+
+# Unit switch band over the row (um): code lines, gate pads, switches, ground
+LINE = 0.26
+LINE_PITCH = 0.5
+SWITCH_PAD = 0.45
+SWITCH_GAP = 0.45
+SWITCH_TAP = 0.5
+SWITCH_INSET = 0.5
+BAND = 4.4
+CAP_CLEAR = 1.6
 
 
 def read_schematic(path):
@@ -469,7 +484,7 @@ class Terminal:
         self.net, self.x, self.y = net, x, y
 
 
-def draw_capacitor(drawing, x, y, width, length, top_net, bottom_net):
+def draw_plates(drawing, x, y, width, length):
     """MIM capacitor with its lower left capm corner at (x, y): top plate on fourth metal, bottom plate on third."""
     drawing.box("capm", x, y, x + width, y + length)
     drawing.box("met3", x - CAP_PLATE, y - CAP_PLATE, x + width + CAP_PLATE, y + length + CAP_PLATE)
@@ -482,6 +497,11 @@ def draw_capacitor(drawing, x, y, width, length, top_net, bottom_net):
         for j in range(lines):
             drawing.square("via3", left + i * 0.4, bottom + j * 0.4, VIA3)
 
+
+def draw_capacitor(drawing, x, y, width, length, top_net, bottom_net):
+    """A capacitor with its own leads: bottom plate tab on the upper right, top plate lead on the upper left."""
+    draw_plates(drawing, x, y, width, length)
+
     # bottom plate tab on the upper right, top plate lead on the upper left
     tab_left = x + width / 2 + 0.2
     tab_right = x + width + CAP_PLATE
@@ -492,6 +512,76 @@ def draw_capacitor(drawing, x, y, width, length, top_net, bottom_net):
     drawing.square("via3", tab_x, via_y, VIA3)
     lead_x = snap(x + 0.6)
     return [Terminal(top_net, lead_x, y + length - 0.5), Terminal(bottom_net, tab_x, via_y)]
+
+
+class Band:
+    """Heights of the switch band over the unit row, bottom to top."""
+
+    def __init__(self, plate_top, lines, width):
+        self.plate_top = plate_top
+        self.lines = [snap(plate_top + (k + 1) * LINE_PITCH) for k in range(lines)]
+        self.pad = snap(self.lines[-1] + SWITCH_PAD)
+        self.diff_bottom = snap(self.pad + SWITCH_GAP)
+        self.diff_top = snap(self.diff_bottom + width)
+        self.tap = snap(self.diff_top + SWITCH_TAP)
+
+
+def draw_switch(drawing, band, finger, unit_right, line_y):
+    """A unit's switch NMOS over its bottom-plate tab: drain down to the tab, source up to the ground line, gate down to its code line."""
+    drain_x = snap(unit_right - SWITCH_INSET)
+    gate_x = snap(drain_x - finger.length / 2 - GATE_CUT - CUT / 2)
+    source_x = snap(2 * gate_x - drain_x)
+    half = finger.length / 2 + SOURCE_DRAIN
+    bottom, top = band.diff_bottom, band.diff_top
+    drawing.box("diff", gate_x - half, bottom, gate_x + half, top)
+    drawing.box("nsdm", gate_x - half - 0.125, bottom - 0.125, gate_x + half + 0.125, band.tap - TAP / 2 - 0.125)
+
+    # gate from its pad under the diffusion, the pad's li down to the code line
+    drawing.box("poly", gate_x - finger.length / 2, band.pad, gate_x + finger.length / 2, top + END_CAP)
+    drawing.box("poly", gate_x - CUT / 2 - 0.08, band.pad - CUT / 2 - 0.05, gate_x + CUT / 2 + 0.08, band.pad + CUT / 2 + 0.05)
+    drawing.square("licon", gate_x, band.pad, CUT)
+    drawing.box("npc", gate_x - CUT / 2 - 0.1, band.pad - CUT / 2 - 0.1, gate_x + CUT / 2 + 0.1, band.pad + CUT / 2 + 0.1)
+    drawing.box("li", gate_x - CUT / 2, line_y - CUT / 2 - 0.08, gate_x + CUT / 2, band.pad + CUT / 2 + 0.1)
+    drawing.square("mcon", gate_x, line_y, CUT)
+
+    # source and drain cuts; the source's li reaches the tap strip
+    ys = grid_cuts(bottom, top)
+    for x, reach in ((source_x, band.tap), (drain_x, ys[-1] + CUT / 2 + 0.08)):
+        for y in ys:
+            drawing.square("licon", x, y, CUT)
+        drawing.box("li", x - CUT / 2, ys[0] - CUT / 2 - 0.08, x + CUT / 2, reach)
+
+    # drain up to third metal, and the tab down into the bottom plate
+    middle = snap((bottom + top) / 2)
+    drawing.square("mcon", drain_x, middle, CUT)
+    drawing.via_stack(drain_x, middle, 1, 3)
+    drawing.box("met3", drain_x - 0.25, band.plate_top - 0.1, drain_x + 0.25, middle + 0.25)
+
+
+def draw_tap_line(drawing, left, right, y):
+    """Substrate tap strip under a first-metal ground line."""
+    drawing.box("tap", left, y - TAP / 2, right, y + TAP / 2)
+    drawing.box("psdm", left - 0.125, y - TAP / 2 - 0.125, right + 0.125, y + TAP / 2 + 0.125)
+    drawing.box("li", left, y - CUT / 2 - 0.08, right, y + CUT / 2 + 0.08)
+    drawing.box("met1", left, y - 0.15, right, y + 0.15)
+    count = int((right - left - 0.4) / CUT_PITCH) + 1
+    for k in range(count):
+        x = snap(left + 0.2 + CUT / 2) + k * CUT_PITCH
+        drawing.square("licon", x, y, CUT)
+        if k % 2 == 0:
+            drawing.square("mcon", x, y, CUT)
+
+
+def unit_switches(devices):
+    """{unit: switch} for the row, the switch being the NMOS whose drain is the unit's bottom plate."""
+    switches = {}
+    for unit in UNIT_ROW:
+        bottom = devices[unit][1][1]
+        found = [name for name, (model, nets, _) in devices.items() if model.startswith("nfet") and nets[0] == bottom]
+        if len(found) != 1:
+            sys.exit(f"{unit}: expected one switch on {bottom}, found {found}")
+        switches[unit] = found[0]
+    return switches
 
 
 def draw_poly_strips(drawing, x0, y0, strips):
@@ -539,30 +629,70 @@ def draw_diff_strips(drawing, x0, y0, width, length, count):
     return ends
 
 
-def series(nets, strips):
+def series(nets, strips, right=False):
     """Nets at each strip's free ends [left, right], and the side of the link from strip k - 1 to strip k."""
     ends = [[None, None] for _ in range(strips)]
-    ends[0][0] = nets[0]
-    ends[-1][1 if strips % 2 else 0] = nets[1]
-    return ends, [1 if k % 2 else 0 for k in range(strips)]
+    ends[0][int(right)] = nets[0]
+    ends[-1][int(right) ^ (strips % 2)] = nets[1]
+    return ends, [int(right) ^ (k % 2) for k in range(strips)]
 
 
-def draw_passives(drawing, devices, x0, top):
-    """Capacitor row under the stacks and resistor strips under it; returns terminals, lowest y and the fan edges."""
+def draw_passives(drawing, devices, x0, top, x_target):
+    """Capacitor row under the stacks and resistor strips under it; returns terminals, lowest y and the fan edges.
+
+    X leaves the unit row by one drop, from the unit nearest x_target."""
     terminals = []
 
     # the other capacitors, then the unit row with a dummy at each end
-    unit = CAPACITORS[UNIT_ROW[0]]
-    row_y = top - REGION_GAP - CAP_TAB - max(length for _, length in CAPACITORS.values()) - CAP_PLATE
+    unit_width, unit_length = CAPACITORS[UNIT_ROW[0]]
+    others = [name for name in CAPACITORS if name not in UNIT_ROW]
+    height = max([CAP_TAB + CAPACITORS[name][1] for name in others] + [BAND + unit_length])
+    row_y = top - REGION_GAP - height - CAP_PLATE
     x = x0 + CAP_PLATE
-    placed = [(name, *CAPACITORS[name], *devices[name][1]) for name in CAPACITORS if name not in UNIT_ROW]
-    placed += [("dummy", *unit, "VSS", "VSS")]
-    placed += [(name, *CAPACITORS[name], *devices[name][1]) for name in UNIT_ROW]
-    placed += [("dummy", *unit, "VSS", "VSS")]
-    for name, width, length, top_net, bottom_net in placed:
-        terminals += draw_capacitor(drawing, x, row_y, width, length, top_net, bottom_net)
+    units = {}
+    for name in others + ["dummy"] + UNIT_ROW + ["dummy"]:
+        width, length = CAPACITORS.get(name, (unit_width, unit_length))
+        if name in UNIT_ROW:
+            draw_plates(drawing, x, row_y, width, length)
+            units[name] = x
+        else:
+            nets = devices[name][1][:2] if name in devices else ("VSS", "VSS")
+            terminals += draw_capacitor(drawing, x, row_y, width, length, *nets)
         x += width + 2 * CAP_PLATE + CAP_SPACE
     cap_right = x - CAP_SPACE - CAP_PLATE
+
+    # top plates joined on fourth metal, one drop for X
+    first, last = units[UNIT_ROW[0]], units[UNIT_ROW[-1]]
+    strap_y = row_y + unit_length / 2
+    drawing.box("met4", first + 0.195, strap_y - STRAP / 2, last + unit_width - 0.195, strap_y + STRAP / 2)
+    drop_x = min((x + 0.6 for x in units.values()), key=lambda x: abs(x - x_target))
+    terminals.append(Terminal("X", drop_x, row_y + unit_length - 0.5))
+
+    # switches over the units, their code lines and the ground line
+    switches = unit_switches(devices)
+    gates = sorted({devices[switch][1][1] for switch in switches.values()})
+    band = Band(row_y + unit_length + CAP_PLATE, len(gates), devices[switches[UNIT_ROW[0]]][2]["w"])
+    row_left, row_right = first - CAP_PLATE, last + unit_width + CAP_PLATE
+    line_y = dict(zip(gates, band.lines))
+    for net, y in line_y.items():
+        drawing.box("met1", row_left, y - LINE / 2, row_right, y + LINE / 2)
+    draw_tap_line(drawing, row_left, row_right, band.tap)
+    for name, x in units.items():
+        finger = fingers_of(switches[name], devices[switches[name]])[0]
+        draw_switch(drawing, band, finger, x + unit_width, line_y[finger.gate])
+
+    # the lines' drops between units, ground in the middle
+    gaps = [units[UNIT_ROW[k]] + unit_width + CAP_PLATE + CAP_SPACE / 2 for k in range(len(UNIT_ROW) - 1)]
+    middle = len(gaps) // 2
+    order = sorted(range(len(gaps)), key=lambda k: abs(k - middle))
+    for (net, y), k in zip([("VSS", band.tap)] + list(line_y.items()), order):
+        x = snap(gaps[k])
+        # step up on second metal first, to keep the third-metal pad clear of the plates
+        rise = max(y, band.plate_top + CAP_CLEAR)
+        drawing.via_stack(x, y, 1, 2)
+        drawing.box("met2", x - 0.185, y, x + 0.185, rise)
+        drawing.via_stack(x, rise, 2, 4)
+        terminals.append(Terminal(net, x, rise))
 
     # poly strips bottom to top: the divider's poly arm beside its diffusion
     # arm, the timing resistor between dummies, then the tail resistor
@@ -600,7 +730,7 @@ def draw_passives(drawing, devices, x0, top):
         if name == "dummy":
             ends.append((y, left, right, ["VSS", "VSS"]))
             continue
-        nets, links = series(devices[name][1], RESISTORS[name][3])
+        nets, links = series(devices[name][1], RESISTORS[name][3], name in RIGHT_ENDED)
         if k:
             x = right if links[k] else left
             drawing.box("met1", x - 0.2, last[name], x + 0.2, y)
@@ -613,6 +743,13 @@ def draw_passives(drawing, devices, x0, top):
     for y, left, right, nets in sorted(ends, key=lambda end: end[0]):
         for side, net in enumerate(nets):
             if net is None:
+                continue
+            if net == "X":
+                # rise into the nearest unit's top plate
+                rise_x = min((x + unit_width / 2 for x in units.values()), key=lambda x: abs(x - right))
+                drawing.box("met1", min(right, rise_x) - 0.16, y - 0.15, max(right, rise_x) + 0.16, y + 0.15)
+                drawing.via_stack(rise_x, y, 1, 4)
+                drawing.box("met4", rise_x - DROP / 2, y - 0.25, rise_x + DROP / 2, row_y + 1.0)
                 continue
             if side == 0:
                 x = left_x
@@ -632,7 +769,9 @@ def draw_passives(drawing, devices, x0, top):
 def draw_launch(layout):
     devices = read_schematic(SCHEMATIC)
     check_passives(devices)
+    switches = unit_switches(devices)
     placed = {name for stack in STACKS for entry in stack if isinstance(entry, tuple) for name in entry if name}
+    placed |= set(switches.values())
     missing = {name for name, device in devices.items() if device[0].startswith(("nfet", "pfet"))} ^ placed
     if missing:
         sys.exit(f"transistors placed and in the schematic differ: {sorted(missing)}")
@@ -647,18 +786,18 @@ def draw_launch(layout):
     base = 0.0
 
     # a channel under the stacks for the passives' nets, clear of the
-    # transistors' wiring, with the timing node and the bit lines nearest the
-    # capacitor row and ground between them; the threshold runs last, beside
-    # the clean rail and away from the comparator's tail
+    # transistors' wiring, with the timing node nearest the capacitor row and
+    # ground and the code lines next; the threshold runs last, beside the clean
+    # rail and away from the comparator's tail. A unit's bottom plate stays
+    # inside the row.
+    local = {devices[name][1][1] for name in UNIT_ROW}
     passive_nets = {"VSS"} | {net for name, device in devices.items() if name in RESISTORS or name in CAPACITORS
                               for net in device[1][:2]}
-    first, last = ["X", "VSS", "b0", "b1", "b2"], ["VCLN", "vr"]
+    passive_nets = (passive_nets - local) | {devices[switch][1][1] for switch in switches.values()}
+    first, last = ["X", "VSS", "cd0p", "cd1p", "cd2p"], ["VCLN", "vr"]
     channel = [net for net in first if net in passive_nets] + sorted(passive_nets - set(first) - set(last)) + last
     channel_y = {net: snap(base - 1.2 - (len(channel) - 1 - k) * CHANNEL_PITCH) for k, net in enumerate(channel)}
     channel_bottom = min(channel_y.values()) - 0.5
-
-    # passives under the channel, with their own terminals
-    terminals, bottom, left_edge, right_edge = draw_passives(drawing, devices, 0.0, channel_bottom)
 
     # nets that need a track: those of more than one column set, ports and passives
     used = {}
@@ -694,6 +833,11 @@ def draw_launch(layout):
         x += stack.width + STACK_GAP
         draw_stack(drawing, stack)
     stacks_right = x - STACK_GAP
+
+    # passives under the channel, with their own terminals
+    x_columns = [columns.x("X") for stack in stacks for columns in (stack.left, stack.right) if "X" in columns.columns]
+    terminals, bottom, left_edge, right_edge = draw_passives(drawing, devices, 0.0, channel_bottom,
+                                                             sum(x_columns) / len(x_columns))
     right_edge = max(right_edge, stacks_right + 1.0)
 
     # tracks with their vias down to the columns and up to the drops

@@ -94,17 +94,22 @@ XGbn g gi VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58
 XPc px g VCLN VCLN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ 8 um, Ron about 1% of XRt, so its supply and temperature slope hardly shows
 XRt px X VSS sky130_fd_pr__res_high_po w=0.69 l=52.5 $ about 26 kohm, sets the step with the unit capacitor
 XNd X g VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ empties X before the next edge after a code-7 launch at slow
-XC0 X VSS sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24 $ about 11 fF, sets the code-0 gap and softens the code-0 slope of X
 XCu0 X b0 sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 41 fF unit, one for bit 0
-XCu1 X b1 sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 41 fF unit, two for bit 1
-XCu2 X b1 sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 41 fF unit, two for bit 1
-XCu3 X b2 sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 41 fF unit, four for bit 2
-XCu4 X b2 sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 41 fF unit, four for bit 2
-XCu5 X b2 sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 41 fF unit, four for bit 2
-XCu6 X b2 sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 41 fF unit, four for bit 2
+XCu1 X b1a sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 41 fF unit, two for bit 1
+XCu2 X b1b sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 41 fF unit, two for bit 1
+XCu3 X b2a sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 41 fF unit, four for bit 2
+XCu4 X b2b sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 41 fF unit, four for bit 2
+XCu5 X b2c sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 41 fF unit, four for bit 2
+XCu6 X b2d sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 41 fF unit, four for bit 2
+* Each unit has its own switch beside its bottom-plate tab, so no bit line
+* runs along the row and an off unit loads X only through its own plate.
 XW0 b0 cd0p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit, Ron*Cu near 15 ps and little junction load when off
-XW1 b1 cd1p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ 1 um a unit, Ron*Cu near 15 ps and little junction load when off
-XW2 b2 cd2p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ 1 um a unit, Ron*Cu near 15 ps and little junction load when off
+XW1a b1a cd1p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit, Ron*Cu near 15 ps and little junction load when off
+XW1b b1b cd1p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit, Ron*Cu near 15 ps and little junction load when off
+XW2a b2a cd2p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit, Ron*Cu near 15 ps and little junction load when off
+XW2b b2b cd2p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit, Ron*Cu near 15 ps and little junction load when off
+XW2c b2c cd2p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit, Ron*Cu near 15 ps and little junction load when off
+XW2d b2d cd2p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit, Ron*Cu near 15 ps and little junction load when off
 
 * comparator
 * X is compared with a share of VCLN from a resistor divider, so the threshold
