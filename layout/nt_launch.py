@@ -32,14 +32,14 @@ LAYERS = CORE_LAYERS | {
 # resistor of several strips is drawn as equal strips in series, folded so
 # that both of its ends face the stacks' side of the block.
 RESISTORS = {
-    "XRt": ("res_high_po", 0.69, 52.5, 2),
+    "XRt": ("res_high_po", 0.69, 14.35, 2),
     "XRda": ("res_generic_nd", 0.42, 345, 6),
     "XRdb": ("res_high_po", 0.35, 100, 2),
     "XRk": ("res_high_po", 0.69, 2.5, 2),
 }
 CAPACITORS = {
-    "XCu0": (4.35, 4.35), "XCu1": (4.35, 4.35), "XCu2": (4.35, 4.35), "XCu3": (4.35, 4.35),
-    "XCu4": (4.35, 4.35), "XCu5": (4.35, 4.35), "XCu6": (4.35, 4.35),
+    "XCu0": (7.5, 7.5), "XCu1": (7.5, 7.5), "XCu2": (7.5, 7.5), "XCu3": (7.5, 7.5),
+    "XCu4": (7.5, 7.5), "XCu5": (7.5, 7.5), "XCu6": (7.5, 7.5),
     "XCra": (6.55, 6.55),
 }
 
@@ -63,17 +63,17 @@ RIGHT_ENDED = {"XRt"}
 STACKS = [
     [("XRxn", "XRxp"), ("XSdn", "XSdp"), ("XSen", "XSep"), ("XSan", "XSap")],
     [4.0, ("XSbn", "XSbp"), "rail", ("XScn", "XScp")],
-    [("XNd", "XPc"), ("XKa1", "XMa1"), ("XKb1", "XMb1"),
-     ("XKb2", "XMb2"), ("XKa2", "XMa2"), ("XKe", "XKu"), ("XYn", "XYp"), ("XFbn", "XFbp"), ("XFan", "XFap")],
-    [("XCan", "XCap"), ("XCbn", "XCbp"), ("XTmn", "XTmp"), ("XImn", "XImp"), ("XFmn", "XFmp"), ("XKmn", "XKmp"),
-     ("XTsn", "XTsp"), ("XIsn", "XIsp"), ("XFsn", "XFsp"), ("XKsn", "XKsp"), ("XIdn", "XIdp"), ("XPan", "XPap"),
-     ("XPbn", "XPbp")],
     [("XQ0an", "XQ0ap"), ("XQ0bn", "XQ0bp"), ("XQ1an", "XQ1ap"), ("XQ1bn", "XQ1bp"), ("XQ2an", "XQ2ap"),
      ("XQ2bn", "XQ2bp"), ("XAan", "XAap"), ("XAbn", "XAbp"), ("XAcn", "XAcp"), ("XAdn", "XAdp"), ("XAna", "XApa"),
      ("XAnb", "XApb"), ("XLqna", "XLqpa"), ("XLqnb", "XLqpb"), ("XLbna", "XLbpa"), ("XLbnb", "XLbpb"),
      ("XGan", "XGap"), ("XGbn", "XGbp")],
+    [("XNd", "XPc"), ("XKa1", "XMa1"), ("XKb1", "XMb1"),
+     ("XKb2", "XMb2"), ("XKa2", "XMa2"), ("XKe", "XKu"), ("XYn", "XYp"), ("XFbn", "XFbp"), ("XFan", "XFap")],
     [("XUmn", "XUmp"), ("XUin", "XUip"), ("XUfn", "XUfp"), ("XUkn", "XUkp"), ("XVsn", "XVsp"), ("XVin", "XVip"),
      ("XVfn", "XVfp"), ("XVkn", "XVkp"), ("XLan", "XLap")],
+    [("XCan", "XCap"), ("XCbn", "XCbp"), ("XTmn", "XTmp"), ("XImn", "XImp"), ("XFmn", "XFmp"), ("XKmn", "XKmp"),
+     ("XTsn", "XTsp"), ("XIsn", "XIsp"), ("XFsn", "XFsp"), ("XKsn", "XKsp"), ("XIdn", "XIdp"), ("XPan", "XPap"),
+     ("XPbn", "XPbp")],
 ]
 
 PORTS = ["CLK", "CD0", "CD1", "CD2", "LAUNCH", "SCLK", "PH", "VCLN", "VSS"]

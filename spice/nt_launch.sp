@@ -9,8 +9,8 @@ XRxn ckr CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3
 * The long-channel stage sets SCLK about 0.15 ns after the CMOS part of the launch
 * path. The two slow alike with the supply, and the small excess cancels the
 * comparator's own supply slope, so the RC time alone sets the gap.
-XSdp sk5 ckr VCLN VCLN sky130_fd_pr__pfet_01v8 w=0.84 l=1.1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L sets t_sclk against the launch path's CMOS delay
-XSdn sk5 ckr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L sets t_sclk against the launch path's CMOS delay
+XSdp sk5 ckr VCLN VCLN sky130_fd_pr__pfet_01v8 w=0.84 l=0.65 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L = 0.65 sets t_sclk against the launch path's CMOS delay with the drawn wiring on sk5
+XSdn sk5 ckr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 0.65 sets t_sclk against the launch path's CMOS delay with the drawn wiring on sk5
 XSep sk6 sk5 VCLN VCLN sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ sharpens the slow edge
 XSen sk6 sk5 VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sharpens the slow edge
 XSap sk1 sk6 VCLN VCLN sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ taper of about 3
@@ -61,8 +61,8 @@ XPbn PH ph1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * start pulse
 * set_n pulses low for three inverter delays after each rising clock edge, well
 * inside the shortest charge time, so the latch reset never meets a set.
-XAap a1 ckr VCLN VCLN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
-XAan a1 ckr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XAap a1 ckr VCLN VCLN sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice minimum for the drawn wiring on a1
+XAan a1 ckr VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice minimum for the drawn wiring on a1
 XAbp a2 a1 VCLN VCLN sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L=0.3 sets the pulse width
 XAbn a2 a1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=0.3 sets the pulse width
 XAcp a3 a2 VCLN VCLN sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L=0.3 sets the pulse width
@@ -75,41 +75,41 @@ XAna set_n a1 a_x VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XAnb a_x a4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND, stack twice minimum
 
 * timing latch, set by the start pulse and reset when X fires
-XLqpa q set_n VCLN VCLN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND latch, minimum
-XLqpb q qb VCLN VCLN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND latch, minimum
-XLqna q set_n q_x VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND latch, stack twice minimum
-XLqnb q_x qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND latch, stack twice minimum
-XLbpa qb fire_n VCLN VCLN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND latch, minimum
-XLbpb qb q VCLN VCLN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND latch, minimum
-XLbna qb fire_n qb_x VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND latch, stack twice minimum
-XLbnb qb_x q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND latch, stack twice minimum
+XLqpa q set_n VCLN VCLN sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ NAND latch, twice minimum for the drawn wiring on q and qb
+XLqpb q qb VCLN VCLN sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ NAND latch, twice minimum for the drawn wiring on q and qb
+XLqna q set_n q_x VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ NAND latch, stack of 1.68 um for the drawn wiring on q and qb
+XLqnb q_x qb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ NAND latch, stack of 1.68 um for the drawn wiring on q and qb
+XLbpa qb fire_n VCLN VCLN sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ NAND latch, twice minimum for the drawn wiring on q and qb
+XLbpb qb q VCLN VCLN sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ NAND latch, twice minimum for the drawn wiring on q and qb
+XLbna qb fire_n qb_x VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ NAND latch, stack of 1.68 um for the drawn wiring on q and qb
+XLbnb qb_x q VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ NAND latch, stack of 1.68 um for the drawn wiring on q and qb
 
 * charge switch drivers
-XGap gi qb VCLN VCLN sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper of about 3
-XGan gi qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ taper of about 3
-XGbp g gi VCLN VCLN sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the charge and discharge gates, about 20 fF
-XGbn g gi VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the charge and discharge gates, about 20 fF
+XGap gi qb VCLN VCLN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper of about 3 into XGb
+XGan gi qb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper of about 3 into XGb
+XGbp g gi VCLN VCLN sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the charge and discharge gates and about 14 fF of drawn wiring
+XGbn g gi VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the charge and discharge gates and about 14 fF of drawn wiring
 
 * RC timing node
-XPc px g VCLN VCLN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ 8 um, Ron about 1% of XRt, so its supply and temperature slope hardly shows
-XRt px X VSS sky130_fd_pr__res_high_po w=0.69 l=52.5 $ about 26 kohm, sets the step with the unit capacitor
-XNd X g VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ empties X before the next edge after a code-7 launch at slow
-XCu0 X b0 sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 41 fF unit, one for bit 0
-XCu1 X b1a sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 41 fF unit, two for bit 1
-XCu2 X b1b sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 41 fF unit, two for bit 1
-XCu3 X b2a sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 41 fF unit, four for bit 2
-XCu4 X b2b sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 41 fF unit, four for bit 2
-XCu5 X b2c sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 41 fF unit, four for bit 2
-XCu6 X b2d sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35 $ about 41 fF unit, four for bit 2
+XPc px g VCLN VCLN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ 8 um, Ron about 4% of XRt
+XRt px X VSS sky130_fd_pr__res_high_po w=0.69 l=14.35 $ about 7.5 kohm, sets the step with the unit capacitor
+XNd X g VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ empties the 0.85 pF of code 7 before the next edge after a code-7 launch at slow
+XCu0 X b0 sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ about 118 fF unit, one for bit 0; large so that the off units' plates add little to X against a step
+XCu1 X b1a sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ about 118 fF unit, two for bit 1
+XCu2 X b1b sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ about 118 fF unit, two for bit 1
+XCu3 X b2a sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ about 118 fF unit, four for bit 2
+XCu4 X b2b sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ about 118 fF unit, four for bit 2
+XCu5 X b2c sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ about 118 fF unit, four for bit 2
+XCu6 X b2d sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ about 118 fF unit, four for bit 2
 * Each unit has its own switch beside its bottom-plate tab, so no bit line
 * runs along the row and an off unit loads X only through its own plate.
-XW0 b0 cd0p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit, Ron*Cu near 15 ps and little junction load when off
-XW1a b1a cd1p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit, Ron*Cu near 15 ps and little junction load when off
-XW1b b1b cd1p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit, Ron*Cu near 15 ps and little junction load when off
-XW2a b2a cd2p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit, Ron*Cu near 15 ps and little junction load when off
-XW2b b2b cd2p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit, Ron*Cu near 15 ps and little junction load when off
-XW2c b2c cd2p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit, Ron*Cu near 15 ps and little junction load when off
-XW2d b2d cd2p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit, Ron*Cu near 15 ps and little junction load when off
+XW0 b0 cd0p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit, little junction load when off; Ron*Cu about 80 ps
+XW1a b1a cd1p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit, little junction load when off; Ron*Cu about 80 ps
+XW1b b1b cd1p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit, little junction load when off; Ron*Cu about 80 ps
+XW2a b2a cd2p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit, little junction load when off; Ron*Cu about 80 ps
+XW2b b2b cd2p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit, little junction load when off; Ron*Cu about 80 ps
+XW2c b2c cd2p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit, little junction load when off; Ron*Cu about 80 ps
+XW2d b2d cd2p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit, little junction load when off; Ron*Cu about 80 ps
 
 * comparator
 * X is compared with a share of VCLN from a resistor divider, so the threshold
@@ -142,12 +142,12 @@ XMb2 km km VCLN VCLN sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 
 XRk tn te VSS sky130_fd_pr__res_high_po w=0.69 l=2.5 $ about 1.7 kohm, 60 to 150 uA of tail current
 XKe te gi VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switches the tail on while X charges
 XKu xb gi VCLN VCLN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds the output high while the pair is off
-XYp xc xb VCLN VCLN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, light load on the pair
-XYn xc xb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the pair
-XFbp fire_n xc VCLN VCLN sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the latch reset and flip-flop clock
-XFbn fire_n xc VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the latch reset and flip-flop clock
-XFap fire fire_n VCLN VCLN sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the flip-flop clock
-XFan fire fire_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the flip-flop clock
+XYp xc xb VCLN VCLN sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice minimum for the drawn wiring on xc, still light on the pair
+XYn xc xb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice minimum for the drawn wiring on xc, still light on the pair
+XFbp fire_n xc VCLN VCLN sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ drives the latch reset, the flip-flop clock and about 18 fF of drawn wiring
+XFbn fire_n xc VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the latch reset, the flip-flop clock and about 18 fF of drawn wiring
+XFap fire fire_n VCLN VCLN sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ drives the flip-flop clock and about 12 fF of drawn wiring
+XFan fire fire_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the flip-flop clock and about 12 fF of drawn wiring
 
 * launch flip-flop
 * It captures S when X fires, so LAUNCH settles to NOT S. S settles more than
@@ -162,8 +162,8 @@ XUkn u1 fire uf VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XUkp u1 fire_n uf VCLN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper gate
 XVsn v1 fire u2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ wide pass gate, p wide so v1 rises as fast as it falls
 XVsp v1 fire_n u2 VCLN sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ wide pass gate, p wide so v1 rises as fast as it falls
-XVip v2 v1 VCLN VCLN sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the launch driver
-XVin v2 v1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the launch driver
+XVip v2 v1 VCLN VCLN sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ drives the launch driver and the drawn wiring on v2
+XVin v2 v1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the launch driver and the drawn wiring on v2
 XVfp vf v2 VCLN VCLN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
 XVfn vf v2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
 XVkn v1 fire_n vf VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper gate

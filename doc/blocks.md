@@ -83,15 +83,17 @@ The divider's own transient is now well inside half a tap at typical and fast, b
 
 ### Drawn launch, not yet in the macro
 
-A first drawing of the launch block (85.2 by 69.2 um, 5,898 um2, on branch draw-launch at commit 984261e, before the divider change) is clean in KLayout's DRC deck and Magic's full rules and matches its schematic, and a planted open unit plate fails its LVS. It places the seven units in one row in the order b2 b1 b2 b0 b2 b1 b2 between two dummies, folds the timing resistor into two strips between dummy strips, lays the two divider arms side by side, and splits the comparator pair and mirror into two fingers each in the order A B B A. Extracted by Magic, node X carries 42.7 fF of wiring (21.7 fF of it to VSS), vr 24.1 fF and the SCLK driver's output 34.4 fF, and each unit gains about 2 fF of fringe. Its own configuration, with the launch bench on the extracted block, printed:
+The launch block is drawn by `layout/nt_launch.py` (102.7 by 73.3 um, 7,525 um2). It is clean in KLayout's DRC deck and Magic's full rules, matches its schematic, and a planted missing tab under the bit-0 unit fails its LVS. The seven units lie in one row in the order b2 b1 b2 b0 b2 b1 b2 between two dummies. Each unit has its own 1 um switch over its bottom-plate tab, with its gate on a code line along the row and its source on a tapped ground line, so no bit line runs along the row. The top plates are joined on fourth metal, one drop takes X to the comparator, and the end of XRt rises straight into the nearest unit.
 
-| corner | t_sclk ps | gap0 ns | gap7 ns | code steps ns |
-|---|---|---|---|---|
-| typical | 1057 (766 on the schematic) | 1.836 (0.455) | 7.233 (5.800) | 0.715 to 0.860 |
-| slow | 1651 (1176) | 2.356 (0.561) | codes 6 and 7 launch past the next clock edge | 1.045 to 1.189 |
-| fast | 807 (585) | 1.371 (0.320) | 5.014 (3.932) | 0.443 to 0.586 |
+The schematic was resized for the drawn wiring: XSd's channel is 0.65 um, the units are 7.5 um square (about 118 fF) with XRt at 14.35 um and no XC0, XNd is 8 um, and the latch, a1, the g drivers and the comparator's output chain are upsized (doc/failures.md). Extracted by Magic, X carries 55.3 fF of wiring, of which 14.3 fF is to VSS and 5.2 fF is fringe to each unit's bottom plate. Each bottom plate carries about 3.1 fF more to ground and its neighbours, SCLK 34.3 fF, sk5 2.5 fF and vr 25.2 fF. `signoff sim signoff/nt_launch.toml launch --corner C --samples 0` printed, with the schematic's figures before the redraw in brackets:
 
-The wiring on X and on the long-channel SCLK stage moves gap0 by about 1.4 ns at typical, about nine taps, and the code-7 launch at slow past the cycle, so the code-step row fails at slow and fast. The drawing is not in the macro: the block must be retuned for its drawn load (the unit shrunk so that unit and fringe are again about 41 fF, XC0 and XRt set for the wiring on X, the SCLK stage for its wiring) and drawn again with the compensated divider.
+| corner | t_sclk ps | gap0 ns | gap7 ns | code steps ns | block mW |
+|---|---|---|---|---|---|
+| typical | 765 (766) | 0.679 (0.458) | 6.023 (5.825) | 0.734 to 0.785 | 0.500 |
+| slow | 1170 (1176) | 0.860 (0.558) | 8.337 (8.174) | 1.015 to 1.127 | 0.404 |
+| fast | 586 (585) | 0.535 (0.325) | 4.147 (3.972) | 0.498 to 0.526 | 0.620 |
+
+Every code step is inside the row's 0.45 to 1.15 ns, and t_sclk is within 7 ps of the schematic's figure at every corner. gap0 and gap7 are still 0.16 to 0.30 ns late, which is the wiring of the launch path's CMOS stages. The resized schematic alone now reads t_sclk 515 ps, gap0 0.205 ns, gap7 4.937 ns and steps of 0.667 to 0.701 ns at typical, since its sizes carry the drawn wiring. The launch skew at its worst code is 17, -52 and 16 ps at typical, slow and fast.
 
 ## Headers
 

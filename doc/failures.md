@@ -75,7 +75,14 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 - **The threshold divider took a fifth of a fast supply step.** The diffusion arm loads vr with about 82 fF of junction, gate and poly capacitance, and the two equal 30 fF MIM capacitors did not balance it, so a 200 mV step of VDD through the clean header moved the launch-to-sampling gap by +170 ps in the cycle of the step at typical (a scratch run with an ideal threshold for comparison), about a tap. XCrb was removed and XCra grown to about 90 fF, so Rda·Cra is close to Rdb times the capacitance at vr, and the divider's part is now 1 ps at typical and 29 ps at fast (doc/blocks.md, Threshold divider and a step of VDD).
 - **The gap's whole shift after a step of VDD is over half a tap (open).** After the divider was compensated, the gap still moves by -111 and +113 ps at typical and -102 and +110 ps at fast for a 200 mV step down and up, 1.6 and 2.1 half taps, because its steady supply slope is about -110 ps (typical) and -75 ps (fast) for 200 mV: SCLK slows more than the launch path. At slow the VDD-step deck loses launches after the step, since the code-7 launch lands about 9.3 ns after its edge and the step meets the end of the previous ramp, and whether a toggle is really lost was not found. The next attempt is to balance the SCLK path against the launch path, which moves t_sclk and every gap, so the launch bench and the trim must be run again. No row holds this figure yet.
-- **The drawn launch moved gap0 by about 1.4 ns (open).** A first drawing of the launch (branch draw-launch, commit 984261e) is clean in both DRC decks and matches its schematic, but its extracted wiring adds about 26 fF to ground on X, about 2 fF of fringe to every unit, bit-line capacitance that puts the units of the bits that are off in series, and wiring on the long-channel SCLK stage. gap0 rose from 0.455 to 1.836 ns at typical and t_sclk from 766 to 1,057 ps, the code-7 launch at slow fell past the next clock edge, and the fast code-7 step read 0.443 ns, so its code-step row failed. The schematic had 3% of margin to the row's 1.15 ns at slow. The next attempt is to retune the block for its drawn load (a smaller unit, XC0 and XRt set for the wiring on X) and to draw it again with the compensated divider. It is not in the macro.
+- **The drawn launch moved gap0 by about 1.4 ns.** A first drawing of the launch (branch draw-launch, commit 984261e) is clean in both DRC decks and matches its schematic, but its extracted wiring adds about 26 fF to ground on X, about 2 fF of fringe to every unit, bit-line capacitance that puts the units of the bits that are off in series, and wiring on the long-channel SCLK stage. gap0 rose from 0.455 to 1.836 ns at typical and t_sclk from 766 to 1,057 ps, the code-7 launch at slow fell past the next clock edge, and the fast code-7 step read 0.443 ns, so its code-step row failed. The schematic had 3% of margin to the row's 1.15 ns at slow. The next attempt is to retune the block for its drawn load (a smaller unit, XC0 and XRt set for the wiring on X) and to draw it again with the compensated divider. It is not in the macro.
+- **Floating bit lines loaded X at code 0.** With every switch off, each bit line floated, so the units of each bit loaded X in series with their line's own wiring (about 24 fF on b2, 13 fF on b1 and 7 fF on b0). The off units then added about 38 fF to X at code 0, against about 6 fF on the schematic. Each unit now has its own 1 um switch over its bottom-plate tab, with its gate on a code line along the row and its source on a tapped ground line, so a bottom plate carries only about 3 fF of its own wiring. The schematic splits XW1 into XW1a and XW1b and XW2 into XW2a to XW2d, and LVS compares them one by one.
+- **X's own wiring was 22 fF to ground.** X ran on a 62 um third-metal track beside the VSS track, with a drop from every unit and a 17.5 um drop from the end of XRt. The top plates are now joined on fourth metal along the row, one drop takes X to a short track under the comparator, and XRt's X end rises straight into the nearest unit. XC0 was removed, since the plates of the off units load X by more than it did.
+- **The code-line drops broke the MIM spacing rules.** The via stacks between the units put a third-metal pad within 1.34 um of the capacitors (capm.11 in Magic, capm.2b_a in KLayout). Each drop now steps up on second metal first and lands 1.6 um above the plates.
+- **The drawn CMOS paths were slower than the schematic.** About 2.3 fF of wiring on sk5 slowed the long-channel stage by about 200 ps, so t_sclk rose by about 300 ps. The nodes of the launch path gained 3 to 18 fF each (fire_n 18 fF, g 13 fF, fire 12 fF), which added about 0.6 ns at code 0 at typical, half of it before X and half after the comparator. XSd's channel was shortened from 1.1 to 0.65 um, which gives back t_sclk within 7 ps at every corner, and the latch, a1, the g drivers and the comparator's output chain were upsized. A different stack order and a wider track pitch did not reduce the wiring, and further upsizing moved gap0 by less than 10 ps, because the stacks grew and their wiring with them.
+- **The code-0 share of the ramp was too large.** The plates of the off units, the drain of XNd and the comparator keep about 50 fF on X at code 0, so with 41 fF units X took longer at code 0 than on the schematic. The units are now 7.5 um square (about 118 fF) and XRt 14.35 um, which keeps the step and shortens the ramp at code 0 by about 80 ps at typical. The cost is the row's width (the block grew from 84 to 103 um) and a unit switch whose Ron·Cu is about 80 ps.
+- **The code-7 launch at slow left X charged.** With the larger units X holds about 0.85 pF at code 7, and with XNd at 4 um the two code-7 launches at slow differed by 673 ps. XNd at 12 um fixed that but loaded g and X so much that gap0 rose by 0.14 ns at typical. It is now 8 um, and the launch skew at slow is -52 ps at its worst code.
+- **The drawn launch is still about 0.2 ns late (open).** With the redrawn row and the sizes above, the extracted block's gap0 is 0.22, 0.30 and 0.21 ns above the schematic's figures before the redraw at typical, slow and fast, and gap7 is 0.20, 0.16 and 0.18 ns above, against the 0.15 ns sought. The rest is the CMOS wiring of the launch path. The next attempt is to shorten the columns and tracks of fire, fire_n and g, for example by placing the latch, the comparator output and the launch flip-flop in one stack.
 
 ## Rise and fall parity under mismatch
 
