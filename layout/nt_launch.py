@@ -42,7 +42,6 @@ CAPACITORS = {
     "XCu0": (7.5, 7.5), "XCu1": (7.5, 7.5), "XCu2": (7.5, 7.5), "XCu3": (7.5, 7.5),
     "XCu4": (7.5, 7.5), "XCu5": (7.5, 7.5), "XCu6": (7.5, 7.5),
     "XCra": (6.55, 6.55),
-    "XCs": (3, 3),
 }
 
 # Unit row, left to right between its two dummies: bit 2 on the odd places,
@@ -696,10 +695,12 @@ def draw_passives(drawing, devices, x0, top, x_target):
         drawing.via_stack(x, rise, 2, 4)
         terminals.append(Terminal(net, x, rise))
 
-    # poly strips bottom to top: the sampler clock resistor, the divider's poly arm beside its diffusion
-    # arm, the timing resistor between dummies, then the tail resistor
+    # poly strips bottom to top: the divider's poly arm beside its diffusion
+    # arm, the timing resistor between dummies, the tail resistor, then the
+    # sampler clock resistor, whose fans take the outermost columns behind a
+    # dummy's, away from the threshold and the tail
     strips = []
-    for name in ("XRs", "XRdb", "dummy", "XRt", "dummy", "XRk"):
+    for name in ("XRdb", "dummy", "XRt", "dummy", "XRk", "dummy", "XRs"):
         _, width, length, count = RESISTORS["XRt" if name == "dummy" else name]
         strips += [(name, k, width, length / count) for k in range(1 if name == "dummy" else count)]
     strip_x = x0 + 6.0

@@ -104,8 +104,12 @@ The whole macro was run with the same step on VDD and VMON held, by the bench `v
 |---|---|---|---|---|---|---|
 | fast (VDD 1.98 to 1.78 V) | ef57ed3 | 7, 49 | 55 | 57, 57, then 56 | 55 | 0 of 11, 0 of 11, 0 of 12 |
 | slow (VDD 1.62 to 1.82 V) | 2d52621 | 1, 47 | 37 | 35, then 36 | 38, then 37 | 0 of 11, 1 of 11, 0 of 12 |
+| fast, SCLK timed by the poly RC | 8721a44 | 7, 49 | 56 | at most 1 code below and none above | | 0 of 11, 0 of 11, 0 of 12 |
+| slow, SCLK timed by the poly RC | 8721a44 | 1, 48 | 37 | at most 1 code below and 1 above | | 0 of 11, 0 of 11, 0 of 12 |
 
 The readings of the fast run were decoded after the run from its saved code outputs, with the decoding that the bench gained in the later commit. At slow the step up lowers the reading by two codes in its first cycle and by one code while it lasts, and the first reading alarms with no droop on VMON. A faster clean rail speeds SCLK more than the launch path, so the gap grows and the reading falls. The macro therefore alarms on a 200 mV rise of its clean supply at slow, which is the hazard of design review G8; it does not alarm on a 200 mV fall at fast, which raises the reading.
+
+Commit 8721a44 (branch g8check, the schematic launch with the sampler clock stage timed by a poly RC, below) moved the largest change of the reading to one code in either direction at both corners, and no step alarmed. Those two runs printed the bench's reading figures (largest rise and fall against the last reading before the step) rather than each reading.
 
 ### Drawn launch, not yet in the macro
 
