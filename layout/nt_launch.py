@@ -36,7 +36,6 @@ RESISTORS = {
     "XRda": ("res_generic_nd", 0.42, 345, 6),
     "XRdb": ("res_high_po", 0.35, 100, 2),
     "XRk": ("res_high_po", 0.69, 2.5, 2),
-    "XRs": ("res_high_po", 0.35, 19, 2),
 }
 CAPACITORS = {
     "XCu0": (7.5, 7.5), "XCu1": (7.5, 7.5), "XCu2": (7.5, 7.5), "XCu3": (7.5, 7.5),
@@ -696,11 +695,9 @@ def draw_passives(drawing, devices, x0, top, x_target):
         terminals.append(Terminal(net, x, rise))
 
     # poly strips bottom to top: the divider's poly arm beside its diffusion
-    # arm, the timing resistor between dummies, the tail resistor, then the
-    # sampler clock resistor, whose fans take the outermost columns behind a
-    # dummy's, away from the threshold and the tail
+    # arm, the timing resistor between dummies, then the tail resistor
     strips = []
-    for name in ("XRdb", "dummy", "XRt", "dummy", "XRk", "dummy", "XRs"):
+    for name in ("XRdb", "dummy", "XRt", "dummy", "XRk"):
         _, width, length, count = RESISTORS["XRt" if name == "dummy" else name]
         strips += [(name, k, width, length / count) for k in range(1 if name == "dummy" else count)]
     strip_x = x0 + 6.0

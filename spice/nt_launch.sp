@@ -6,12 +6,11 @@ XRxp ckr CLK VCLN VCLN sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6
 XRxn ckr CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 7 fF on CLK behind 100 ohm
 
 * sampler clock driver
-* The poly RC sets SCLK about 0.15 ns after the CMOS part of the launch path.
-* XSe trips near half of VCLN, so the RC part of the delay holds still when VCLN
-* moves, and the stages left slow with the supply about as the launch path does.
-XSdp sk4 ckr VCLN VCLN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, drives the RC
-XSdn sk4 ckr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives the RC
-XRs sk4 sk5 VSS sky130_fd_pr__res_high_po w=0.35 l=19 $ about 19 kohm, with the drawn wiring and XSe's gate (about 23 fF at sk5) sets t_sclk
+* The long-channel stage sets SCLK about 0.15 ns after the CMOS part of the launch
+* path, and both slow with the supply. On the drawn block the launch path still
+* slows more, so a step of VDD moves the gap by one to three half taps.
+XSdp sk5 ckr VCLN VCLN sky130_fd_pr__pfet_01v8 w=0.84 l=0.65 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L = 0.65 sets t_sclk against the launch path's CMOS delay with the drawn wiring on sk5
+XSdn sk5 ckr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 0.65 sets t_sclk against the launch path's CMOS delay with the drawn wiring on sk5
 XSep sk6 sk5 VCLN VCLN sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ sharpens the slow edge
 XSen sk6 sk5 VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sharpens the slow edge
 XSap sk1 sk6 VCLN VCLN sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ taper of about 3
