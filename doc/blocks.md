@@ -33,7 +33,7 @@ A static 5 mV input with both inputs near (VDD - 0.2 V)/2 is not resolved within
 
 ## Launch
 
-The coarse delay is timed by a poly resistor and MIM capacitors, so the gap between the sampler clock and the launch holds still against supply and temperature (finding F9). Each rising clock edge makes a short pulse that sets a latch. The latch turns on an 8 um PMOS that charges node X through a 26 kohm `res_high_po` resistor. X carries a small MIM capacitor and seven 40 fF MIM units, one for CD0, two for CD1 and four for CD2, each grounded by its own NMOS switch. A low-Vt NMOS comparator, enabled only while X charges, compares X with a share of VCLN from a divider of n+ diffusion over poly. The diffusion's larger temperature coefficient lowers the share as the charging resistor warms, and the two cancel over temperature. When X crosses the share, the comparator resets the latch, a 4 um NMOS empties X, and the same edge clocks a flip-flop that captures the toggle state S, so LAUNCH settles to NOT S after each launch. One timing element serves both launch polarities, so rising and falling launches cannot differ by two elements' mismatch. The sampler clock path is timed by a minimum inverter driving a 19 kohm `res_high_po` resistor into about 25 fF (a 3 um square MIM capacitor and the next stage's gate), which places SCLK about 0.15 ns after the CMOS part of the launch path. The next stage trips near half of VCLN, so the RC part of t_sclk holds still when VCLN moves, and the stages left slow with the supply about as the launch path does (design review G8).
+The coarse delay is timed by a poly resistor and MIM capacitors, so the gap between the sampler clock and the launch holds still against supply and temperature (finding F9). Each rising clock edge makes a short pulse that sets a latch. The latch turns on an 8 um PMOS that charges node X through a 26 kohm `res_high_po` resistor. X carries a small MIM capacitor and seven 40 fF MIM units, one for CD0, two for CD1 and four for CD2, each grounded by its own NMOS switch. A low-Vt NMOS comparator, enabled only while X charges, compares X with a share of VCLN from a divider of n+ diffusion over poly. The diffusion's larger temperature coefficient lowers the share as the charging resistor warms, and the two cancel over temperature. When X crosses the share, the comparator resets the latch, a 4 um NMOS empties X, and the same edge clocks a flip-flop that captures the toggle state S, so LAUNCH settles to NOT S after each launch. One timing element serves both launch polarities, so rising and falling launches cannot differ by two elements' mismatch. The sampler clock path is timed by a long-channel inverter (L = 0.65 um on the drawn block), which places SCLK about 0.15 ns after the CMOS part of the launch path, and a taper of three inverters into the spine. The drawn block is described under Drawn launch below, and its figures in the tables above that section are of the schematic before the redraw.
 
 The launch bench loads SCLK with 64 real samplers on a spine of 0.1 pF and 40 ohm from the centre to each end, LAUNCH with a real tap chain and 5 fF, and PH with 10 fF. It sets each code 1 ns before its clock edge, as the whole-macro benches do. The gap is t_launch - t_sclk, both from the CLK pin. The corners came from `signoff sim signoff/nervetap.toml launch --corner C --samples 0`, the crossings from the scratch configuration of the Crossings section.
 
@@ -96,7 +96,17 @@ The launch bench with the RC stage printed:
 | slow | 1159.1 (1175.5) | 0.560 (0.558) | 8.174 (8.174) | 1.076 to 1.113 | 14.8 | 100.7 | 0.264 |
 | fast | 602.7 (585.1) | 0.300 (0.325) | 3.946 (3.972) | 0.520 to 0.526 | 5.4 | 78.5 | 0.426 |
 
-The figures in parentheses are those of the long-channel stage. No row holds the VDD-step bench yet. The crossings, the step, detect and model benches and the trim were not run again with the RC stage, and the drawn launch must take its SCLK wiring on the RC node (XCs can give back what the wiring adds). A step of VDD in the middle of a ramp was not simulated.
+The figures in parentheses are those of the long-channel stage. A step of VDD in the middle of a ramp was not simulated.
+
+On the drawn launch the balance did not hold. The drawn wiring slows the launch path's CMOS stages by about 0.2 ns at typical, and with its smaller timing resistor the charging PMOS and the unit switches carry a larger share of the ramp, so the launch path now slows with the supply more than either sampler clock stage. On the extracted block with ideal supplies at typical, 200 mV less VCLN (1.6 V, scratch configuration `build/scratch/nt_launch_lowv.toml`) slowed t_sclk by 150 ps and moved gap0 by +109 ps and gap7 by +194 ps with the RC stage. Project row `vdd_step_shift` now holds the bench's largest shift to half the corner's tap delay, and `signoff sim signoff/nervetap.toml launch_vdd --corner C --samples 0` on the extracted launch printed, in half taps (first and second step):
+
+| sampler clock on the drawn block | commit | typical | slow, code 4 | fast | t_sclk at typical ps | gap0, gap7 at typical ns |
+|---|---|---|---|---|---|---|
+| RC stage, 19 kohm into the wiring of sk5 (no XCs) | d93bcbb | 4.12, 3.75 | 3.02, 3.19 | 1.81, 1.47 | 755 | 0.692, 5.999 |
+| RC stage, inverter L = 0.35 um, 12 kohm | scratch copy of d93bcbb | 2.12, 1.77 | 1.19, 1.34 | 0.78, 0.47 | 971 | 0.479, 5.786 |
+| long-channel stage, L = 0.65 um | d9e977b | 2.83, 2.41 | 1.88, 2.06 | 0.98, 0.62 | 765 | 0.679, 6.023 |
+
+The first RC stage drawn, with its 3 um MIM capacitor kept, put about 17 fF of wiring on sk5 and 5 fF between sk5 and the threshold, and read t_sclk 1,255 ps at typical, so the capacitor was dropped and the resistor's strips moved away from the divider's. The weaker inverter lengthens t_sclk by 205 ps, which the logic's setup slack of 0.19 ns at slow cannot take. The long-channel stage is kept, and the row stays open in signoff/pending with its figures, 2.83 half taps at typical. The settled part of the shift at typical is +105 ps, and the rest, about 88 ps, is a transient that the schematic did not show. The whole macro was not run with a VDD step on the drawn launch.
 
 The whole macro was run with the same step on VDD and VMON held, by the bench `vddstep` (nt_top with the logic, the extracted core and isolation gates, the launch from its schematic, K = 1 and a threshold of 1.5 codes). VDD steps 200 mV in 1 ns, ending 1 ns before clock edge 28, and back before edge 39, down at fast and up at slow, and the bench counts the alarms at the decisions before, between and after the two steps. It is run by hand and holds no row. `signoff sim signoff/nervetap.toml vddstep --corner C --samples 0` printed:
 
@@ -111,7 +121,7 @@ The readings of the fast run were decoded after the run from its saved code outp
 
 Commit 8721a44 (branch g8check, the schematic launch with the sampler clock stage timed by a poly RC, below) moved the largest change of the reading to one code in either direction at both corners, and no step alarmed. Those two runs printed the bench's reading figures (largest rise and fall against the last reading before the step) rather than each reading.
 
-### Drawn launch, not yet in the macro
+### Drawn launch
 
 The launch block is drawn by `layout/nt_launch.py` (102.7 by 73.3 um, 7,525 um2). It is clean in KLayout's DRC deck and Magic's full rules, matches its schematic, and a planted missing tab under the bit-0 unit fails its LVS. The seven units lie in one row in the order b2 b1 b2 b0 b2 b1 b2 between two dummies. Each unit has its own 1 um switch over its bottom-plate tab, with its gate on a code line along the row and its source on a tapped ground line, so no bit line runs along the row. The top plates are joined on fourth metal, one drop takes X to the comparator, and the end of XRt rises straight into the nearest unit.
 

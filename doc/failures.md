@@ -84,6 +84,8 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **The code-0 share of the ramp was too large.** The plates of the off units, the drain of XNd and the comparator keep about 50 fF on X at code 0, so with 41 fF units X took longer at code 0 than on the schematic. The units are now 7.5 um square (about 118 fF) and XRt 14.35 um, which keeps the step and shortens the ramp at code 0 by about 80 ps at typical. The cost is the row's width (the block grew from 84 to 103 um) and a unit switch whose Ron·Cu is about 80 ps.
 - **The code-7 launch at slow left X charged.** With the larger units X holds about 0.85 pF at code 7, and with XNd at 4 um the two code-7 launches at slow differed by 673 ps. XNd at 12 um fixed that but loaded g and X so much that gap0 rose by 0.14 ns at typical. It is now 8 um, and the launch skew at slow is -52 ps at its worst code.
 - **The drawn launch is still about 0.2 ns late.** With the redrawn row and the sizes above, the extracted block's gap0 is 0.22, 0.30 and 0.21 ns above the schematic's figures before the redraw at typical, slow and fast, and gap7 is 0.20, 0.16 and 0.18 ns above, against the 0.15 ns sought. The rest is the CMOS wiring of the launch path. The trim's eight codes take up the offset, which is under a third of a code step at every corner. Shorter columns and tracks for fire, fire_n and g, with the latch, the comparator output and the launch flip-flop in one stack, were not tried.
+- **The poly RC of the sampler clock overcorrected on the drawn launch (open).** On the schematic the RC stage held the gap's shift after a 200 mV step of VDD to 0.73 half taps, but on the extracted block it read 4.12, 3.19 and 1.81 half taps at typical, slow and fast, with the shift now the other way: the drawn launch path slows with the supply more than SCLK. Its wiring slows the CMOS stages, and with a 7.5 kohm timing resistor the charging PMOS and the unit switches take a larger, supply-dependent share of the ramp. A weaker inverter ahead of the RC (L = 0.35 um, 12 kohm) read 2.12, 1.34 and 0.78 but lengthened t_sclk by 205 ps, more than the logic's setup slack at slow. The long-channel stage (2.83, 2.06 and 0.98) was kept, and row `vdd_step_shift` stays open with those figures. Not tried: a wider charging PMOS and wider unit switches, which take the supply out of the ramp but load g and X.
+- **The drawn RC stage put its edges on the threshold.** With its 3 um capacitor kept, the drawn RC stage carried about 17 fF of wiring on sk5, the launch bench read t_sclk 1,255 ps at typical, and the code steps spread to 0.55 to 0.83 ns, because the resistor's fan columns ran beside the divider's and coupled about 7 fF from sk4 and sk5 into vr. The resistor's strips were moved to the top of the strip stack behind a dummy (0.6 fF left on vr), and the capacitor was dropped, before the stage itself was given up (note above).
 
 ## Rise and fall parity under mismatch
 
