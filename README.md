@@ -23,7 +23,7 @@ The circuits are hand-written SPICE on the SKY130 1.8 V devices (sky130A). The l
 |---|---|---|---|
 | nt_header_line | VMON | weak low-Vt precharge PMOS, then a 500 um high-Vt PMOS switch with a ramped gate; drivers on VMON; no capacitor on VLINE | spice/nt_header_line.sp |
 | nt_header_clean | VDD | precharge PMOS, 3,200 um high-Vt PMOS switch, drivers, 101 pF of PMOS decoupling on VCLN | spice/nt_header_clean.sp |
-| nt_launch | VCLN | clock receiver, sampler clock driver, toggle flip-flop with PH out, coarse delay timed by a poly resistor and a 3-bit bank of MIM capacitors with a fast comparator that keeps each code step within 0.45 to 1.15 ns, its threshold divider compensated so that a fast step of VCLN reaches the threshold at once, launch flip-flop and driver | spice/nt_launch.sp |
+| nt_launch | VCLN | clock receiver, sampler clock driver, toggle flip-flop with PH out, coarse delay timed by a poly resistor and a row of seven 118 fF MIM units, each with its own switch, with a fast comparator that keeps each code step within 0.45 to 1.15 ns, its threshold divider compensated so that a fast step of VCLN reaches the threshold at once, launch flip-flop and driver; drawn by `layout/nt_launch.py` | spice/nt_launch.sp, layout/nt_launch.py |
 | nt_tap | VLINE | two equal inverters (W = 1.26 um, L = 0.17 um, equal drawn loads on MID and OUT), 149.2 ps at tt in the extracted core (doc/blocks.md) | spice/nt_tap.sp |
 | nt_saff | VCLN | StrongARM latch with NMOS input pair and four reset devices, NAND set-reset latch | spice/nt_saff.sp |
 | nt_isogate | VDD | NAND2 that holds a sampler output (or PH) off the logic until SEN rises, drawn on the core's 6.9 um pitch by `layout/nt_isogate.py` | spice/nt_isogate.sp, layout/nt_isogate.py |
@@ -130,17 +130,19 @@ Run the tests (measurement tests, logic testbenches, the drawn core's budgets, a
 
     make check
 
-The sign-off command `signoff` is a tool that this project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which CI prints. The rows of the specification are in `signoff/nervetap.limits.toml` and `signoff/nt_core.limits.toml`, which are copied unchanged from the locked limits. `signoff/nervetap.toml` lists the blocks, testbenches and the project's own rows (range margin, rise and fall parity, the crossings of supply and temperature, and the extracted core), `signoff/nt_core.toml` judges the drawn core alone (DRC, LVS and its reading's fall), and `signoff/nt_isogate.toml` the drawn isolation gate alone (DRC, LVS and its delay into its logic load at every corner).
+The sign-off command `signoff` is a tool that this project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which CI prints. The rows of the specification are in `signoff/nervetap.limits.toml` and `signoff/nt_core.limits.toml`, which are copied unchanged from the locked limits. `signoff/nervetap.toml` lists the blocks, testbenches and the project's own rows (range margin, rise and fall parity, the crossings of supply and temperature, and the extracted core), `signoff/nt_core.toml` judges the drawn core alone (DRC, LVS and its reading's fall), `signoff/nt_launch.toml` the drawn launch block alone (DRC, LVS and each of its seven code steps at every corner, with two planted faults), and `signoff/nt_isogate.toml` the drawn isolation gate alone (DRC, LVS and its delay into its logic load at every corner).
 
 ## Testbenches
 
 | bench | kind | what it runs |
 |---|---|---|
-| tap, saff, launch, headers | deck | one block with its real next stage as the load; the launch bench prints each of the seven code-to-code steps |
-| launch_vdd | deck, run by hand | the launch at code 7 fed through the real clean header, with a 200 mV, 1 ns step of VDD down and back up; prints the largest shift of the launch-to-sampling gap in the ten cycles after each step, in all and from its settled value, against the corner's tap delay (no row holds it yet, doc/blocks.md) |
+| tap, saff, headers | deck | one block with its real next stage as the load |
+| launch | deck (signoff/nt_launch.toml) | the extracted launch with the samplers on a spine estimate and real taps as its load; prints t_sclk, the gap at each code and each of the seven code-to-code steps |
+| launch_vdd | deck | the extracted launch at code 7 (code 4 at slow) fed through the real clean header, with a 200 mV, 1 ns step of VDD down and back up; prints the largest shift of the launch-to-sampling gap in the ten cycles after each step, in all and from its settled value, against the corner's tap delay; row `vdd_step_shift` holds it to half a tap and is open (signoff/pending) |
+| vddstep | command, d_cosim, run by hand | trim, then the whole macro with VDD stepped 200 mV and back (down at fast and typical, up at slow) and VMON held; counts the alarms before, between and after the steps and prints the largest rise and fall of the reading |
 | isogate | deck (signoff/nt_isogate.toml) | the extracted isolation gate driven by a sampler-like edge into 5 fF and one logic input; prints the worse delay |
 | detect | command, d_cosim | trim, then enable, baseline, 30 quiet cycles and a 200 mV, 20 ns laser droop with its onset 0.4 ns after a sampling edge, the worst phase (K = 1, 1.5-code threshold); the 100 mV stretch run leaves out the quiet cycles |
-| step | command | trim, then the reading at the corner supply and with the monitored rail 200 mV lower, both polarities, read from the sampler outputs of nt_sense, with neither the logic nor the isolation gates; at typical it measures on in the trim's transient; it also reads one net that only the extracted core has |
+| step | command | trim, then the reading at the corner supply and with the monitored rail 200 mV lower, both polarities, read from the sampler outputs of nt_sense, with neither the logic nor the isolation gates; at typical it measures on in the trim's transient; it also reads one net that only the extracted core has and one that only the extracted launch has |
 | wake | command, d_cosim | trim, then enable with K = 8; cycles to the first valid decision, grid dip, VDD inrush |
 | leak | deck | both headers off, gated rails started at mid-supply, current from a transient |
 | power | deck | enabled, supply power over four steady cycles, logic excluded, and the power of each part (line, samplers, sampler clock, launch, headers, isolation gates) from its own supply pin |
@@ -148,7 +150,7 @@ The sign-off command `signoff` is a tool that this project needs and does not co
 | logic | command | Verilator testbench against a cycle reference, every pin sequence included, and the Icarus reset test |
 | flow | command | rtl/nt_logic.sv through the kit's stock OpenROAD flow for sky130hd at its slow and fast corners with a 5% derate; prints slack, violations and derate |
 
-Every whole-macro bench first trims its own die in the same ngspice run, at 1.8 V and 27 C, and takes the code whose reading is nearest 47 among those inside the window of 44 to 52. It reads code 3, then the code that this reading predicts (a probe of 64 only bounds its reading from below, so the prediction rounds up), then a neighbour toward 47 while one could read nearer. A reading of 46 to 49 ends the search at once: adjacent codes read at least 4 apart, so no unread code can read nearer 47. The trim transient pauses after each read, `nervetap/macro.py plan` picks the next code, and the run resumes. The bench then alters its sources to the corner and runs the measured transient without a reset, so the mismatch draw is kept. At typical, whose supply and temperature are the trim's, step and the model's supply sweep measure on in the trim's transient instead. Detect and wake always start their measured transient from power-up with EN low, because their figures include the wake. The whole-macro benches simulate the extracted netlists of the drawn core and isolation gates, which the sign-off gives them, and include only nt_top or nt_sense above it; the deck writer fails if a subcircuit is defined twice with different contents. The grid is a source through 50 ohm with 10 pF at the monitored node, and the laser is a photocurrent I = (aV + b) alpha pulse S drawn from that node, with a = 0.25/V, b = 0.55 and S = 1 (Matsuda et al., Japanese Journal of Applied Physics 59, Section 3, Equation (1)). The droop depth is measured at the node.
+Every whole-macro bench first trims its own die in the same ngspice run, at 1.8 V and 27 C, and takes the code whose reading is nearest 47 among those inside the window of 44 to 52. It reads code 3, then the code that this reading predicts (a probe of 64 only bounds its reading from below, so the prediction rounds up), then a neighbour toward 47 while one could read nearer. A reading of 46 to 49 ends the search at once: adjacent codes read at least 4 apart, so no unread code can read nearer 47. The trim transient pauses after each read, `nervetap/macro.py plan` picks the next code, and the run resumes. The bench then alters its sources to the corner and runs the measured transient without a reset, so the mismatch draw is kept. At typical, whose supply and temperature are the trim's, step and the model's supply sweep measure on in the trim's transient instead. Detect and wake always start their measured transient from power-up with EN low, because their figures include the wake. The whole-macro benches simulate the extracted netlists of the drawn core, launch block and isolation gates, which the sign-off gives them, and include only nt_top or nt_sense above it; the deck writer fails if a subcircuit is defined twice with different contents. The grid is a source through 50 ohm with 10 pF at the monitored node, and the laser is a photocurrent I = (aV + b) alpha pulse S drawn from that node, with a = 0.25/V, b = 0.55 and S = 1 (Matsuda et al., Japanese Journal of Applied Physics 59, Section 3, Equation (1)). The droop depth is measured at the node.
 
 ## Documents
 
@@ -156,6 +158,6 @@ Every whole-macro bench first trims its own die in the same ngspice run, at 1.8 
 |---|---|
 | doc/datasheet.md | the user guide: pins, operating conditions, trim, alarm settings, every row at each corner, the main curves |
 | doc/detection_map.md | detection rate and latency over the attack's parameters at each corner, from the model (`make map`) |
-| doc/blocks.md | block figures at each corner, the launch's compensated divider and its first drawing, the drawn core and its budgets, the drawn isolation gate, the crossings, the onset-phase sweep, the model, the planted faults, logic timing, simulation cost and its levers |
+| doc/blocks.md | block figures at each corner, the launch's compensated divider, the VDD step and its drawing, the drawn core and its budgets, the drawn isolation gate, the crossings, the onset-phase sweep, the model, the planted faults, logic timing, simulation cost and its levers |
 | doc/design_review.rst | the failing cases found by reviewing the plan, the first cut and the RC-timed coarse delay, with their fixes and covering runs |
 | doc/failures.md | design failures met, with cause and fix |
