@@ -345,8 +345,9 @@ and are not covered yet.
        row ``code_steps`` holds each to 0.45 to 1.15 ns at every corner.
        The first code step measured 1.161 ns at slow, so the comparator
        was made faster (doc/failures.md).
-     - Row ``code_steps``; fault ``coarse_bit_slip`` now fails it (a step of
-       about -0.01 ns and one of 2.3 to 3.3 ns at every corner).
+     - Row ``code_steps``, now in signoff/nt_launch.toml on the extracted
+       launch; fault ``coarse_bit_slip``, which moves a unit switch's gate
+       in the schematic and so in the drawing, fails it.
    * - G5
      - Straight straps from 65 isolation gates on the 6.9 um pitch cannot
        reach a square logic block with freely placed pins.
@@ -383,9 +384,13 @@ and are not covered yet.
        (benches/launch_vdd.sp) prints the largest shift in the ten cycles
        after the step, in all and from the settled gap.
      - In part. The divider's own shift is 0.02 and 0.56 half taps at
-       typical and fast (doc/blocks.md, Threshold divider and a step of
-       VDD). Not covered: the whole shift, 1.6 and 2.1 half taps from the
-       gap's steady supply slope; the deck at slow, which loses launches;
-       the row; and the check with the drawn launch, whose first drawing
-       is not in the macro (doc/failures.md).
+       typical and fast on the schematic (doc/blocks.md, Threshold divider
+       and a step of VDD). The deck runs slow at code 4. Row
+       ``vdd_step_shift`` holds the whole shift to half a tap and is open:
+       on the drawn launch it reads 2.83, 2.06 and 0.98 half taps at
+       typical, slow and fast after three recorded attempts (signoff/pending,
+       doc/failures.md). The whole-macro bench ``vddstep`` (run by hand)
+       counted one alarm at slow on the schematic launch with the
+       long-channel SCLK stage and none with the RC stage; it was not run
+       on the drawn launch.
 
