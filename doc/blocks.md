@@ -123,17 +123,43 @@ Commit 8721a44 (branch g8check, the schematic launch with the sampler clock stag
 
 ### Drawn launch
 
-The launch block is drawn by `layout/nt_launch.py` (102.7 by 73.3 um, 7,525 um2). It is clean in KLayout's DRC deck and Magic's full rules, matches its schematic, and a planted missing tab under the bit-0 unit fails its LVS. The seven units lie in one row in the order b2 b1 b2 b0 b2 b1 b2 between two dummies. Each unit has its own 1 um switch over its bottom-plate tab, with its gate on a code line along the row and its source on a tapped ground line, so no bit line runs along the row. The top plates are joined on fourth metal, one drop takes X to the comparator, and the end of XRt rises straight into the nearest unit.
+The launch block is drawn by `layout/nt_launch.py` (102.65 by 73.31 um, 7,525 um2), and every whole-macro bench simulates its extracted netlist. It is clean in KLayout's DRC deck and Magic's full rules and matches its schematic (129 devices and 9 ports). The seven units lie in one row in the order b2 b1 b2 b0 b2 b1 b2 between two dummies, so each bit's centroid is the row's centre. Each unit has its own 1 um switch over its bottom-plate tab, with its gate on a code line along the row and its source on a tapped ground line, so no bit line runs along the row. The top plates are joined on fourth metal, one drop takes X to the comparator, and the end of XRt rises straight into the nearest unit. The timing resistor is two folded strips between dummy strips, the divider's poly arm lies beside its diffusion arm, the comparator pair and its mirror are split into two fingers each in the order A B B A, and the sampler clock driver's stack puts SCLK at the top edge, which faces the core's spine feed. Two planted faults are caught by `signoff run signoff/nt_launch.toml`: a missing tab under the bit-0 unit fails LVS, and coarse_bit_slip (a unit switch's gate on the wrong code line, in the schematic and so in the drawing) fails the code-step row.
 
-The schematic was resized for the drawn wiring: XSd's channel is 0.65 um, the units are 7.5 um square (about 118 fF) with XRt at 14.35 um and no XC0, XNd is 8 um, and the latch, a1, the g drivers and the comparator's output chain are upsized (doc/failures.md). Extracted by Magic, X carries 55.3 fF of wiring, of which 14.3 fF is to VSS and 5.2 fF is fringe to each unit's bottom plate. Each bottom plate carries about 3.1 fF more to ground and its neighbours, SCLK 34.3 fF, sk5 2.5 fF and vr 25.2 fF. `signoff sim signoff/nt_launch.toml launch --corner C --samples 0` printed, with the schematic's figures before the redraw in brackets:
+The schematic was resized for the drawn wiring (doc/failures.md): the units are 7.5 um square (about 118 fF) with XRt at 14.35 um and no XC0, XNd is 8 um, XSd's channel is 0.65 um, and the latch, a1, the g drivers and the comparator's output chain are upsized. `signoff extract signoff/nt_launch.toml nt_launch` on commit d9e977b gives, summed over Magic's wiring capacitors:
 
-| corner | t_sclk ps | gap0 ns | gap7 ns | code steps ns | block mW |
-|---|---|---|---|---|---|
-| typical | 765 (766) | 0.679 (0.458) | 6.023 (5.825) | 0.734 to 0.785 | 0.500 |
-| slow | 1170 (1176) | 0.860 (0.558) | 8.337 (8.174) | 1.015 to 1.127 | 0.404 |
-| fast | 586 (585) | 0.535 (0.325) | 4.147 (3.972) | 0.498 to 0.526 | 0.620 |
+| net | extracted wiring | on the schematic |
+|---|---|---|
+| X, the comparator's input | 55.3 fF: 14.3 fF to VSS and 5.2 fF of fringe to each unit's bottom plate | none; XC0 (11 fF) stood for its fixed load before the redraw |
+| vr, the comparator's other input | 25.2 fF: 11.2 fF to VCLN, 9.4 fF to VSS, 2.1 fF to the tail | none; the compensation was sized on 82 fF of junction, gate and poly |
+| SCLK, the driver's output | 34.3 fF: 22.5 fF to VCLN, 6.5 fF to its own input | none; the bench's spine estimate is 0.1 pF and 64 samplers |
+| each unit's bottom plate | 8.3 fF: 5.2 fF to X, 2.0 fF to VSS | none |
+| g, fire, fire_n | 14.6, 11.9 and 17.5 fF | none |
 
-Every code step is inside the row's 0.45 to 1.15 ns, and t_sclk is within 7 ps of the schematic's figure at every corner. gap0 and gap7 are still 0.16 to 0.30 ns late, which is the wiring of the launch path's CMOS stages. The resized schematic alone now reads t_sclk 515 ps, gap0 0.205 ns, gap7 4.937 ns and steps of 0.667 to 0.701 ns at typical, since its sizes carry the drawn wiring. The launch skew at its worst code is 17, -52 and 16 ps at typical, slow and fast.
+The launch bench on the extracted block, `signoff run signoff/nt_launch.toml` on commit d9e977b (SIGNOFF PASS), printed, with the schematic's figures before the redraw (commit 24f5b68) in brackets:
+
+| corner | t_sclk ps | gap0 ns | gap7 ns | code steps ns | skew ps | PH delay ps | block mW |
+|---|---|---|---|---|---|---|---|
+| typical | 765 (766) | 0.679 (0.458) | 6.023 (5.825) | 0.734 to 0.785 (0.759 to 0.783) | 17.4 (8.8) | 471 (233) | 0.500 (0.331) |
+| slow | 1170 (1176) | 0.860 (0.558) | 8.337 (8.174) | 1.015 to 1.127 (1.075 to 1.113) | -51.9 (15.5) | 705 (337) | 0.404 (0.260) |
+| fast | 586 (586) | 0.535 (0.325) | 4.147 (3.972) | 0.498 to 0.526 (0.519 to 0.528) | 16.3 (7.8) | 357 (183) | 0.620 (0.417) |
+
+Every code step is inside the row's 0.45 to 1.15 ns, and t_sclk is within 7 ps of the schematic's at every corner. gap0 and gap7 are 0.16 to 0.30 ns later than before the redraw, the wiring of the launch path's CMOS stages, which the trim takes up. The resized schematic alone reads t_sclk 515 ps, gap0 0.205 ns, gap7 4.937 ns and steps of 0.667 to 0.701 ns at typical (`signoff sim signoff/nervetap.toml launch --corner typical --samples 0` on commit f132f05, before the launch bench left that configuration), since its sizes carry the drawn wiring. The launch bench was not run on the extracted block at the crossings of supply and temperature; the step bench's crossing rows below read the whole macro there.
+
+Five mismatch samples of the extracted launch bench at typical (`signoff sim signoff/nt_launch.toml launch --corner typical --samples 5` on commit d9e977b) gave:
+
+| figure | nominal | five samples | spread |
+|---|---|---|---|
+| code steps 0 to 6 (ns) | 0.734 to 0.785 | 0.710 to 0.813 | 32 to 70 ps for each step, 13 to 29 ps one sigma |
+| rising launch at code 0 (ps after CLK) | 1,450 | 1,437 to 1,460 | 23 ps |
+| falling launch at code 0 | 1,438 | 1,426 to 1,449 | 23 ps |
+| rising launch at code 7 | 6,797 | 6,609 to 6,990 | 382 ps |
+| falling launch at code 7 | 6,779 | 6,590 to 6,974 | 384 ps |
+| launch skew at the worst code (ps) | 17.4 | 16.1 to 18.8 | 2.7 ps |
+| t_sclk (ps) | 765 | 751 to 779 | 28 ps |
+
+Each sample moves its seven steps together (by 2.8% one sigma), which is the draw of the timing resistor and of the unit capacitors' common part, and the rising and falling launches move together because one timing element serves both. A die's trim takes up the common part.
+
+With the extracted launch in the macro, `signoff sim signoff/nervetap.toml step --corner C --samples 0` on commit d9e977b trimmed to code 3 reading 48 at typical, code 1 reading 47 at slow and code 7 reading 47 at fast (24f5b68: codes 3, 1 and 7, readings 49, 48 and 49), and read 48, 35 to 36 and 54 at the corner supply, with falls of 11, 12 to 13 and 8 codes. At the crossings it read 38 to 39 (ss, 1.62 V, 85 C), 56 to 57 (ss, 1.98 V, -20 C), 55 (ff, 1.98 V, -20 C) and 40 (ff, 1.62 V, 85 C). The step bench read one net that only the extracted launch has (row `extracted_launch`).
 
 ## Headers
 
