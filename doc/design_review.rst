@@ -391,6 +391,7 @@ and are not covered yet.
        typical, slow and fast after three recorded attempts (signoff/pending,
        doc/failures.md). The whole-macro bench ``vddstep`` (run by hand)
        counted one alarm at slow on the schematic launch with the
-       long-channel SCLK stage and none with the RC stage; it was not run
-       on the drawn launch.
+       long-channel SCLK stage and none with the RC stage. On the drawn
+       launch it counted none at fast and one at slow, in the cycle of the
+       step up (doc/blocks.md, Threshold divider and a step of VDD).
 

@@ -116,10 +116,14 @@ The whole macro was run with the same step on VDD and VMON held, by the bench `v
 | slow (VDD 1.62 to 1.82 V) | 2d52621 | 1, 47 | 37 | 35, then 36 | 38, then 37 | 0 of 11, 1 of 11, 0 of 12 |
 | fast, SCLK timed by the poly RC | 8721a44 | 7, 49 | 56 | at most 1 code below and none above | | 0 of 11, 0 of 11, 0 of 12 |
 | slow, SCLK timed by the poly RC | 8721a44 | 1, 48 | 37 | at most 1 code below and 1 above | | 0 of 11, 0 of 11, 0 of 12 |
+| fast, drawn launch | d9e977b | 7, 47 | 54 | at most 1 code below and 1 above | | 0 of 11, 0 of 11, 0 of 12 |
+| slow, drawn launch | d9e977b | 1, 47 | 36 (35 and 36 alternate) | 34, then 35 and 36 | 38, then 35 and 36 | 0 of 11, 1 of 11, 0 of 12 |
 
 The readings of the fast run were decoded after the run from its saved code outputs, with the decoding that the bench gained in the later commit. At slow the step up lowers the reading by two codes in its first cycle and by one code while it lasts, and the first reading alarms with no droop on VMON. A faster clean rail speeds SCLK more than the launch path, so the gap grows and the reading falls. The macro therefore alarms on a 200 mV rise of its clean supply at slow, which is the hazard of design review G8; it does not alarm on a 200 mV fall at fast, which raises the reading.
 
 Commit 8721a44 (branch g8check, the schematic launch with the sampler clock stage timed by a poly RC, below) moved the largest change of the reading to one code in either direction at both corners, and no step alarmed. Those two runs printed the bench's reading figures (largest rise and fall against the last reading before the step) rather than each reading.
+
+On the drawn launch (commit d9e977b, the long-channel SCLK stage, extracted launch, core and isolation gates) the fast run kept every reading within one code and raised no alarm, but at slow the first reading after the step up read 34 against rising and falling readings of 35 and 36, and alarmed once with no droop on VMON. It is the transient of the step, since the readings then return to 35 and 36 while VDD stays high. The slow readings were decoded from the run's code outputs after the run. This false alarm stays with row `vdd_step_shift`, which is open.
 
 ### Drawn launch
 
