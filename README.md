@@ -59,7 +59,7 @@ If en goes low during the wait or the baseline, the logic is back in reset at th
 
 ## Results
 
-Every figure here was printed by the whole sign-off, `.ci/run` in a clean clone on an 8-core machine, on commit 24f5b68: it ended `SIGNOFF PASS` for signoff/nervetap.toml, signoff/nt_core.toml and signoff/nt_isogate.toml (doc/blocks.md, Cost of the sign-off). step, range, yield, wake, detect, leak, power and the model's macro run ran on the extracted netlist of the drawn core, and all but step (whose level, nt_sense, has no isolation gates) also on the extracted isolation gates, with the schematics of the headers and the launch. The sign-off labels these rows "met on the schematic" because those blocks have no layout; the `extracted` row shows that step read a net that only the extracted core has. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, passives high) and fast (ff, 1.98 V, 85 C, passives low). The datasheet (doc/datasheet.md) gives the same rows as a user guide.
+Every figure here was printed by the whole sign-off, `.ci/run` in a clean clone on an 8-core machine, on commit 6af8782: it ended `SIGNOFF OPEN` for signoff/nervetap.toml, whose one failing row, `vdd_step_shift`, is on the pending list, and `SIGNOFF PASS` for signoff/nt_core.toml, signoff/nt_isogate.toml and signoff/nt_launch.toml (doc/blocks.md, Cost of the sign-off). step, range, yield, wake, detect, leak, power, launch_vdd and the model's macro run ran on the extracted netlists of the drawn core and launch block, and all but step and launch_vdd (whose levels have no isolation gates) also on the extracted isolation gates, with the schematics of the headers. The sign-off labels these rows "met on the schematic" because the headers have no layout; the `extracted` and `extracted_launch` rows show that step read a net that only the extracted core has and one that only the extracted launch has. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, passives high) and fast (ff, 1.98 V, 85 C, passives low). The datasheet (doc/datasheet.md) gives the same rows as a user guide.
 
 | row | figure | limit | typical | slow | fast |
 |---|---|---|---|---|---|
@@ -69,38 +69,39 @@ Every figure here was printed by the whole sign-off, `.ci/run` in a clean clone 
 | droop depth at the grid node | detect.droop_mv | 200 requested | 198.9 | 197.1 | 196.9 |
 | 100 mV droop (stretch, printed only) | detect.latency_cycles | 3 | 1.91 | 1.90 | 1.92 |
 | coarse code chosen by the trim | step.coarse_code | | 3 | 1 | 7 |
-| trim window | step.trim_reading | 44 to 52 | 49 | 48 | 49 |
-| range | step.code (rising, falling) | 30 to 63 | 49, 49 | 37, 37 | 55, 55 |
-| range margin (project row) | step.code | 33 to 60 | 49 | 37 | 55 |
-| step | step.fall (rising, falling) | 2 codes at least | 11, 11 | 13, 13 | 7, 7 |
-| yield, 20 mismatch samples | step.fall_ok | 0.95 at least | | | 1.00 (falls 7 to 9) |
-| parity, 20 mismatch samples (project row) | step.parity_codes | 1 at most | 0 | 0 | 0 to 1 (0 in 14, 1 in 6) |
-| each of the seven coarse-delay steps (project row) | launch.code_step_ns | 0.45 to 1.15 ns | 0.759 to 0.783 | 1.075 to 1.113 | 0.519 to 0.528 |
+| trim window | step.trim_reading | 44 to 52 | 48 | 47 | 47 |
+| range | step.code (rising, falling) | 30 to 63 | 48, 48 | 36, 35 | 54, 54 |
+| range margin (project row) | step.code | 33 to 60 | 48 | 35 | 54 |
+| step | step.fall (rising, falling) | 2 codes at least | 11, 11 | 13, 12 | 8, 8 |
+| yield, 20 mismatch samples | step.fall_ok | 0.95 at least | | | 1.00 (falls 7 to 8) |
+| parity, 20 mismatch samples (project row) | step.parity_codes | 1 at most | 0 | 1 | 0 to 1 (0 in 16, 1 in 4) |
+| each of the seven coarse-delay steps (row of signoff/nt_launch.toml) | launch.code_step_ns | 0.45 to 1.15 ns | 0.734 to 0.785 | 1.015 to 1.127 | 0.498 to 0.526 |
+| launch gap after a 200 mV step of VDD (project row, open) | launch_vdd.vdd_step_shift_half_taps | 1 half tap at most | 2.83 | 2.06 | 0.98 |
 | wake | wake.cycles | 20 at most | 15.5 | 15.5 | 15.5 |
-| grid dip at wake | wake.grid_dip_mv | 20 (budget) | 24.0 (open) | 10.6 | 32.2 (open) |
-| the line's own dip every cycle | wake.ripple_mv | | 12.9 | 10.2 | 18.2 |
-| VDD inrush at wake | wake.vdd_inrush_ma | 10 (budget) | 7.7 | 4.8 | 9.5 |
-| leakage, both headers off | leak.off_ua | 5 uA at fast | | | 0.71 |
-| power when enabled | power.enabled_mw | 2.5 mW at typical | 1.88 | | |
-| clean-rail dip | power.vcln_dip_mv | 30 (budget) | 10.2 | | |
-| model against the macro | model.max_error_codes | 2 codes at typical | 0 | | |
+| grid dip at wake | wake.grid_dip_mv | 20 (budget) | 25.4 (open) | 14.0 | 31.0 (open) |
+| the line's own dip every cycle | wake.ripple_mv | | 13.0 | 10.1 | 18.1 |
+| VDD inrush at wake | wake.vdd_inrush_ma | 10 (budget) | 8.2 | 5.2 | 9.8 |
+| leakage, both headers off | leak.off_ua | 5 uA at fast | | | 1.34 |
+| power when enabled | power.enabled_mw | 2.5 mW at typical | 2.07 | | |
+| clean-rail dip | power.vcln_dip_mv | 30 (budget) | 9.8 | | |
+| model against the macro | model.max_error_codes | 2 codes at typical | 1 | | |
 | logic bench | logic.failures | 0 | 0 | | |
 | reset test | logic.unknown_outputs | 0 | 0 | | |
 | setup slack of the routed logic, 5% derate | flow.setup_slack_ns | 0 at least | | 0.190 | 4.220 |
 | hold slack of the routed logic, 5% derate | flow.hold_slack_ns | 0 at least | | 0.654 | 0.241 |
 | routing and antenna violations | flow.route_violations | 0 | 0 | | |
 
-At the crossings of supply and temperature, kept as the project's rows, the readings were 39 and 40 (ss, 1.62 V, 85 C), 57 (ss, 1.98 V, -20 C), 56 and 57 (ff, 1.98 V, -20 C) and 42 (ff, 1.62 V, 85 C). The power is about twice the first cut's, mostly the drawn SCLK spine (0.93 pF with its samplers) and the line's drawn wiring; the samplers and their clock take 64% of it (doc/datasheet.md, Power by part).
+At the crossings of supply and temperature, kept as the project's rows, the readings were 38 and 39 (ss, 1.62 V, 85 C), 56 and 57 (ss, 1.98 V, -20 C), 55 (ff, 1.98 V, -20 C) and 40 (ff, 1.62 V, 85 C). The power is about twice the first cut's, mostly the drawn SCLK spine (0.93 pF with its samplers) and the line's drawn wiring; the samplers and their clock take 59% of it, and the drawn launch block 0.40 mW against 0.23 on its schematic (doc/datasheet.md, Power by part).
 
 The drawn core alone (`signoff run signoff/nt_core.toml`) is clean in KLayout's DRC deck and Magic's full rules, matches its schematic, and its reading falls by 6, 7 and 5 codes at typical, slow and fast with its line rail 200 mV low (doc/blocks.md, Drawn core). Its SCLK spine skew is 2.9 ps at slow, and MID and OUT carry 6.12 and 6.11 fF of wiring, the same in every slice (`make budgets`).
 
-Every row of the specification is built and `signoff/pending` lists nothing. Three wake budgets of the plan, which are not rows, are missed: the grid dip at wake (table above), the VDD inrush and the clean rail's settling at the crossings (doc/blocks.md, Crossings and Wake). The datasheet (doc/datasheet.md) gives every row at each corner with its source and run, the model's agreement, the detection map and the logic's timing.
+Every row of the specification is built and met. `signoff/pending` lists one project row, `vdd_step_shift` (design review G8): after a 200 mV step of VDD the drawn launch's gap moves by up to 2.83 half taps against one, after three recorded attempts, and a whole-macro run at slow alarmed once in the cycle of such a step (doc/blocks.md, Threshold divider and a step of VDD). Three wake budgets of the plan, which are not rows, are missed: the grid dip at wake (table above), the VDD inrush and the clean rail's settling at the crossings (doc/blocks.md, Crossings and Wake). The datasheet (doc/datasheet.md) gives every row at each corner with its source and run, the model's agreement, the detection map and the logic's timing.
 
-The sign-off's cost misses the design plan's budget. The whole clean-clone `.ci/run` of commit 24f5b68, timed with `/usr/bin/time` on an 8-core machine with nothing else heavy running, took **3,630 s of wall time and 368.6 CPU-minutes** of user time against 240 (that of commit 0c5c468 took 4,115 s and 413.8 CPU-minutes), and its longest ngspice runs, detect at typical (25.0 minutes), fast (23.5) and slow (21.2), are over the 18 minutes allowed a run. doc/blocks.md (Cost of the sign-off) gives the cost by bench and the three attempts to meet the budget, what each saved and why the two that moved a figure were dropped.
+The sign-off's cost misses the design plan's budget. The whole clean-clone `.ci/run` of commit 6af8782, timed with `/usr/bin/time` on an 8-core machine with nothing else heavy running, took **4,257 s of wall time and 427.6 CPU-minutes** of user time against 240 (that of commit 24f5b68, before the drawn launch and the VDD-step row, took 3,630 s and 368.6 CPU-minutes), and its longest ngspice runs, detect at typical (24.0 minutes), fast (23.9) and slow (20.6), are over the 18 minutes allowed a run. doc/blocks.md (Cost of the sign-off) gives the cost by bench and the three attempts to meet the budget, what each saved and why the two that moved a figure were dropped.
 
 ![detect at typical](doc/detect_typical.png)
 
-The plot, made by `scripts/plot_detect.py` from the `run.txt` of the detect run at typical in the clean-clone sign-off of commit 24f5b68, shows the 200 mV, 20 ns droop at the grid node and on VLINE, the launch and sampler clock, three taps slowing down, and ALARM rising 1.91 cycles after an onset 0.4 ns after a sampling edge.
+The plot, made by `scripts/plot_detect.py` from the `run.txt` of the detect run at typical in the clean-clone sign-off of commit 6af8782, shows the 200 mV, 20 ns droop at the grid node and on VLINE, the launch and sampler clock, three taps slowing down, and ALARM rising 1.91 cycles after an onset 0.4 ns after a sampling edge.
 
 ## Using it
 

@@ -163,7 +163,7 @@ Five mismatch samples of the extracted launch bench at typical (`signoff sim sig
 
 Each sample moves its seven steps together (by 2.8% one sigma), which is the draw of the timing resistor and of the unit capacitors' common part, and the rising and falling launches move together because one timing element serves both. A die's trim takes up the common part.
 
-With the extracted launch in the macro, `signoff sim signoff/nervetap.toml step --corner C --samples 0` on commit d9e977b trimmed to code 3 reading 48 at typical, code 1 reading 47 at slow and code 7 reading 47 at fast (24f5b68: codes 3, 1 and 7, readings 49, 48 and 49), and read 48, 35 to 36 and 54 at the corner supply, with falls of 11, 12 to 13 and 8 codes. At the crossings it read 38 to 39 (ss, 1.62 V, 85 C), 56 to 57 (ss, 1.98 V, -20 C), 55 (ff, 1.98 V, -20 C) and 40 (ff, 1.62 V, 85 C). The step bench read one net that only the extracted launch has (row `extracted_launch`).
+With the extracted launch in the macro, `signoff sim signoff/nervetap.toml step --corner C --samples 0` on commit d9e977b trimmed to code 3 reading 48 at typical, code 1 reading 47 at slow and code 7 reading 47 at fast (24f5b68: codes 3, 1 and 7, readings 49, 48 and 49), and read 48, 35 to 36 and 54 at the corner supply, with falls of 11, 12 to 13 and 8 codes. At the crossings it read 38 to 39 (ss, 1.62 V, 85 C), 56 to 57 (ss, 1.98 V, -20 C), 55 (ff, 1.98 V, -20 C) and 40 (ff, 1.62 V, 85 C). The step bench read one net that only the extracted launch has (row `extracted_launch`). In the clean-clone sign-off of commit 6af8782 the step, detect and wake benches each trimmed to the same codes and readings (code 3 reading 48, code 1 reading 47, code 7 reading 47 at typical, slow and fast), and the model bench at typical to code 3.
 
 ## Headers
 
@@ -463,7 +463,28 @@ Each command of the README's "Using it" section was run once, in order, in a fre
 
 ### Cost of the sign-off
 
-The latest clean-clone run is of commit 24f5b68 (the commits after it change only documents, and one function that draws the rails of the core and the gate, whose GDS geometry was compared with klayout's LayoutDiff and is unchanged; after it `signoff run signoff/nt_core.toml` and `signoff run signoff/nt_isogate.toml` ended SIGNOFF PASS again on commit a9dc412 and `make budgets` printed the same figures; the whole `.ci/run` was not run again), which adds the drawn isolation gate (extracted in every whole-macro bench that holds it, and its own configuration signoff/nt_isogate.toml) and the compensated threshold divider to the design of commit 0c5c468 below. It was timed the same way, in a clone beside ../shared, so its lock check compared the limits files with the locked ones (passed). Every configuration ended `SIGNOFF PASS`: signoff/nervetap.toml passed 26 of 26 spec items in 2,888 s and 3 of 3 planted faults in 416 s, signoff/nt_core.toml its spec in 275 s, and signoff/nt_isogate.toml in seconds. The whole `.ci/run` took **3,630 s of wall time and 368.6 CPU-minutes of user time** (613% of one core on average). An earlier run of commit c5a4d36, with the same circuits, printed the same figure on every row and failed only because the isolation-gate fault still patched the schematic alone (doc/failures.md).
+The latest clean-clone run is of commit 6af8782, which adds the drawn launch block (extracted in every whole-macro bench, with its own configuration signoff/nt_launch.toml that now holds the code-step row and both launch faults), the launch_vdd bench under row `vdd_step_shift`, and drops the macro's copy of the launch bench. It was timed in a clone beside ../shared with `/usr/bin/time -v env -i HOME=<empty folder> PATH=... .ci/run` and nothing else running. It exited 0: signoff/nervetap.toml ended `SIGNOFF OPEN` (26 of 27 spec items in 3,059 s, the open one `vdd_step_shift` on signoff/pending, and 2 of 2 faults in 200 s), and signoff/nt_core.toml (319 s), signoff/nt_isogate.toml and signoff/nt_launch.toml (spec 325 s, faults 305 s) ended `SIGNOFF PASS`. The whole `.ci/run` took **4,257 s of wall time and 427.6 CPU-minutes of user time**.
+
+| bench (commit 6af8782) | runs | run-minutes | longest run (minutes) |
+|---|---|---|---|
+| step | 27 | 188.9 | 8.1 (fast, sample 13) |
+| detect | 6 | 103.5 | 24.0 (typical); fast 23.9, slow 20.6, the 100 mV runs 10.7 to 12.9 |
+| wake | 3 | 32.2 | 11.9 (fast) |
+| launch_vdd | 3 | 20.5 | 7.3 (slow) |
+| model | 1 | 17.2 | 17.2 (typical) |
+| flow | 1 | 7.9 | 7.9 |
+| power | 1 | 7.5 | 7.5 |
+| leak | 1 | 3.9 | 3.9 |
+| logic | 1 | 0.0 | 0.0 |
+| planted faults of signoff/nervetap.toml | 2 | 3.3 | 3.2 (isogate_enable_slip) |
+| signoff/nt_core.toml: core bench and its fault | 4 | 13.7 | 5.2 (typical) |
+| signoff/nt_isogate.toml: gate bench | 3 | 0.0 | 0.0 |
+| signoff/nt_launch.toml: launch bench and coarse_bit_slip | 6 | 30.6 | 5.4 (fast) |
+| all | 59 | 429.2 | |
+
+The budget is missed by more than before: 427.6 CPU-minutes against 240 (368.6 on commit 24f5b68), and the three detect runs at the specification's depth (20.6 to 24.0 minutes) over the 18 minutes allowed a run. The new row's launch_vdd bench adds 20.5 run-minutes, the extracted launch (574 more wiring capacitors) lengthens the step and wake runs, and the launch bench and coarse_bit_slip moved to signoff/nt_launch.toml at about their former cost. The three attempts of the earlier record below still stand; nothing further was tried in this change.
+
+The clean-clone run of commit 24f5b68 (the commits after it change only documents, and one function that draws the rails of the core and the gate, whose GDS geometry was compared with klayout's LayoutDiff and is unchanged; after it `signoff run signoff/nt_core.toml` and `signoff run signoff/nt_isogate.toml` ended SIGNOFF PASS again on commit a9dc412 and `make budgets` printed the same figures; the whole `.ci/run` was not run again), which adds the drawn isolation gate (extracted in every whole-macro bench that holds it, and its own configuration signoff/nt_isogate.toml) and the compensated threshold divider to the design of commit 0c5c468 below. It was timed the same way, in a clone beside ../shared, so its lock check compared the limits files with the locked ones (passed). Every configuration ended `SIGNOFF PASS`: signoff/nervetap.toml passed 26 of 26 spec items in 2,888 s and 3 of 3 planted faults in 416 s, signoff/nt_core.toml its spec in 275 s, and signoff/nt_isogate.toml in seconds. The whole `.ci/run` took **3,630 s of wall time and 368.6 CPU-minutes of user time** (613% of one core on average). An earlier run of commit c5a4d36, with the same circuits, printed the same figure on every row and failed only because the isolation-gate fault still patched the schematic alone (doc/failures.md).
 
 | bench (commit 24f5b68) | runs | run-minutes | longest run (minutes) |
 |---|---|---|---|

@@ -2,7 +2,7 @@
 
 Nervetap watches the supply grid of a crypto core and raises ALARM when a laser fault injection pulls the grid down. Once per 100 MHz clock cycle it launches a clock edge into a line of 64 buffer taps that runs on the watched grid, and 64 StrongARM samplers on a clean rail record how far the edge has travelled when the next sampling edge comes. A droop slows the taps, so the reading falls, and the logic compares the reading with a baseline that it takes at wake-up. A 200 mV, 20 ns droop raises the alarm within three clock cycles of its onset at every corner.
 
-The macro is built on the SKY130 1.8 V devices (sky130A). The line and the samplers are drawn as one core (doc/blocks.md, Drawn core); the headers, the launch block and the isolation gates are hand-written SPICE; the logic is SystemVerilog, taken through the kit's OpenROAD flow for sky130hd.
+The macro is built on the SKY130 1.8 V devices (sky130A). The line and the samplers are drawn as one core (doc/blocks.md, Drawn core), and the launch block and the isolation gate are drawn too; the headers are hand-written SPICE; the logic is SystemVerilog, taken through the kit's OpenROAD flow for sky130hd.
 
 ![Reading against supply](reading_supply.png)
 
@@ -67,27 +67,27 @@ A 20 ns droop always covers a whole cycle. A 2 ns droop of 200 mV is missed in 3
 
 ## Characteristics
 
-Every row of the specification at each corner. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Source: "extracted core" means the extracted netlist of the drawn core with the schematics of the other blocks, "extracted core and isolation gates" adds the extracted netlist of the drawn isolation gate, "schematic" the schematics with estimated wire loads, "model" the numpy model. The headers and the launch are simulated from their schematics. The trim and step rows come from the step bench, whose level has no isolation gates.
+Every row of the specification at each corner. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Source: "extracted core and launch" means the extracted netlists of the drawn core and launch block with the schematics of the headers, "extracted core, launch and isolation gates" adds the extracted netlist of the drawn isolation gate, "model" the numpy model. The headers are simulated from their schematics. The trim and step rows come from the step bench, whose level has no isolation gates.
 
-Every figure below was printed by the clean-clone sign-off of commit 24f5b68 (`.ci/run`, doc/blocks.md, Cost of the sign-off), except where a row names another run.
+Every figure below was printed by the clean-clone sign-off of commit 6af8782 (`.ci/run`, doc/blocks.md, Cost of the sign-off), except where a row names another run.
 
 | row | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
-| main function at typical: 200 mV, 20 ns droop to alarm (K = 1, TH = 1.5 codes, onset at the worst phase) | 3 cycles at most | 1.91 | | | extracted core and isolation gates |
-| detection latency, same droop | 3 cycles at most | 1.91 | 1.90 | 1.92 | extracted core and isolation gates |
-| alarms in the 30 decisions after the baseline | 0 | 0 | 0 | 0 | extracted core and isolation gates |
-| length of the detection transient | 50 cycles at most | 49.0 | 49.0 | 49.0 | extracted core and isolation gates |
-| droop depth at the grid node | 200 mV requested | 198.9 | 197.1 | 196.9 | extracted core and isolation gates |
-| 100 mV, 20 ns droop to alarm (stretch, printed only) | 3 cycles | 1.91 | 1.90 | 1.92 | extracted core and isolation gates |
-| coarse code chosen by the trim | | 3 | 1 | 7 | extracted core |
-| reading at 1.8 V and 27 C at that code | 44 to 52 | 49 | 48 | 49 | extracted core |
-| reading at the corner supply (rising, falling) | 30 to 63 | 49, 49 | 37, 37 | 55, 55 | extracted core |
-| fall with VMON 200 mV lower (rising, falling) | 2 codes at least | 11, 11 | 13, 13 | 7, 7 | extracted core |
-| yield: share of 20 mismatch samples with a fall of 2 codes or more | 0.95 at least | | | 1.00 (falls 7 to 9) | extracted core |
-| enable to the first valid decision, K = 8 | 20 cycles at most | 15.5 | 15.5 | 15.5 | extracted core and isolation gates |
-| supply current, both headers off | 5 uA at most | | | 0.71 | extracted core and isolation gates |
-| power when enabled, logic excluded | 2.5 mW at most | 1.88 | | | extracted core and isolation gates |
-| model against the macro, 1.62 to 1.98 V | 2 codes at most | 0 | | | model against the extracted core and isolation gates |
+| main function at typical: 200 mV, 20 ns droop to alarm (K = 1, TH = 1.5 codes, onset at the worst phase) | 3 cycles at most | 1.91 | | | extracted core, launch and isolation gates |
+| detection latency, same droop | 3 cycles at most | 1.91 | 1.90 | 1.92 | extracted core, launch and isolation gates |
+| alarms in the 30 decisions after the baseline | 0 | 0 | 0 | 0 | extracted core, launch and isolation gates |
+| length of the detection transient | 50 cycles at most | 49.0 | 49.0 | 49.0 | extracted core, launch and isolation gates |
+| droop depth at the grid node | 200 mV requested | 198.9 | 196.9 | 196.8 | extracted core, launch and isolation gates |
+| 100 mV, 20 ns droop to alarm (stretch, printed only) | 3 cycles | 1.91 | 1.90 | 1.92 | extracted core, launch and isolation gates |
+| coarse code chosen by the trim | | 3 | 1 | 7 | extracted core and launch |
+| reading at 1.8 V and 27 C at that code | 44 to 52 | 48 | 47 | 47 | extracted core and launch |
+| reading at the corner supply (rising, falling) | 30 to 63 | 48, 48 | 36, 35 | 54, 54 | extracted core and launch |
+| fall with VMON 200 mV lower (rising, falling) | 2 codes at least | 11, 11 | 13, 12 | 8, 8 | extracted core and launch |
+| yield: share of 20 mismatch samples with a fall of 2 codes or more | 0.95 at least | | | 1.00 (falls 7 to 8) | extracted core and launch |
+| enable to the first valid decision, K = 8 | 20 cycles at most | 15.5 | 15.5 | 15.5 | extracted core, launch and isolation gates |
+| supply current, both headers off | 5 uA at most | | | 1.34 | extracted core, launch and isolation gates |
+| power when enabled, logic excluded | 2.5 mW at most | 2.07 | | | extracted core, launch and isolation gates |
+| model against the macro, 1.62 to 1.98 V | 2 codes at most | 1 | | | model against the extracted core, launch and isolation gates |
 | logic testbench mismatches (10,206 checks) | 0 | 0 | | | RTL |
 | unknown outputs after reset (Icarus) | 0 | 0 | | | RTL |
 | worst setup slack, 5% derate | 0 ns at least | | 0.190 | 4.220 | routed logic |
@@ -100,20 +100,20 @@ Three budgets of the design plan, which are not rows of the specification, are m
 
 ## Power by part
 
-The power bench measures each part from the current in its own supply pin over four steady cycles at typical, 1.8 V and 27 C, enabled, with the logic excluded. The parts add up to the enabled power. These figures were printed by the power bench of the clean-clone sign-off of commit 24f5b68, the run above, with the extracted isolation gates.
+The power bench measures each part from the current in its own supply pin over four steady cycles at typical, 1.8 V and 27 C, enabled, with the logic excluded. The parts add up to the enabled power. These figures were printed by the power bench of the clean-clone sign-off of commit 6af8782, the run above, with the extracted core, launch and isolation gates.
 
 | part | mW |
 |---|---|
-| delay line (VLINE) | 0.293 |
-| samplers (their VCLN pins) | 0.859 |
-| sampler clock (SCLK spine and the sampler clock inputs, from nt_launch) | 0.342 |
-| launch block less its sampler clock | 0.229 |
-| headers (drivers, switch drop, decoupling) | 0.082 |
+| delay line (VLINE) | 0.292 |
+| samplers (their VCLN pins) | 0.880 |
+| sampler clock (SCLK spine and the sampler clock inputs, from nt_launch) | 0.345 |
+| launch block less its sampler clock | 0.398 |
+| headers (drivers, switch drop, decoupling) | 0.084 |
 | isolation gates | 0.074 |
 | the bench's 10 pF grid node | 0.0002 |
-| enabled power | 1.880 |
+| enabled power | 2.074 |
 
-The samplers and their clock take 64% of the power. The launch block's comparator runs 60 to 150 uA only while its timing node charges.
+The samplers and their clock take 59% of the power. The drawn launch block takes 0.40 mW against 0.23 mW on its schematic, for its larger units and upsized drivers. The launch block's comparator runs 60 to 150 uA only while its timing node charges.
 
 ## Model and jitter
 
@@ -129,7 +129,7 @@ The map (doc/detection_map.md, made by `make map` on commit 91ac903) gives the s
 
 ![Detect at typical](detect_typical.png)
 
-The plot, made by `scripts/plot_detect.py` from the `run.txt` of the detect run at typical of the clean-clone sign-off of commit 24f5b68, the run above, shows the 200 mV, 20 ns droop at the grid node and on VLINE, the launch and sampler clock, three taps slowing down, and ALARM rising after the onset.
+The plot, made by `scripts/plot_detect.py` from the `run.txt` of the detect run at typical of the clean-clone sign-off of commit 6af8782, the run above, shows the 200 mV, 20 ns droop at the grid node and on VLINE, the launch and sampler clock, three taps slowing down, and ALARM rising after the onset.
 
 ## Layout
 
@@ -137,6 +137,10 @@ The plot, made by `scripts/plot_detect.py` from the `run.txt` of the detect run 
 
 The drawn core is 455.4 um by 31.0 um (14,127 um2): 64 slices of a tap above its sampler between two dummy slices, with the sampler clock spine fed at its centre (2.9 ps of skew at slow) and 6.1 fF of wiring on every MID and OUT. It is clean in KLayout's DRC deck and Magic's full rules and matches its schematic.
 
+![nt_launch layout](nt_launch_layout.png)
+
+The launch block is 102.65 um by 73.31 um (7,525 um2). Its seven 118 fF MIM units lie in one row between two dummies, with the units of each bit spread along the row and a switch beside each unit, over the folded timing resistor, the divider's two arms side by side and the tail resistor. The comparator pair and its mirror are split A B B A, and SCLK leaves at the top edge, which faces the core's spine feed. It is clean in both DRC decks and matches its schematic, and on its extracted netlist each of the seven code steps lies within 0.498 to 1.127 ns over the three corners (doc/blocks.md, Drawn launch).
+
 ![nt_isogate layout](nt_isogate_layout.png)
 
-The isolation gate is 6.90 um by 4.48 um (30.9 um2), drawn to step on the core's pitch, with A entering at its top edge and QI leaving at its bottom edge in the core's Q column, so the row of 65 is 448.5 um by 4.48 um. It is clean in both DRC decks and matches its schematic, and into 5 fF and one logic input its output follows a sampler-like edge within 0.37 ns at slow (doc/blocks.md, Drawn isolation gate). The launch and the headers are not drawn yet. The routed logic is 1,454 cells in 13,140 um2 of core (doc/blocks.md, Logic timing).
+The isolation gate is 6.90 um by 4.48 um (30.9 um2), drawn to step on the core's pitch, with A entering at its top edge and QI leaving at its bottom edge in the core's Q column, so the row of 65 is 448.5 um by 4.48 um. It is clean in both DRC decks and matches its schematic, and into 5 fF and one logic input its output follows a sampler-like edge within 0.37 ns at slow (doc/blocks.md, Drawn isolation gate). The headers are not drawn yet. The routed logic is 1,454 cells in 13,140 um2 of core (doc/blocks.md, Logic timing).
