@@ -708,16 +708,7 @@ def draw_passives(drawing, devices, x0, top, x_target):
     diff_ends = draw_diff_strips(drawing, strip_x, diff_y0, diff_width, diff_length / diff_count, diff_count)
     tap_y = diff_y0 - DIFF_PITCH - 0.2
     tap_left, tap_right = strip_x - DIFF_HEAD, strip_x + diff_length / diff_count + DIFF_HEAD
-    drawing.box("tap", tap_left, tap_y - TAP / 2, tap_right, tap_y + TAP / 2)
-    drawing.box("psdm", tap_left - 0.125, tap_y - TAP / 2 - 0.125, tap_right + 0.125, tap_y + TAP / 2 + 0.125)
-    drawing.box("li", tap_left, tap_y - CUT / 2 - 0.08, tap_right, tap_y + CUT / 2 + 0.08)
-    drawing.box("met1", tap_left, tap_y - 0.15, tap_right, tap_y + 0.15)
-    count = int((tap_right - tap_left - 0.4) / CUT_PITCH) + 1
-    for k in range(count):
-        x = snap(tap_left + 0.2 + CUT / 2) + k * CUT_PITCH
-        drawing.square("licon", x, tap_y, CUT)
-        if k % 2 == 0:
-            drawing.square("mcon", x, tap_y, CUT)
+    draw_tap_line(drawing, tap_left, tap_right, tap_y)
     bottom = tap_y - 1.0
 
     # series links, and the nets at the free ends
