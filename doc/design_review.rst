@@ -388,7 +388,8 @@ and are not covered yet.
        and a step of VDD). The deck runs slow at code 4. Row
        ``vdd_step_shift`` holds the whole shift to half a tap and is open:
        on the drawn launch it reads 2.83, 2.06 and 0.98 half taps at
-       typical, slow and fast after three recorded attempts (signoff/pending,
+       typical, slow and fast in the clean-clone sign-off of commit
+       6af8782, after three recorded attempts (signoff/pending,
        doc/failures.md). The whole-macro bench ``vddstep`` (run by hand)
        counted one alarm at slow on the schematic launch with the
        long-channel SCLK stage and none with the RC stage. On the drawn

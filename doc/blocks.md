@@ -98,7 +98,7 @@ The launch bench with the RC stage printed:
 
 The figures in parentheses are those of the long-channel stage. A step of VDD in the middle of a ramp was not simulated.
 
-On the drawn launch the balance did not hold. The drawn wiring slows the launch path's CMOS stages by about 0.2 ns at typical, and with its smaller timing resistor the charging PMOS and the unit switches carry a larger share of the ramp, so the launch path now slows with the supply more than either sampler clock stage. On the extracted block with ideal supplies at typical, 200 mV less VCLN (1.6 V, scratch configuration `build/scratch/nt_launch_lowv.toml`) slowed t_sclk by 150 ps and moved gap0 by +109 ps and gap7 by +194 ps with the RC stage. Project row `vdd_step_shift` now holds the bench's largest shift to half the corner's tap delay, and `signoff sim signoff/nervetap.toml launch_vdd --corner C --samples 0` on the extracted launch printed, in half taps (first and second step):
+On the drawn launch the balance did not hold. The drawn wiring slows the launch path's CMOS stages by about 0.2 ns at typical, and with its smaller timing resistor the charging PMOS and the unit switches carry a larger share of the ramp, so the launch path now slows with the supply more than either sampler clock stage. On the extracted block of commit d93bcbb with ideal supplies at typical, 200 mV less VCLN (1.6 V, `signoff sim build/scratch/nt_launch_lowv.toml launch --corner typlow --samples 0`, a scratch copy of signoff/nt_launch.toml with that one corner) slowed t_sclk by 150 ps and moved gap0 by +109 ps and gap7 by +194 ps with the RC stage. Project row `vdd_step_shift` now holds the bench's largest shift to half the corner's tap delay, and `signoff sim signoff/nervetap.toml launch_vdd --corner C --samples 0` on the extracted launch printed, in half taps (first and second step):
 
 | sampler clock on the drawn block | commit | typical | slow, code 4 | fast | t_sclk at typical ps | gap0, gap7 at typical ns |
 |---|---|---|---|---|---|---|

@@ -139,7 +139,7 @@ The drawn core is 455.4 um by 31.0 um (14,127 um2): 64 slices of a tap above its
 
 ![nt_launch layout](nt_launch_layout.png)
 
-The launch block is 102.65 um by 73.31 um (7,525 um2). Its seven 118 fF MIM units lie in one row between two dummies, with the units of each bit spread along the row and a switch beside each unit, over the folded timing resistor, the divider's two arms side by side and the tail resistor. The comparator pair and its mirror are split A B B A, and SCLK leaves at the top edge, which faces the core's spine feed. It is clean in both DRC decks and matches its schematic, and on its extracted netlist each of the seven code steps lies within 0.498 to 1.127 ns over the three corners (doc/blocks.md, Drawn launch).
+The launch block is 102.65 um by 73.31 um (7,525 um2). Its seven 118 fF MIM units lie in one row between two dummies, with the units of each bit spread along the row and a switch beside each unit, over the folded timing resistor, the divider's two arms side by side and the tail resistor. The comparator pair and its mirror are split A B B A, and SCLK leaves at the top edge, which faces the core's spine feed. It is clean in both DRC decks and matches its schematic, and on its extracted netlist each of the seven code steps lies within 0.498 to 1.127 ns over the three corners in the clean-clone sign-off of commit 6af8782 (doc/blocks.md, Drawn launch).
 
 ![nt_isogate layout](nt_isogate_layout.png)
 

@@ -106,6 +106,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **The scratch crossing configuration ran no deck.** Its corners had no `vclean` parameter, so every block bench stopped on an undefined parameter. Each scratch corner now sets `vclean` to its supply, as the locked corners do.
 - **The isolation-gate bench simulated its own copy of the logic load.** The first form of signoff/nt_isogate.toml included the kit's sky130_fd_sc_hd netlist, and ngspice kept that definition of the load inverter in place of the extracted one that the sign-off supplies. The include was removed, so the bench takes the sign-off's cell; the slow delay moved from 0.361 to 0.368 ns.
 - **The planted isolation-gate fault went uncaught once the gate was drawn.** In the clean-clone sign-off of commit c5a4d36 the fault isogate_enable_slip still patched only spice/nt_isogate.sp, but the whole-macro benches now simulate the extracted gate, so the leakage row read 0.708 uA on the patched copy as on the design and the faults check failed. The patch now carries the same slip into the drawing (the NMOS half of the enable gate cut from its pad and joined to A's gate), the fault rebuilds the layout, and the patched drawing matches the patched schematic in LVS.
+- **A by-hand step run at typical was killed for memory.** Three `signoff sim ... step` runs at once, each with its four crossings, beside the launch configuration's own runs, started about sixteen ngspice processes of up to 1.7 GB on the 23 GB machine, and the run at typical and 85 C ended with exit -9. `signoff sim` runs every `at` variant of a bench's rows, so by-hand runs of step now go one corner at a time beside nothing heavy; that crossing was read again in the clean-clone sign-off of commit 6af8782.
 - **The first clean-clone sign-off of this design was slowed by leftover runs.** Two launch benches of the crossings were still running at its start, and its detect run at fast took 21.2 minutes against 19.5 in the next run. Nothing runs beside a whole sign-off now.
 - **Runs of the sign-off over the plan's 20 minutes.** In the clean-clone sign-off of commit d02cad4 the model bench at typical took 23.9 minutes, detect at typical 22.6 and detect at fast 21.7 (run folder, first to last file), and in that of commit 172f537 detect at fast took 23.4, detect at typical 23.3 and the model bench 22.7. The model bench runs its block decks and then the whole macro at five supplies in one run, and the detect runs share the eight cores with up to seven other runs. Not fixed: splitting the model bench would still leave the detect runs over, and shortening detect would cut the quiet cycles that its false-alarm row counts. The miss is recorded in doc/blocks.md (Cost of the sign-off).
 
