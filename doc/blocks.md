@@ -463,7 +463,7 @@ Each command of the README's "Using it" section was run once, in order, in a fre
 
 ### Cost of the sign-off
 
-The latest clean-clone run is of commit 6af8782 (the commits after it change only documents and the detect plot, regenerated from this run), which adds the drawn launch block (extracted in every whole-macro bench, with its own configuration signoff/nt_launch.toml that now holds the code-step row and both launch faults), the launch_vdd bench under row `vdd_step_shift`, and drops the macro's copy of the launch bench. It was timed in a clone beside ../shared with `/usr/bin/time -v env -i HOME=<empty folder> PATH=... .ci/run` and nothing else running. It exited 0: signoff/nervetap.toml ended `SIGNOFF OPEN` (26 of 27 spec items in 3,059 s, the open one `vdd_step_shift` on signoff/pending, and 2 of 2 faults in 200 s), and signoff/nt_core.toml (319 s), signoff/nt_isogate.toml and signoff/nt_launch.toml (spec 325 s, faults 305 s) ended `SIGNOFF PASS`. The whole `.ci/run` took **4,257 s of wall time and 427.6 CPU-minutes of user time**.
+The latest clean-clone run is of commit 6af8782 (the commits after it change documents, the detect plot regenerated from this run, and one function call in the launch layout whose GDS is unchanged by klayout's LayoutDiff, after which `signoff run signoff/nt_launch.toml --only drc,lvs` passed again on commit 1b59d3a; the whole `.ci/run` was not run again), which adds the drawn launch block (extracted in every whole-macro bench, with its own configuration signoff/nt_launch.toml that now holds the code-step row and both launch faults), the launch_vdd bench under row `vdd_step_shift`, and drops the macro's copy of the launch bench. It was timed in a clone beside ../shared with `/usr/bin/time -v env -i HOME=<empty folder> PATH=... .ci/run` and nothing else running. It exited 0: signoff/nervetap.toml ended `SIGNOFF OPEN` (26 of 27 spec items in 3,059 s, the open one `vdd_step_shift` on signoff/pending, and 2 of 2 faults in 200 s), and signoff/nt_core.toml (319 s), signoff/nt_isogate.toml and signoff/nt_launch.toml (spec 325 s, faults 305 s) ended `SIGNOFF PASS`. The whole `.ci/run` took **4,257 s of wall time and 427.6 CPU-minutes of user time**.
 
 | bench (commit 6af8782) | runs | run-minutes | longest run (minutes) |
 |---|---|---|---|
