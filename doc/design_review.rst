@@ -395,4 +395,10 @@ and are not covered yet.
        long-channel SCLK stage and none with the RC stage. On the drawn
        launch it counted none at fast and one at slow, in the cycle of the
        step up (doc/blocks.md, Threshold divider and a step of VDD).
-
+   * - D1
+     - Documents claimed more than the circuit does: a slowing droop's
+       baseline, the word's arrival at slow, the blind gap.
+     - Low
+     - README, datasheet and doc/blocks.md corrected.
+     - Not covered: no logic bench case has a droop that only slows
+       the line.

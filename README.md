@@ -49,11 +49,11 @@ The levels nt_core, nt_top and nt_sense are written by `scripts/make_levels.py`.
 | alarm | out | registered decision of the current cycle |
 | sample_en | out | drives SEN, the enable of the isolation gates |
 
-After en rises the logic waits five cycles while the rails settle (SEN rises after the fourth), then takes eight readings in a row and holds the baseline in half codes, baseline2 = (sum8 + 2) >> 2. The logic counts and sums each reading one edge after it was taken, folds the baseline and TH into a register at the edge after the eighth reading, and decides from the edge after that. During the baseline a reading of 0 (stalled line) or 64 (overflow) starts the count over, so a droop during wake-up cannot pull the baseline down, and valid stays low until eight readings from 1 to 63 have come in a row. The alarm rule compares K readings without dividing, so the K-reading average is never truncated:
+After en rises the logic waits five cycles while the rails settle (SEN rises after the fourth), then takes eight readings in a row and holds the baseline in half codes, baseline2 = (sum8 + 2) >> 2. The logic counts and sums each reading one edge after it was taken, folds the baseline and TH into a register at the edge after the eighth reading, and decides from the edge after that. During the baseline a reading of 0 (stalled line) or 64 (overflow) starts the count over, so a droop that stalls the line cannot lower the baseline, and valid stays low until eight readings from 1 to 63 have come in a row. A droop that only slows the line gives readings from 1 to 63, which are averaged into the baseline and lower it, so until the next enable the alarm needs a larger fall. The alarm rule compares K readings without dividing, so the K-reading average is never truncated:
 
     alarm = valid && ((baseline2 << SEL) - 2 sumK >= (TH << SEL))
 
-The logic evaluates it in the equivalent form reading <= bound - (the last K - 1 readings), with bound = ((baseline2 - TH) << SEL) >>> 1, and keeps bound less the older readings as a register, so that the sampler word reaches the alarm register through a tap mask and an OR tree, not through the decoder and an adder. The word arrives up to 4.3 ns after the clock edge at the slow corner. A reading is the index of the first tap whose sample differs from PH, scanning from the input end, so a line stalled by a deep droop reads 0 and alarms. The first valid decision comes 16 clock edges after en is sampled high.
+The logic evaluates it in the equivalent form reading <= bound - (the last K - 1 readings), with bound = ((baseline2 - TH) << SEL) >>> 1, and keeps bound less the older readings as a register, so that the sampler word reaches the alarm register through a tap mask and an OR tree, not through the decoder and an adder. In the sign-off's runs the word arrived up to 4.3 ns after the clock edge at the slow corner. The sampler at the reading's edge can resolve later, so that one bit can arrive later still. A reading is the index of the first tap whose sample differs from PH, scanning from the input end, so a line stalled by a deep droop reads 0 and alarms. The first valid decision comes 16 clock edges after en is sampled high.
 
 If en goes low during the wait or the baseline, the logic is back in reset at the next edge, and the next enable starts the wait and the baseline over. SEL and TH are taken on the last edge with en low, so a change while enabled takes effect at the next enable. When the clock stops, the outputs hold whatever the inputs do, and on restart the logic carries on where it stopped. The logic testbench checks each of these sequences against its cycle reference.
 

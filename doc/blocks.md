@@ -375,7 +375,7 @@ The older launch figures of coarse_bit_slip were printed by the model bench on a
 | q[63:0] | 1.164 ns | 4.298 ns |
 | ph | 0.220 ns | 0.509 ns |
 
-The late max of q comes from samplers near the line's crossing that resolve late. PH changes 0.22 ns after the CLK pin, and the logic must still capture its previous value (finding F8). Its own min delay, rather than the word's, is what the hold check of PH uses.
+The late max of q comes from samplers near the line's crossing that resolve late, so it is the latest that those runs showed, not a bound. PH changes 0.22 ns after the CLK pin, and the logic must still capture its previous value (finding F8). Its own min delay, rather than the word's, is what the hold check of PH uses.
 
 `make -s flow` on the final logic (428 s on the loaded machine, 1,454 cells, 13,140 um2 of core at 52% utilization) printed:
 

@@ -39,7 +39,7 @@ VMON and VDD need not be equal. The reading follows VMON, and VDD sets the launc
 
 ### Wake-up
 
-Raise EN with SEL and TH already set. The headers ramp both rails up, the logic waits five cycles, opens the sampler isolation (SEN) after the fourth, then takes eight readings in a row and holds their average, rounded to a half code, as the baseline. A reading of 0 or 64 during the baseline starts the count over, so a droop during wake-up cannot lower the baseline. VALID rises 16 clock edges after EN is sampled high. Drop EN to stop the macro. It then draws leakage only, and the next EN starts the wake-up over.
+Raise EN with SEL and TH already set. The headers ramp both rails up, the logic waits five cycles, opens the sampler isolation (SEN) after the fourth, then takes eight readings in a row and holds their average, rounded to a half code, as the baseline. A reading of 0 or 64 during the baseline starts the count over, so a droop that stalls the line cannot lower the baseline. A droop that only slows the line is averaged into the baseline and lowers it, so until the next enable the alarm needs a larger fall. VALID rises 16 clock edges after EN is sampled high. Drop EN to stop the macro. It then draws leakage only, and the next EN starts the wake-up over.
 
 ### Trim at test
 
@@ -57,13 +57,15 @@ where sumK is the sum of the last K readings. With K = 1 and TH = 3 (1.5 codes) 
 
 The line measures nothing from a sampling edge until the next launched edge enters tap 0. This blind gap is the launch delay less the sampling delay at the die's code. A droop shorter than the gap that falls wholly inside it is not seen. From the model at each corner's die and trim code:
 
-| corner | code | blind gap |
+| corner | code | blind gap (model) |
 |---|---|---|
 | typical | 3 | 2.72 ns |
 | slow | 1 | 1.60 ns |
 | fast | 7 | 3.92 ns |
 
-A 20 ns droop always covers a whole cycle. A 2 ns droop of 200 mV is missed in 30%, 4% and 30% of onset phases and mismatch draws at typical, slow and fast (detection map below).
+The drawn launch block's gap is longer than the model's, most at slow. The launch bench on the extracted block (doc/blocks.md, Drawn launch; `signoff run signoff/nt_launch.toml` on commit d9e977b) gives gap0 plus the first code step, 1.88 to 1.99 ns, at slow, gap0 plus three code steps, 2.88 to 3.03 ns, at typical, and gap7, 4.15 ns, at fast; a range stands where that record holds the code steps only as a range. So a droop as long as the drawn block's gap can also be missed, and the detection map's miss rates for droops of a few ns are optimistic, most at slow.
+
+A 20 ns droop always covers a whole cycle. In the model, a 2 ns droop of 200 mV is missed in 30%, 4% and 30% of onset phases and mismatch draws at typical, slow and fast (detection map below).
 
 ## Characteristics
 
