@@ -53,7 +53,7 @@ After en rises the logic waits five cycles while the rails settle (SEN rises aft
 
     alarm = valid && ((baseline2 << SEL) - 2 sumK >= (TH << SEL))
 
-The logic evaluates it in the equivalent form reading <= bound - (the last K - 1 readings), with bound = ((baseline2 - TH) << SEL) >>> 1, and keeps bound less the older readings as a register, so that the sampler word reaches the alarm register through a tap mask and an OR tree, not through the decoder and an adder. In the sign-off's runs the word arrived up to 4.3 ns after the clock edge at the slow corner. The sampler at the reading's edge can resolve later, so that one bit can arrive later still. A reading is the index of the first tap whose sample differs from PH, scanning from the input end, so a line stalled by a deep droop reads 0 and alarms. The first valid decision comes 16 clock edges after en is sampled high.
+The logic evaluates it in the equivalent form reading <= bound - (the last K - 1 readings), with bound = ((baseline2 - TH) << SEL) >>> 1, and keeps bound less the older readings as a register, so that the sampler word reaches the alarm register through a tap mask and an OR tree, not through the decoder and an adder. In the detect and step runs of the clean-clone sign-off of commit 1e138e0 the word arrived up to 4.3 ns after the clock edge at the slow corner (doc/blocks.md, Logic timing). The sampler at the reading's edge can resolve later, so that one bit can arrive later still. A reading is the index of the first tap whose sample differs from PH, scanning from the input end, so a line stalled by a deep droop reads 0 and alarms. The first valid decision comes 16 clock edges after en is sampled high.
 
 If en goes low during the wait or the baseline, the logic is back in reset at the next edge, and the next enable starts the wait and the baseline over. SEL and TH are taken on the last edge with en low, so a change while enabled takes effect at the next enable. When the clock stops, the outputs hold whatever the inputs do, and on restart the logic carries on where it stopped. The logic testbench checks each of these sequences against its cycle reference.
 
